@@ -1,0 +1,166 @@
+* comparator: four-input preamplifier, trim DAC, interchange, StrongARM latch, set-reset latch
+
+.subckt comparator_inv A Y VDDA VSSA
+xmp Y A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xmn Y A VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends comparator_inv
+
+* output driver, for a standard-cell input plus wire
+.subckt comparator_buf A Y VDDA VSSA
+xmp1 mid A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xmn1 mid A VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmp2 Y mid VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xmn2 Y mid VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+.ends comparator_buf
+
+.subckt comparator_nor2 A B Y VDDA VSSA
+xmpa mid A VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xmpb Y B mid VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xmna Y A VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmnb Y B VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends comparator_nor2
+
+.subckt comparator_tg A B ON OFF VDDA VSSA
+xmn A ON B VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+xmp A OFF B VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+.ends comparator_tg
+
+* Both the DAC and the held inputs pass through this crossbar, so each pin
+* sees one conducting and one open switch and the four gates see the same
+* series resistance. The held-input copy is tied straight.
+.subckt comparator_interchange INA INB CROSS STRAIGHT GATEA GATEB VDDA VSSA
+xstraighta INA GATEA STRAIGHT CROSS VDDA VSSA comparator_tg
+xstraightb INB GATEB STRAIGHT CROSS VDDA VSSA comparator_tg
+xcrossa INA GATEB CROSS STRAIGHT VDDA VSSA comparator_tg
+xcrossb INB GATEA CROSS STRAIGHT VDDA VSSA comparator_tg
+.ends comparator_interchange
+
+.subckt comparator_trim_unit D NBIAS VSSA
+xsink D NBIAS VSSA VSSA sg13_lv_nmos w=0.15u l=6.55u ng=1
+.ends comparator_trim_unit
+
+.subckt comparator VDDA VSSA INP INN DACP DACN FLIP LATCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP
+
+* input interchange
+xflipb FLIP flipb VDDA VSSA comparator_inv
+xswhold INP INN VSSA VDDA gate_inp gate_inn VDDA VSSA comparator_interchange
+xswdac DACN DACP FLIP flipb gate_dacl gate_dacr VDDA VSSA comparator_interchange
+
+* Preamplifier. Left carries INP and the DAC gate that is DACN when FLIP is
+* low, so outl falls below outr when (INP - INN) > (DACP - DACN).
+* The inputs run at an inversion coefficient near 2 (W/L = 8/3, 24 um^2)
+* rather than deep weak inversion. That widens the four-device tanh enough
+* that the trim steps at codes 0 and 31 are about 2% above the middle step.
+xminp outl gate_inp cs VSSA sg13_lv_nmos w=8u l=3u ng=2
+xminn outr gate_inn cs VSSA sg13_lv_nmos w=8u l=3u ng=2
+xmdacl outl gate_dacl cs VSSA sg13_lv_nmos w=8u l=3u ng=2
+xmdacr outr gate_dacr cs VSSA sg13_lv_nmos w=8u l=3u ng=2
+
+* tail, 12 copies of the bias reference
+xmtail1 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail2 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail3 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail4 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail5 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail6 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail7 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail8 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail9 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail10 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail11 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail12 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+
+* loads, cross-coupled W2 = 0.8 W1 as 4 of the same 5 fingers
+xmdiodel outl outl VDDA VDDA sg13_lv_pmos w=0.75u l=0.3u ng=5
+xmdioder outr outr VDDA VDDA sg13_lv_pmos w=0.75u l=0.3u ng=5
+xmcrossl outl outr VDDA VDDA sg13_lv_pmos w=0.6u l=0.3u ng=4
+xmcrossr outr outl VDDA VDDA sg13_lv_pmos w=0.6u l=0.3u ng=4
+
+* Bleeders carry about 90% of each side's current so that the loads run at
+* 0.4 uA. That sets the gain near 10 with small load devices, which keeps the
+* output time constant under 5 ns.
+xmbleedref pbias NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmbleeddiode pbias pbias VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1
+xmbleedl outl pbias VDDA VDDA sg13_lv_pmos w=2.7u l=2u ng=5
+xmbleedr outr pbias VDDA VDDA sg13_lv_pmos w=2.7u l=2u ng=5
+
+* trim DAC
+* A set bit steers its units to outr, which raises the threshold.
+xtrimb4 TRIM4 trimb4 VDDA VSSA comparator_inv
+xtrimb3 TRIM3 trimb3 VDDA VSSA comparator_inv
+xtrimb2 TRIM2 trimb2 VDDA VSSA comparator_inv
+xtrimb1 TRIM1 trimb1 VDDA VSSA comparator_inv
+xtrimb0 TRIM0 trimb0 VDDA VSSA comparator_inv
+
+* Each bit has one steering pair scaled with its unit count, so every unit
+* sees the same switch drop and the binary weights hold at the carries.
+xsteerr4 outr TRIM4 unit4 VSSA sg13_lv_nmos w=2.4u l=0.13u ng=2
+xsteerl4 outl trimb4 unit4 VSSA sg13_lv_nmos w=2.4u l=0.13u ng=2
+xsteerr3 outr TRIM3 unit3 VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1
+xsteerl3 outl trimb3 unit3 VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1
+xsteerr2 outr TRIM2 unit2 VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
+xsteerl2 outl trimb2 unit2 VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
+xsteerr1 outr TRIM1 unit1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsteerl1 outl trimb1 unit1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
+xsteerr0 outr TRIM0 unit0 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
+xsteerl0 outl trimb0 unit0 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+xu4_1 unit4 NBIAS VSSA comparator_trim_unit
+xu4_2 unit4 NBIAS VSSA comparator_trim_unit
+xu4_3 unit4 NBIAS VSSA comparator_trim_unit
+xu4_4 unit4 NBIAS VSSA comparator_trim_unit
+xu4_5 unit4 NBIAS VSSA comparator_trim_unit
+xu4_6 unit4 NBIAS VSSA comparator_trim_unit
+xu4_7 unit4 NBIAS VSSA comparator_trim_unit
+xu4_8 unit4 NBIAS VSSA comparator_trim_unit
+xu4_9 unit4 NBIAS VSSA comparator_trim_unit
+xu4_10 unit4 NBIAS VSSA comparator_trim_unit
+xu4_11 unit4 NBIAS VSSA comparator_trim_unit
+xu4_12 unit4 NBIAS VSSA comparator_trim_unit
+xu4_13 unit4 NBIAS VSSA comparator_trim_unit
+xu4_14 unit4 NBIAS VSSA comparator_trim_unit
+xu4_15 unit4 NBIAS VSSA comparator_trim_unit
+xu4_16 unit4 NBIAS VSSA comparator_trim_unit
+xu3_1 unit3 NBIAS VSSA comparator_trim_unit
+xu3_2 unit3 NBIAS VSSA comparator_trim_unit
+xu3_3 unit3 NBIAS VSSA comparator_trim_unit
+xu3_4 unit3 NBIAS VSSA comparator_trim_unit
+xu3_5 unit3 NBIAS VSSA comparator_trim_unit
+xu3_6 unit3 NBIAS VSSA comparator_trim_unit
+xu3_7 unit3 NBIAS VSSA comparator_trim_unit
+xu3_8 unit3 NBIAS VSSA comparator_trim_unit
+xu2_1 unit2 NBIAS VSSA comparator_trim_unit
+xu2_2 unit2 NBIAS VSSA comparator_trim_unit
+xu2_3 unit2 NBIAS VSSA comparator_trim_unit
+xu2_4 unit2 NBIAS VSSA comparator_trim_unit
+xu1_1 unit1 NBIAS VSSA comparator_trim_unit
+xu1_2 unit1 NBIAS VSSA comparator_trim_unit
+xu0_1 unit0 NBIAS VSSA comparator_trim_unit
+
+* StrongARM latch
+* NMOS input, because the bleeders hold the preamplifier outputs near 0.8 V.
+* outr above outl pulls decr low first, which means CMP = 1.
+xmltail ltail LATCH VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
+xmlinl xl outl ltail VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+xmlinr xr outr ltail VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+xmlnl decl decr xl VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+xmlnr decr decl xr VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+xmlpl decl decr VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xmlpr decr decl VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xmlrxl xl LATCH VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmlrxr xr LATCH VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmlrdl decl LATCH VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmlrdr decr LATCH VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+
+* set-reset latch and output
+* Matched inverters take the latch outputs first. A gate stack whose input
+* load depends on the held state would skew small decisions towards the
+* previous one.
+xsetinv decr set VDDA VSSA comparator_inv
+xresetinv decl reset VDDA VSSA comparator_inv
+xnorq reset held_bar held VDDA VSSA comparator_nor2
+xnorqb set held held_bar VDDA VSSA comparator_nor2
+xout held CMP VDDA VSSA comparator_buf
+xoutdummy held_bar spare VDDA VSSA comparator_inv
+
+.ends comparator

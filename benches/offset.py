@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Offset bench: the comparator and bias alone, trimmed by the production trim
+tester at 27 C and 1.2 V, then measured at the corner's temperature and supply."""
+
+import os
+import re
+import subprocess
+import sys
+
+TRIM_TEMP = 27
+TRIM_VDD = 1.2
+PERIOD = 62.5e-9
+
+# measurement segments: (name, hold differential, physical DAC differential, FLIP)
+# The two large-residue segments put each pair 0.45 V apart, as the hold nodes
+# and top plates are near a transition at +-0.5 V input after the attenuation.
+LARGE = 0.45
+SEGMENTS = [("zero", 0.0, 0.0, 0), ("top", LARGE, LARGE, 0), ("bottom", -LARGE, LARGE, 1)]
+SETTLE = 0.5e-6
+RAMP_CYCLES = 100
+RAMP_SPAN = 0.010
+
+
+class BenchError(Exception):
+    pass
+
+
+# decks
+
+def trim_header(text, temp=TRIM_TEMP, vdd=TRIM_VDD):
+    """The corner's header with its temperature and supply set to the trim condition."""
+    text, temps = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp}", text)
+    text, vdds = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text)
+    if temps != 1 or vdds != 1:
+        raise BenchError(f"header holds {temps} .temp and {vdds} vdd lines, expected one of each")
+    return text
+
+
+def fixture(root):
+    """Comparator, bias and bench sources, in one order for both decks so that a
+    sample draws the same mismatch in each."""
+    cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    return f"""
+.include {cells}
+.include {root}/benches/sources.inc
+vvdda VDDA 0 {{vdd}}
+vvbench VBENCH 0 {{vdd}}
+xvcm VCM bench_ref value={{vcm}}
+xibias VBENCH IBIAS bench_ibias
+ven EN 0 {{vdd}}
+xbias VDDA 0 IBIAS EN NBIAS bias
+xcmp VDDA 0 INP INN DACP DACN FLIP LATCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP comparator
+xload cmp_r CMP VDDA 0 sg13g2_buf_1
+* comparator inputs: 1 pF nodes, as the hold nodes and top plates are
+rinp srcinp INP 2k
+rinn srcinn INN 2k
+rdacp srcdacp DACP 2k
+rdacn srcdacn DACN 2k
+cinp INP 0 1p
+cinn INN 0 1p
+cdacp DACP 0 1p
+cdacn DACN 0 1p
+* latch strobe: the clock's low phase, 16 MHz with 1 ns edges through 100 ohm
+vclk clks 0 pulse(0 {{vdd}} 0 1n 1n 30.25n 62.5n)
+vlatch latchs 0 pulse({{vdd}} 0 0 1n 1n 30.25n 62.5n)
+rlatch latchs LATCH 100
+"""
+
+
+def trim_deck(header, netlist, root):
+    return f"""offset bench: production trim at {TRIM_TEMP} C and {TRIM_VDD} V
+{header}
+.include {netlist}
+{fixture(root)}
+* inputs shorted to the common mode
+vinp srcinp VCM 0
+vinn srcinn VCM 0
+vdacp srcdacp VCM 0
+vdacn srcdacn VCM 0
+vflip FLIP 0 0
+
+* production trim tester
+ain [clks cmp_r] [clk_d dtest_d] to_logic
+.model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+atester [clk_d dtest_d] [test_d t4_d t3_d t2_d t1_d t0_d done_d] tester
+.model tester d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/trim_tester.vvp"] delay=10p
+aout [t4_d t3_d t2_d t1_d t0_d done_d] [trims4 trims3 trims2 trims1 trims0 done] to_pins
+.model to_pins dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
+rtrim4 trims4 TRIM4 100
+rtrim3 trims3 TRIM3 100
+rtrim2 trims2 TRIM2 100
+rtrim1 trims1 TRIM1 100
+rtrim0 trims0 TRIM0 100
+
+.control
+set num_threads=1
+save done TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+tran 2n 7.5u uic
+let last = length(time) - 1
+let done_v = v(done)[last]
+let code = 0
+let code = 16 * (v(TRIM4)[last] gt 0.6) + 8 * (v(TRIM3)[last] gt 0.6) + 4 * (v(TRIM2)[last] gt 0.6)
+let code = code + 2 * (v(TRIM1)[last] gt 0.6) + (v(TRIM0)[last] gt 0.6)
+echo "trim_done = $&done_v"
+echo "trim_code = $&code"
+.endc
+.end
+"""
+
+
+def ramp_points(segments=SEGMENTS):
+    """PWL points of the four input sources: each segment settles at the low end of
+    its ramp, then sweeps the hold differential up by RAMP_SPAN."""
+    points = {"inp": [], "inn": [], "dacp": [], "dacn": [], "flip": []}
+    windows = []
+    start = 0.0
+    for name, hold, dac, flip in segments:
+        ramp_start = start + SETTLE
+        ramp_end = ramp_start + RAMP_CYCLES * PERIOD
+        low, high = hold - RAMP_SPAN / 2, hold + RAMP_SPAN / 2
+        for when, value in ((start, low), (ramp_start, low), (ramp_end, high)):
+            points["inp"].append((when, value / 2))
+            points["inn"].append((when, -value / 2))
+        for when in (start, ramp_end):
+            points["dacp"].append((when, dac / 2))
+            points["dacn"].append((when, -dac / 2))
+            points["flip"].append((when, flip))
+        windows.append((name, ramp_start, ramp_end, hold, dac, flip))
+        start = ramp_end + 2e-9
+    return points, windows, start
+
+
+def pwl(pairs, scale=""):
+    text = " ".join(f"{when:.6e} {{{scale}{value:.6f}}}" for when, value in pairs)
+    return f"pwl({text})"
+
+
+def measure_deck(header, netlist, root, code):
+    points, _, stop = ramp_points()
+    bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
+    trims = "\n".join(f"vtrim{4 - i} TRIM{4 - i} 0 {{{bit} * vdd}}" for i, bit in enumerate(bits))
+    return f"""offset bench: trimmed comparator at the corner
+{header}
+.include {netlist}
+{fixture(root)}
+* ramps about the common mode
+vinp srcinp VCM {pwl(points["inp"])}
+vinn srcinn VCM {pwl(points["inn"])}
+vdacp srcdacp VCM {pwl(points["dacp"])}
+vdacn srcdacn VCM {pwl(points["dacn"])}
+vflip FLIP 0 {pwl(points["flip"], "vdd * ")}
+{trims}
+
+.control
+set num_threads=1
+save LATCH cmp_r INP INN DACP DACN
+tran 1n {stop:.6e} uic
+let hold = v(INP) - v(INN)
+let dac = v(DACP) - v(DACN)
+set wr_singlescale
+set wr_vecnames
+wrdata offset.txt hold dac latch cmp_r
+.endc
+.end
+"""
+
+
+# measurement
+
+def strobes(time, latch, vdd):
+    """Times at which LATCH rises through mid-supply."""
+    found = []
+    for i in range(1, len(time)):
+        if latch[i - 1] < vdd / 2 <= latch[i]:
+            share = (vdd / 2 - latch[i - 1]) / (latch[i] - latch[i - 1])
+            found.append(time[i - 1] + share * (time[i] - time[i - 1]))
+    return found
+
+
+def interpolate(time, values, when):
+    for i in range(1, len(time)):
+        if time[i] >= when:
+            share = (when - time[i - 1]) / (time[i] - time[i - 1])
+            return values[i - 1] + share * (values[i] - values[i - 1])
+    raise BenchError(f"time {when:.4g} s lies beyond the record")
+
+
+def trip(time, hold, cmp, latch, vdd, start, end):
+    """Hold differential at which the decisions turn from 0 to 1 in a window.
+
+    Each decision is read just before the next strobe, where the set-reset latch
+    still holds it. The ramp must show exactly one change, from 0 to 1.
+    """
+    instants = [t for t in strobes(time, latch, vdd) if start <= t and t + PERIOD <= end]
+    if len(instants) < 10:
+        raise BenchError(f"{len(instants)} strobes in the window {start:.3g} to {end:.3g} s")
+    decisions = []
+    for t in instants:
+        level = interpolate(time, cmp, t + PERIOD - 2e-9)
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise BenchError(f"CMP at {level:.3f} V before the strobe after {t:.4g} s")
+        decisions.append(1 if level > vdd / 2 else 0)
+    changes = [i for i in range(1, len(decisions)) if decisions[i] != decisions[i - 1]]
+    if decisions[0] != 0 or decisions[-1] != 1 or len(changes) != 1:
+        raise BenchError(f"decisions {''.join(map(str, decisions))} do not turn once from 0 to 1")
+    i = changes[0]
+    return 0.5 * (interpolate(time, hold, instants[i - 1]) + interpolate(time, hold, instants[i]))
+
+
+def read_columns(path, names):
+    if not os.path.isfile(path):
+        raise BenchError(f"no waveform file {path}")
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if len(rows) < 3:
+        raise BenchError(f"{path}: fewer than two data rows")
+    header = [name.lower() for name in rows[0]]
+    columns = {}
+    for name in names:
+        if name not in header:
+            raise BenchError(f"{path}: no column {name}")
+        index = header.index(name)
+        try:
+            columns[name] = [float(row[index]) for row in rows[1:]]
+        except (ValueError, IndexError):
+            raise BenchError(f"{path}: column {name} has a field that is not a number") from None
+    return columns
+
+
+def offsets(path, vdd):
+    """Trip offsets of the three segments and d, in volts."""
+    table = read_columns(path, ["time", "hold", "latch", "cmp_r"])
+    _, windows, _ = ramp_points()
+    found = {}
+    for name, start, end, hold, dac, flip in windows:
+        level = trip(table["time"], table["hold"], table["cmp_r"], table["latch"], vdd, start, end)
+        # FLIP crosses the DAC inputs, so the threshold then sits at minus the physical DAC
+        found[name] = level - (-dac if flip else dac)
+    found["d"] = 0.5 * (found["top"] - found["bottom"])
+    return found
+
+
+# runs
+
+def run_ngspice(deck, folder, name):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1500)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
+        raise BenchError(f"ngspice failed on {name}.sp, see {name}.log")
+    return log
+
+
+def printed(log, name):
+    values = re.findall(rf"(?m)^{name} = (\S+)", log)
+    if len(values) != 1:
+        raise BenchError(f"the run printed {len(values)} values of {name}")
+    return float(values[0])
+
+
+def main():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header_path = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"offset: {missing} is not set", file=sys.stderr)
+        return 1
+    root = os.getcwd()
+    try:
+        with open(header_path) as handle:
+            header = handle.read()
+        log = run_ngspice(trim_deck(trim_header(header), netlist, root), folder, "trim")
+        if printed(log, "trim_done") < TRIM_VDD / 2:
+            raise BenchError("the trim tester did not finish")
+        code = int(round(printed(log, "trim_code")))
+        run_ngspice(measure_deck(header, netlist, root, code), folder, "measure")
+        found = offsets(os.path.join(folder, "offset.txt"), vdd)
+    except BenchError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    print(f"trim_code = {code}")
+    print(f"trimmed_mv = {abs(found['zero']) * 1e3:.4f}")
+    print(f"signed_mv = {found['zero'] * 1e3:.4f}")
+    print(f"top_mv = {found['top'] * 1e3:.4f}")
+    print(f"bottom_mv = {found['bottom'] * 1e3:.4f}")
+    print(f"d_mv = {found['d'] * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

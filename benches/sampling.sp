@@ -1,0 +1,160 @@
+sampling: sampler and CDAC, aperture, tracking, hold-to-DAC match and DAC settling
+
+.include ../analog/sampler.spice
+.include ../analog/cdac.spice
+.include sources.inc
+
+* one preamplifier input: interchange TG of the reset switch size, then the
+* input device gate
+.subckt preamp_input_load IN VDD VSS SRC
+xtn IN VDD gate VSS sg13_lv_nmos w=8u l=0.13u ng=2
+xtp IN VSS gate VDD sg13_lv_pmos w=48u l=0.13u ng=8
+xin SRC gate SRC VSS sg13_lv_nmos w=4u l=6u ng=1
+.ends preamp_input_load
+
+* supplies and references
+vdda vdda 0 {vdd}
+vsrc45 src45 0 0.45
+xrefp refp bench_ref value={vrefp}
+xrefm refm bench_ref value={vrefm}
+xvcm vcm bench_ref value={vcm}
+
+* inputs through 500 ohm
+* Small steps at 0.3, 0.6 and 0.9 V time the tracking, then VCM for the
+* zero sample, 0.3 V differential for the gain, and a 4 mV/ns differential
+* ramp through the last sampling edge for the aperture.
+vinp_src inp_src 0 pwl(0 0.3 50n 0.3 50.1n 0.31 150n 0.31 151n 0.6 200n 0.6 200.1n 0.61
++ 300n 0.61 301n 0.9 350n 0.9 350.1n 0.89 400n 0.89 401n 0.6 850n 0.6 851n 0.75
++ 1200n 0.75 1201n 0.4 1400n 0.4 1560n 0.72)
+evinn_src inn_src 0 vol={2*vcm - v(inp_src)}
+rinp inp_src vinp 500
+rinn inn_src vinn 500
+
+* controls through 100 ohm, 1 ns edges
+vsample_src sample_src 0 pwl(0 {vdd} 500n {vdd} 501n 0 800n 0 801n {vdd}
++ 1100n {vdd} 1101n 0 1250n 0 1251n {vdd} 1500n {vdd} 1501n 0)
+rsample sample_src sample 100
+rdacrst sample_src dacrst 100
+vsel_rh6_src sel_rh6_src 0 pwl(0 0 560n 0 561n {vdd} 620n {vdd} 621n 0)
+rsel_rh6 sel_rh6_src sel_rh6 100
+vsel_rl6_src sel_rl6_src 0 pwl(0 0 680n 0 681n {vdd} 740n {vdd} 741n 0)
+rsel_rl6 sel_rl6_src sel_rl6 100
+vflip_src flip_src 0 pwl(0 0 640n 0 641n {vdd} 760n {vdd} 761n 0)
+rflip flip_src flip 100
+rsel_rh5 0 sel_rh5 100
+rsel_rh4 0 sel_rh4 100
+rsel_rh3 0 sel_rh3 100
+rsel_rh2 0 sel_rh2 100
+rsel_rh1 0 sel_rh1 100
+rsel_rh0 0 sel_rh0 100
+rsel_rl5 0 sel_rl5 100
+rsel_rl4 0 sel_rl4 100
+rsel_rl3 0 sel_rl3 100
+rsel_rl2 0 sel_rl2 100
+rsel_rl1 0 sel_rl1 100
+rsel_rl0 0 sel_rl0 100
+
+* blocks
+xsamp vdda 0 vinp vinn vcm sample holdp holdn sampler
+xdac vdda 0 refp refm vcm flip dacrst sel_rh6 sel_rh5 sel_rh4 sel_rh3 sel_rh2 sel_rh1 sel_rh0
++ sel_rl6 sel_rl5 sel_rl4 sel_rl3 sel_rl2 sel_rl1 sel_rl0 dacp dacn cdac
+
+* preamplifier stand-ins
+xload_holdp holdp vdda 0 src45 preamp_input_load
+xload_holdn holdn vdda 0 src45 preamp_input_load
+xload_dacp dacp vdda 0 src45 preamp_input_load
+xload_dacn dacn vdda 0 src45 preamp_input_load
+
+.control
+set num_threads=1
+save v(sample) v(vcm) v(vinp) v(vinn) v(holdp) v(holdn) v(dacp) v(dacn) v(xsamp.platep)
+tran 20p 1560n 0 50p
+
+* tracking: 0.1 LSB (0.234 mV a side) settling of the input plate after a
+* 10 mV step at each level, divided by ln(10/0.234) = 3.75
+let plate = v(xsamp.platep)
+let late_low = (abs(plate - 0.31) gt 0.234m) and (time gt 50.05n) and (time lt 150n)
+let late_mid = (abs(plate - 0.61) gt 0.234m) and (time gt 200.05n) and (time lt 300n)
+let late_high = (abs(plate - 0.89) gt 0.234m) and (time gt 350.05n) and (time lt 400n)
+let tau_low = (vecmax(time*late_low) - 50.05n)/3.75
+let tau_mid = (vecmax(time*late_mid) - 200.05n)/3.75
+let tau_high = (vecmax(time*late_high) - 350.05n)/3.75
+let tracking = tau_low
+if tau_mid > tracking
+  let tracking = tau_mid
+end
+if tau_high > tracking
+  let tracking = tau_high
+end
+let tracking_ns = tracking*1e9
+let tau_low_ns = tau_low*1e9
+let tau_mid_ns = tau_mid*1e9
+let tau_high_ns = tau_high*1e9
+
+* zero sample
+meas tran holdp0 find v(holdp) at=540n
+meas tran holdn0 find v(holdn) at=540n
+meas tran dacp0 find v(dacp) at=540n
+meas tran dacn0 find v(dacn) at=540n
+let cm_diff_mv = ((holdp0 + holdn0)/2 - (dacp0 + dacn0)/2)*1e3
+meas tran vcm0 find v(vcm) at=540n
+let hold_cm_mv = ((holdp0 + holdn0)/2 - vcm0)*1e3
+let hold_zero = holdp0 - holdn0
+let dac_zero = dacp0 - dacn0
+
+* DAC step, SEL_RH6 with FLIP low
+meas tran dac_rh6_p find v(dacp) at=600n
+meas tran dac_rh6_n find v(dacn) at=600n
+let dac_rh6 = dac_rh6_p - dac_rh6_n
+let dac_step = dac_rh6 - dac_zero
+let dac_diff = v(dacp) - v(dacn)
+let outside = abs(dac_diff - dac_rh6) gt 0.47m
+let window = (time gt 560.5n) and (time lt 600n)
+let settle_ns = (vecmax(time*outside*window) - 560.5n)*1e9
+
+* DAC step, SEL_RL6 with FLIP high
+meas tran dac_flip0_p find v(dacp) at=675n
+meas tran dac_flip0_n find v(dacn) at=675n
+let dac_flip0 = dac_flip0_p - dac_flip0_n
+meas tran dac_rl6_p find v(dacp) at=720n
+meas tran dac_rl6_n find v(dacn) at=720n
+let dac_rl6 = dac_rl6_p - dac_rl6_n
+let flip_step = dac_rl6 - dac_flip0
+let flip_gain_ratio = flip_step/dac_step
+let flip_rail_mv = (dac_flip0 - dac_zero)*1e3
+
+* held gain against the DAC gain
+meas tran hold_diff_p find v(holdp) at=1140n
+meas tran hold_diff_n find v(holdn) at=1140n
+let hold_diff = hold_diff_p - hold_diff_n
+let hold_gain = -(hold_diff - hold_zero)/0.3
+let dac_gain = dac_step/0.3
+let gain_ratio = hold_gain/dac_gain
+
+* aperture from the ramp
+meas tran sample_high find v(sample) at=1490n
+let sample_half = sample_high/2
+meas tran t_sample when v(sample)=$&sample_half fall=1 from=1490n to=1510n
+meas tran hold_ramp_p find v(holdp) at=1550n
+meas tran hold_ramp_n find v(holdn) at=1550n
+let hold_ramp = hold_ramp_p - hold_ramp_n
+let vin_sampled = -(hold_ramp - hold_zero)/hold_gain
+let t_effective = 1500n + vin_sampled/4e6
+let aperture_ns = (t_effective - t_sample)*1e9
+
+echo "aperture_ns = $&aperture_ns"
+echo "tracking_ns = $&tracking_ns"
+echo "tracking_low_ns = $&tau_low_ns"
+echo "tracking_mid_ns = $&tau_mid_ns"
+echo "tracking_high_ns = $&tau_high_ns"
+echo "cm_diff_mv = $&cm_diff_mv"
+echo "hold_cm_mv = $&hold_cm_mv"
+echo "gain_ratio = $&gain_ratio"
+echo "hold_gain = $&hold_gain"
+echo "dac_gain = $&dac_gain"
+echo "settle_ns = $&settle_ns"
+echo "flip_gain_ratio = $&flip_gain_ratio"
+echo "flip_rail_mv = $&flip_rail_mv"
+.endc
+
+.end

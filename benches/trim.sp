@@ -1,0 +1,114 @@
+trim: input-referred offset of the comparator at every trim code
+.include ../analog/comparator.spice
+.include ../analog/bias.spice
+.include sources.inc
+
+.param t4=0 t3=0 t2=0 t1=0 t0=0
+
+vsupply vdda 0 {vdd}
+xibias vdda ibias bench_ibias
+xvcm vcm_pin bench_ref value={vcm}
+ven en_src 0 {vdd}
+ren en_src en 100
+xbias vdda 0 ibias en nbias bias
+
+* held inputs at VCM +- diff/2, DAC at zero
+vdiff diff 0 dc 0
+einp inp_src vcm_pin diff 0 0.5
+einn inn_src vcm_pin diff 0 -0.5
+rinp inp_src inp 500
+rinn inn_src inn 500
+rdacp vcm_pin dacp 500
+rdacn vcm_pin dacn 500
+cinp inp 0 1p
+cinn inn 0 1p
+cdacp dacp 0 1p
+cdacn dacn 0 1p
+
+vflip flip_src 0 0
+rflip flip_src flip 100
+vlatch latch_src 0 0
+rlatch latch_src latch 100
+vt4 t4_src 0 {t4*vdd}
+vt3 t3_src 0 {t3*vdd}
+vt2 t2_src 0 {t2*vdd}
+vt1 t1_src 0 {t1*vdd}
+vt0 t0_src 0 {t0*vdd}
+rt4 t4_src t4 100
+rt3 t3_src t3 100
+rt2 t2_src t2 100
+rt1 t1_src t1 100
+rt0 t0_src t0 100
+
+xdut vdda 0 inp inn dacp dacn flip latch t4 t3 t2 t1 t0 nbias cmp comparator
+xload cmp_load cmp vdda 0 sg13g2_inv_1
+ccmp cmp 0 5f
+
+.control
+set num_threads=1
+
+* The offset of a code is the held-input difference at which the two
+* preamplifier outputs are equal, found by a DC sweep around the expected
+* value and interpolated between 20 uV points.
+let offset = vector(32)
+foreach b4 0 1
+foreach b3 0 1
+foreach b2 0 1
+foreach b1 0 1
+foreach b0 0 1
+  alterparam t4=$b4
+  alterparam t3=$b3
+  alterparam t2=$b2
+  alterparam t1=$b1
+  alterparam t0=$b0
+  reset
+  let code = 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
+  let centre = (code - 15.5)*2e-3
+  let start = centre - 5e-3
+  let stop = centre + 5e-3
+  dc vdiff $&start $&stop 20u
+  let vo = v(xdut.outr) - v(xdut.outl)
+  meas dc zero find v(diff) when vo=0
+  let offset[code] = 1000*zero
+  destroy
+end
+end
+end
+end
+end
+
+let untrimmed_mv = (offset[15] + offset[16])/2
+let range_low = abs(offset[0] - untrimmed_mv)
+let range_high = abs(offset[31] - untrimmed_mv)
+let range_mv = min(range_low, range_high)
+let step = offset[1] - offset[0]
+let step_mv = abs(step)
+let min_step_mv = abs(step)
+let k = 0
+while k < 31
+  let step = offset[k+1] - offset[k]
+  if abs(step) > step_mv
+    let step_mv = abs(step)
+  end
+  if abs(step) < min_step_mv
+    let min_step_mv = abs(step)
+  end
+  let k = k + 1
+end
+
+echo "range_mv = $&range_mv"
+echo "step_mv = $&step_mv"
+echo "min_step_mv = $&min_step_mv"
+echo "untrimmed_mv = $&untrimmed_mv"
+let k = 0
+foreach name 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let value = offset[k]
+  echo "offset_{$name}_mv = $&value"
+  if k < 31
+    let value = offset[k+1] - offset[k]
+    echo "step_{$name}_mv = $&value"
+  end
+  let k = k + 1
+end
+.endc
+.end

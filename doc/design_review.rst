@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and recomputing it, with
+no simulation. A second reading of the plan and the specification added the
+cases C1 to C3. Each case below was worked through the plan step by step, and
+each has the test or run that covers it. Cases that the first cut does not
+cover yet are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - R1
+     - At large residues only one held-input device and one DAC device
+       conduct, so their threshold errors count twice. The trim, found at
+       zero residue, leaves d = x(INP) + x(INN) - x(DACP) - x(DACN), with
+       sigma(d) = 2 sigma(Vt). With 8 um^2 devices the worst of 16 draws is
+       5.5 mV and SNDR falls to 43 to 44 dB.
+     - serious
+     - Input devices of at least 24 um^2 (sigma Vt 0.8 mV), 46.4 dB on the
+       worst draw. The model carries d as d tanh(V/2nUT).
+     - The offset bench prints d from the trimmed transitions near +0.5 V and
+       -0.5 V over the 16 samples.
+   * - R2
+     - A 25 ns DAC window and an 8 ns preamplifier leave the previous clipped
+       residue in the output at the strobe. 63.2 LSB above mid-scale reads
+       192, and codes 64 and 191 nearly vanish.
+     - serious
+     - The DAC settles within 8 ns and the preamplifier's output time
+       constant is at most 5 ns.
+     - transfer_typical has levels 0.3 LSB either side of the 63/64 and
+       191/192 transitions. The preamp bench prints the residue left at the
+       strobe after a full-scale step.
+   * - R3
+     - The trim follows 4nUT atanh(dI/I0), so its steps grow toward the end
+       codes, and no code gives zero correction. A 1.96 mV centre step gives
+       2.06 mV at the top, and code 16 as "untrimmed" leaves only 29.4 mV.
+     - serious
+     - Every step between 1.94 and 2.00 mV at tt, the trim path linearised to
+       1% over +-30 mV, and "untrimmed" taken as the mean of codes 15 and 16
+       everywhere.
+     - The trim bench measures all 32 codes and prints every step.
+   * - R4
+     - A sampler budget of 0.1 LSB in 200 ns allows a 25 ns tracking time
+       constant. The twelve-code sine slews 1.48 mV/ns, so the sample nearest
+       a zero crossing would be 7.7 LSB off.
+     - serious
+     - Tracking delay at most 3 ns at ss_cold over 0.3 to 0.9 V. The ideal
+       quantiser samples the source at the falling edge of SAMPLE.
+     - twelve_codes (a 5/12 fs sine puts a sample within 15 degrees of a zero
+       crossing). The sampling bench prints the aperture delay at each
+       corner.
+   * - R5
+     - The DAC top-plate parasitic is larger than one unit, so the
+       terminating capacitor cannot absorb it and the gain is 0.9 to 1.9% off.
+       Any common-mode difference between hold nodes and top plates, and
+       kickback, enters d doubled.
+     - serious
+     - Bottom-plate sampling flipped around, Cs equal to the CDAC total, a
+       hold-node switch identical to the top-plate reset, and identical
+       preamplifier pairs, so attenuation, reset charge and kickback match.
+     - transfer_typical includes codes 0 to 2 and 253 to 255. The sampling
+       bench prints the hold-to-DAC common-mode difference and the gain
+       ratio at each corner.
+   * - R6
+     - 64 runs of the whole converter for the offset row would take about
+       three quarters of all transistor time.
+     - moderate
+     - The offset bench simulates the comparator and bias alone, driven by
+       the same trim tester.
+     - CI prints its wall time, and the README states it.
+   * - R7
+     - At 31 fJ a flop a clock, 24 to 38 flops cost 14 to 25 uW at 16 MHz,
+       so the 40 uW stretch is lost.
+     - moderate
+     - 20 uW for the logic, at most 30 flops, SAR and DOUT registers
+       clock-gated.
+     - The netlist build fails above 30 flops. The power bench runs the logic
+       as standard-cell transistors.
+   * - C1
+     - Both inputs e above VCM shift the hold nodes by -a e while the DAC top
+       plates stay, so the transitions move by +-2e. With e = 5 mV SNDR is
+       40.4 dB with no mismatch. A reference midpoint off VCM shifts the DAC
+       side the same way.
+     - serious
+     - After sampling, the two input plates are shorted to each other instead
+       of each being driven to VCM. Charge conservation then leaves the hold
+       common mode at VCM whatever the input common mode. The reference
+       midpoint is a stated tolerance of the REFP, REFM and VCM pins.
+     - The sampling bench samples with the input common mode 30 mV off VCM
+       and prints the hold-to-DAC common-mode difference.
+   * - C2
+     - The offset bench trims and measures at zero residue, where d has no
+       effect, and the transistor runs have no mismatch, so the SNDR row could
+       pass without d. A 6 mV d gives 43.7 dB while the model reports 48.3 dB.
+     - serious
+     - The offset bench measures the trimmed transition shift near +0.5 V
+       (FLIP low) and -0.5 V (FLIP high), as in a conversion, and prints d.
+       The model takes these measured shifts as its mismatch draws.
+     - The offset bench over its 16 samples. The model's use of d comes with
+       the model.
+   * - C3
+     - TEST did not define SAMPLE. Entered mid-conversion after sampling
+       0.4 V, the hold nodes keep 0.4 V and the trim search ends at an end
+       code, about 30 mV off.
+     - serious
+     - In TEST, SAMPLE and DACRST are high, FLIP is low and LATCH fires every
+       cycle, so the hold nodes and the top plates sit at VCM whatever the
+       conversion was doing.
+     - The logic bench enters TEST mid-conversion. A run of the trim tester
+       on the whole transistor macro at typical, entering TEST in
+       mid-conversion, is listed until it lands.
+
+The FlipDAC table itself was worked through and holds: -0.1 V gives 106,
++-0.5 LSB gives 127 and 128, and both ends give 0 and 255. So do the
+reference charge (about 0.4 uW), the capacitor area, CDAC mismatch and kT/C.

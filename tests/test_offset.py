@@ -1,0 +1,121 @@
+"""Tests of the offset search in benches/offset.py."""
+
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import offset  # noqa: E402
+
+VDD = 1.2
+PERIOD = offset.PERIOD
+
+
+def strobed_record(threshold_of, points=64):
+    """A comparator record over the three ramp windows: LATCH high in the second
+    half of each cycle, CMP set at the strobe by the hold differential against a
+    threshold that may depend on the segment."""
+    _, windows, stop = offset.ramp_points()
+    time, hold, latch, cmp = [], [], [], []
+    decision = 0.0
+    cycles = int(stop / PERIOD) + 1
+    for k in range(cycles * points):
+        t = k * PERIOD / points
+        name, value = None, 0.0
+        for window in windows:
+            seg, start, end, level, _, _ = window
+            if t >= start - offset.SETTLE and t <= end + 2e-9:
+                name = seg
+                span = offset.RAMP_SPAN
+                share = min(max((t - start) / (end - start), 0.0), 1.0)
+                value = level - span / 2 + span * share
+        phase = (k % points) / points
+        strobe = VDD if phase >= 0.5 else 0.0
+        if k % points == points // 2 and name is not None:
+            decision = VDD if value > threshold_of(name, window_level(name)) else 0.0
+        time.append(t)
+        hold.append(value)
+        latch.append(strobe)
+        cmp.append(decision)
+    return time, hold, latch, cmp
+
+
+def window_level(name):
+    return {"zero": 0.0, "top": offset.LARGE, "bottom": -offset.LARGE}[name]
+
+
+def write(path, record):
+    time, hold, latch, cmp = record
+    with open(path, "w") as handle:
+        handle.write("time hold dac latch cmp_r\n")
+        for row in zip(time, hold, [0.0] * len(time), latch, cmp):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def thresholds(zero, top, bottom):
+    """Thresholds in the hold differential: each segment's threshold is its DAC
+    reference (+0.45 V at the top, -0.45 V seen through FLIP at the bottom) plus
+    that segment's offset."""
+    def threshold(name, level):
+        return level + {"zero": zero, "top": top, "bottom": bottom}[name]
+    return threshold
+
+
+def test_known_offsets_and_d(tmp_path):
+    path = str(tmp_path / "offset.txt")
+    write(path, strobed_record(thresholds(1.2e-3, 2.4e-3, -0.8e-3)))
+    found = offset.offsets(path, VDD)
+    resolution = offset.RAMP_SPAN / offset.RAMP_CYCLES
+    assert found["zero"] == pytest.approx(1.2e-3, abs=resolution)
+    assert found["top"] == pytest.approx(2.4e-3, abs=resolution)
+    assert found["bottom"] == pytest.approx(-0.8e-3, abs=resolution)
+    assert found["d"] == pytest.approx(1.6e-3, abs=resolution)
+
+
+def test_sign_of_offset_and_d_follow_the_record(tmp_path):
+    path = str(tmp_path / "negative.txt")
+    write(path, strobed_record(thresholds(-2.0e-3, -3.0e-3, 1.0e-3)))
+    found = offset.offsets(path, VDD)
+    assert found["zero"] < -1.8e-3
+    assert found["d"] == pytest.approx(-2.0e-3, abs=2e-4)
+
+
+def test_offset_beyond_the_ramp_fails(tmp_path):
+    path = str(tmp_path / "far.txt")
+    write(path, strobed_record(thresholds(8e-3, 0.0, 0.0)))
+    with pytest.raises(offset.BenchError):
+        offset.offsets(path, VDD)
+
+
+def test_inverted_decisions_fail(tmp_path):
+    # a comparator of the wrong sign turns from 1 to 0 along the ramp
+    path = str(tmp_path / "inverted.txt")
+    time, hold, latch, cmp = strobed_record(thresholds(0.0, 0.0, 0.0))
+    write(path, (time, hold, latch, [VDD - value for value in cmp]))
+    with pytest.raises(offset.BenchError):
+        offset.offsets(path, VDD)
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    with pytest.raises(offset.BenchError):
+        offset.offsets(str(tmp_path / "absent.txt"), VDD)
+    path = str(tmp_path / "garbled.txt")
+    with open(path, "w") as handle:
+        handle.write("time hold dac latch cmp_r\n0 0 0 0 0\n1e-9 0 0 nan? 0\n2e-9 0 0 0 0\n")
+    with pytest.raises(offset.BenchError):
+        offset.offsets(path, VDD)
+
+
+def test_header_is_moved_to_the_trim_condition():
+    header = "* tt\n.option seed=3\n.temp 85\n.param vdd=1.32\n.param vcm=0.6\n"
+    text = offset.trim_header(header)
+    assert ".temp 27\n" in text and ".param vdd=1.2\n" in text
+    assert ".param vcm=0.6" in text and ".option seed=3" in text
+
+
+def test_header_without_temperature_fails():
+    with pytest.raises(offset.BenchError):
+        offset.trim_header("* tt\n.param vdd=1.2\n")
