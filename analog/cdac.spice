@@ -46,6 +46,12 @@ xmvc_p BOTM vcm_off VCM VCM sg13_lv_pmos w={wvp} l=0.13u ng={ngv}
 .ends cdac_slice
 
 
+* delay stage, long channels
+.subckt cdac_slow_inv A Y VDDA VSSA
+xmp Y A VDDA VDDA sg13_lv_pmos w=0.3u l=1u ng=1
+xmn Y A VSSA VSSA sg13_lv_nmos w=0.3u l=1u ng=1
+.ends cdac_slow_inv
+
 .subckt cdac VDDA VSSA REFP REFM VCM FLIP DACRST SEL_RH6 SEL_RH5 SEL_RH4 SEL_RH3 SEL_RH2 SEL_RH1 SEL_RH0 SEL_RL6 SEL_RL5 SEL_RL4 SEL_RL3 SEL_RL2 SEL_RL1 SEL_RL0 DACP DACN
 
 * One cap_cmim a bit, its square side solved so that the kit model gives
@@ -88,8 +94,22 @@ xxml REFM exchange_b RL VSSA sg13_lv_nmos w=8u l=0.13u ng=2
 xxpl REFP exchange_b RL VDDA sg13_lv_pmos w=12u l=0.13u ng=3
 xxmh REFM exchange RH VSSA sg13_lv_nmos w=8u l=0.13u ng=2
 
+* bit 6 delay
+* C6 is the only capacitor that moves on the edge where FLIP can rise. Its
+* selects arrive about 3.9 ns after the edge, after the comparator's DAC
+* crossbar has swapped: a DAC gate that changes plates after the step would
+* carry its Cgs times the step across to the other plate.
+xd6h1 SEL_RH6 sel_rh6_1 VDDA VSSA cdac_slow_inv
+xd6h2 sel_rh6_1 sel_rh6_2 VDDA VSSA cdac_slow_inv
+xd6h3 sel_rh6_2 sel_rh6_3 VDDA VSSA cdac_slow_inv
+xd6h4 sel_rh6_3 sel_rh6_late VDDA VSSA cdac_slow_inv
+xd6l1 SEL_RL6 sel_rl6_1 VDDA VSSA cdac_slow_inv
+xd6l2 sel_rl6_1 sel_rl6_2 VDDA VSSA cdac_slow_inv
+xd6l3 sel_rl6_2 sel_rl6_3 VDDA VSSA cdac_slow_inv
+xd6l4 sel_rl6_3 sel_rl6_late VDDA VSSA cdac_slow_inv
+
 * bit slices
-xbit6 VDDA VSSA VCM RH RL SEL_RH6 SEL_RL6 botp6 botm6 cdac_slice wr=4u ngr=2 wvp=10u wvn=5u ngv=2 wd=1u
+xbit6 VDDA VSSA VCM RH RL sel_rh6_late sel_rl6_late botp6 botm6 cdac_slice wr=4u ngr=2 wvp=10u wvn=5u ngv=2 wd=1u
 xbit5 VDDA VSSA VCM RH RL SEL_RH5 SEL_RL5 botp5 botm5 cdac_slice wr=2u ngr=1 wvp=10u wvn=5u ngv=2 wd=1u
 xbit4 VDDA VSSA VCM RH RL SEL_RH4 SEL_RL4 botp4 botm4 cdac_slice wr=1u ngr=1 wvp=5u wvn=2.5u ngv=1 wd=0.5u
 xbit3 VDDA VSSA VCM RH RL SEL_RH3 SEL_RL3 botp3 botm3 cdac_slice wr=0.5u ngr=1 wvp=2.5u wvn=1.2u ngv=1 wd=0.3u

@@ -13,6 +13,19 @@ xmp2 Y mid VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 xmn2 Y mid VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 .ends comparator_buf
 
+* delay stage, long channels
+.subckt comparator_slow_inv A Y VDDA VSSA
+xmp Y A VDDA VDDA sg13_lv_pmos w=0.3u l=1.5u ng=1
+xmn Y A VSSA VSSA sg13_lv_nmos w=0.3u l=1.5u ng=1
+.ends comparator_slow_inv
+
+.subckt comparator_nand2 A B Y VDDA VSSA
+xmpa Y A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xmpb Y B VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xmna Y A mid VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+xmnb mid B VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+.ends comparator_nand2
+
 .subckt comparator_nor2 A B Y VDDA VSSA
 xmpa mid A VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 xmpb Y B mid VDDA sg13_lv_pmos w=2u l=0.13u ng=1
@@ -42,9 +55,14 @@ xsink D NBIAS VSSA VSSA sg13_lv_nmos w=0.15u l=6.55u ng=1
 .subckt comparator VDDA VSSA INP INN DACP DACN FLIP LATCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP
 
 * input interchange
-xflipb FLIP flipb VDDA VSSA comparator_inv
+* FLIP reaches the DAC crossbar through two slow stages (2.8 ns at tt), so
+* the swap falls inside the output equalisation that follows each strobe and
+* ahead of the C6 step, which the CDAC delays by 3.9 ns.
+xflipd1 FLIP flipd VDDA VSSA comparator_slow_inv
+xflipd2 flipd flip_late VDDA VSSA comparator_slow_inv
+xflipl flip_late flipb VDDA VSSA comparator_inv
 xswhold INP INN VSSA VDDA gate_inp gate_inn VDDA VSSA comparator_interchange
-xswdac DACN DACP FLIP flipb gate_dacl gate_dacr VDDA VSSA comparator_interchange
+xswdac DACN DACP flip_late flipb gate_dacl gate_dacr VDDA VSSA comparator_interchange
 
 * Preamplifier. Left carries INP and the DAC gate that is DACN when FLIP is
 * low, so outl falls below outr when (INP - INN) > (DACP - DACN).
@@ -136,6 +154,20 @@ xu2_4 unit2 NBIAS VSSA comparator_trim_unit
 xu1_1 unit1 NBIAS VSSA comparator_trim_unit
 xu1_2 unit1 NBIAS VSSA comparator_trim_unit
 xu0_1 unit0 NBIAS VSSA comparator_trim_unit
+
+* output equaliser
+* A pulse of about 3.7 ns after LATCH falls shorts outl to outr. The DAC
+* gates then change plates with equal charge on their Cgd. Without it, FLIP
+* carried the charge that the saturated outputs had left on the DAC gates
+* over to the other top plate (2.4 mV), and codes below mid-scale read one
+* low.
+xeqlb LATCH latch_b VDDA VSSA comparator_inv
+xeqd1 LATCH eqd1 VDDA VSSA comparator_slow_inv
+xeqd2 eqd1 eqd2 VDDA VSSA comparator_slow_inv
+xeqd3 eqd2 eqd3 VDDA VSSA comparator_slow_inv
+xeqd4 eqd3 eqd4 VDDA VSSA comparator_slow_inv
+xeqnand latch_b eqd4 eq_b VDDA VSSA comparator_nand2
+xmeq outl eq_b outr VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 
 * StrongARM latch
 * NMOS input, because the bleeders hold the preamplifier outputs near 0.8 V.

@@ -4,6 +4,9 @@ converter: twelve conversions of a 5/12 fs sine at -0.5 dBFS
 * ... 345 degrees and two of them lie 15 degrees from a zero crossing.
 .param ten=100n tfirst={ten + 0.9e-6} trim=16
 .param amplitude={0.6 * pow(10, -0.5 / 20)} fin={5 / 12 * 1e6}
+* The whole macro runs at the default reltol to keep the run short. Benches
+* that resolve fractions of a millivolt keep the configuration's 1e-4.
+.options reltol=1e-3
 .include harness.inc
 .include dut.inc
 bhalf half 0 v={0.5 * amplitude} * sin(2 * pi * fin * (time - tfirst - 1e-6) + pi / 12)
@@ -11,9 +14,9 @@ bhalf half 0 v={0.5 * amplitude} * sin(2 * pi * fin * (time - tfirst - 1e-6) + p
 
 .control
 set num_threads=1
-save v(xdut.sample) dvalid en srcp srcn dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+save v(xdut.xfront.sample) dvalid en srcp srcn dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 run
-let sample = v(xdut.sample)
+let sample = v(xdut.xfront.sample)
 let vsrc = v(srcp) - v(srcn)
 set wr_singlescale
 set wr_vecnames

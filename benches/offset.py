@@ -16,9 +16,10 @@ PERIOD = 62.5e-9
 # and top plates are near a transition at +-0.5 V input after the attenuation.
 LARGE = 0.45
 SEGMENTS = [("zero", 0.0, 0.0, 0), ("top", LARGE, LARGE, 0), ("bottom", -LARGE, LARGE, 1)]
-SETTLE = 0.5e-6
-RAMP_CYCLES = 100
-RAMP_SPAN = 0.010
+START = 1e-6
+SETTLE = 0.1e-6
+RAMP_CYCLES = 64
+RAMP_SPAN = 0.016
 
 
 class BenchError(Exception):
@@ -71,6 +72,7 @@ def trim_deck(header, netlist, root):
     return f"""offset bench: production trim at {TRIM_TEMP} C and {TRIM_VDD} V
 {header}
 .include {netlist}
+.options reltol=1e-4
 {fixture(root)}
 * inputs shorted to the common mode
 vinp srcinp VCM 0
@@ -101,8 +103,8 @@ let done_v = v(done)[last]
 let code = 0
 let code = 16 * (v(TRIM4)[last] gt 0.6) + 8 * (v(TRIM3)[last] gt 0.6) + 4 * (v(TRIM2)[last] gt 0.6)
 let code = code + 2 * (v(TRIM1)[last] gt 0.6) + (v(TRIM0)[last] gt 0.6)
-echo "trim_done = $&done_v"
-echo "trim_code = $&code"
+echo "tester_done = $&done_v"
+echo "tester_code = $&code"
 .endc
 .end
 """
@@ -115,7 +117,7 @@ def ramp_points(segments=SEGMENTS):
     windows = []
     start = 0.0
     for name, hold, dac, flip in segments:
-        ramp_start = start + SETTLE
+        ramp_start = start + (START if not windows else SETTLE)
         ramp_end = ramp_start + RAMP_CYCLES * PERIOD
         low, high = hold - RAMP_SPAN / 2, hold + RAMP_SPAN / 2
         for when, value in ((start, low), (ramp_start, low), (ramp_end, high)):
@@ -142,6 +144,7 @@ def measure_deck(header, netlist, root, code):
     return f"""offset bench: trimmed comparator at the corner
 {header}
 .include {netlist}
+.options reltol=1e-4
 {fixture(root)}
 * ramps about the common mode
 vinp srcinp VCM {pwl(points["inp"])}
@@ -276,9 +279,9 @@ def main():
         with open(header_path) as handle:
             header = handle.read()
         log = run_ngspice(trim_deck(trim_header(header), netlist, root), folder, "trim")
-        if printed(log, "trim_done") < TRIM_VDD / 2:
+        if printed(log, "tester_done") < TRIM_VDD / 2:
             raise BenchError("the trim tester did not finish")
-        code = int(round(printed(log, "trim_code")))
+        code = int(round(printed(log, "tester_code")))
         run_ngspice(measure_deck(header, netlist, root, code), folder, "measure")
         found = offsets(os.path.join(folder, "offset.txt"), vdd)
     except BenchError as error:

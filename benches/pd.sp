@@ -3,6 +3,9 @@ pd: analog power-down current, enable low
 * EN stays low. Currents are averaged over the last microsecond of a
 * transient, because a failed operating point would leave latches undecided.
 .param ten=1 trim=16
+* The whole macro runs at the default reltol to keep the run short. Benches
+* that resolve fractions of a millivolt keep the configuration's 1e-4.
+.options reltol=1e-3
 .include harness.inc
 .include dut.inc
 vhalf half 0 0.1

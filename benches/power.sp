@@ -4,10 +4,15 @@ power: macro power at 1 MS/s, logic as standard-cell transistors
 * edge to the sampling edge two conversions later. The input is a DC level,
 * so reference charge is that of a typical code (162, 0.16 V).
 .param ten=100n tfirst={ten + 0.9e-6} trim=16 level=0.16
+* The whole macro runs at the default reltol to keep the run short. With the
+* logic as transistors a 2 ns output step (which caps the internal step) ran
+* into "timestep too small" at the REFP pin during the wake, at reltol 1e-3
+* and 1e-4 alike, so this deck keeps 0.5 ns.
+.options reltol=1e-3 gmin=1e-12 chgtol=1e-16
 .include harness.inc
 .include dut_cells.inc
 vhalf half 0 {level / 2}
-.tran 2n {tfirst + 3.1e-6} uic
+.tran 0.5n {tfirst + 3.1e-6} uic
 
 .control
 set num_threads=1

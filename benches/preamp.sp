@@ -29,10 +29,14 @@ cdacn dacn 0 1p
 
 * static controls, trim code 16
 * One strobe at the start settles the set-reset latch, which the operating
-* point leaves metastable. The latch is then held in reset.
+* point leaves metastable. Two more fall where the residue steps back, as the
+* strobe of the previous decision falls at the clock edge that steps the DAC
+* in a conversion, so the output equaliser fires there too. The latch is
+* otherwise held in reset.
 vflip flip_src 0 0
 rflip flip_src flip 100
-vlatch latch_src 0 pwl(0 0 0.2u 0 0.2005u {vdd} 0.25u {vdd} 0.2505u 0)
+vlatch latch_src 0 pwl(0 0 0.2u 0 0.2005u {vdd} 0.25u {vdd} 0.2505u 0
++ 1.4695u 0 1.47u {vdd} 1.5005u {vdd} 1.501u 0 3.4695u 0 3.47u {vdd} 3.5005u {vdd} 3.501u 0)
 rlatch latch_src latch 100
 vt4 t4_src 0 {vdd}
 vt3 t3_src 0 0

@@ -97,6 +97,7 @@ meas tran holdn0 find v(holdn) at=540n
 meas tran dacp0 find v(dacp) at=540n
 meas tran dacn0 find v(dacn) at=540n
 let cm_diff_mv = ((holdp0 + holdn0)/2 - (dacp0 + dacn0)/2)*1e3
+let cm_match_mv = abs(cm_diff_mv)
 meas tran vcm0 find v(vcm) at=540n
 let hold_cm_mv = ((holdp0 + holdn0)/2 - vcm0)*1e3
 let hold_zero = holdp0 - holdn0
@@ -148,6 +149,7 @@ echo "tracking_low_ns = $&tau_low_ns"
 echo "tracking_mid_ns = $&tau_mid_ns"
 echo "tracking_high_ns = $&tau_high_ns"
 echo "cm_diff_mv = $&cm_diff_mv"
+echo "cm_match_mv = $&cm_match_mv"
 echo "hold_cm_mv = $&hold_cm_mv"
 echo "gain_ratio = $&gain_ratio"
 echo "hold_gain = $&hold_gain"

@@ -3,6 +3,9 @@ wake: first conversion after enable, DC input, from power-down
 * EN rises after 1 us of power-down. The input sits at 50.6 LSB above
 * mid-scale, away from a code transition.
 .param ten=1u tfirst={ten + 0.9e-6} trim=16 level={50.6 * 0.0046875}
+* The whole macro runs at the default reltol to keep the run short. Benches
+* that resolve fractions of a millivolt keep the configuration's 1e-4.
+.options reltol=1e-3
 .include harness.inc
 .include dut.inc
 vhalf half 0 {level / 2}

@@ -13,7 +13,7 @@ LOGIC_RTL     := rtl/sar_ctrl.sv rtl/clock_gate.sv
 
 .PHONY: rtl netlist test
 
-rtl: build/rtl/sar_ctrl.vvp build/rtl/trim_tester.vvp build/rtl/trim_station.vvp
+rtl: build/rtl/sar_ctrl.vvp build/rtl/trim_tester.vvp build/rtl/trim_station.vvp build/rtl/trim_station_midconversion.vvp
 
 build/rtl/sar_ctrl.vvp: $(LOGIC_RTL)
 	mkdir -p $(@D)
@@ -26,6 +26,11 @@ build/rtl/trim_tester.vvp: tb/trim_tester.sv
 build/rtl/trim_station.vvp: tb/trim_tester.sv $(LOGIC_RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s trim_station -o $@ tb/trim_tester.sv $(LOGIC_RTL)
+
+# TEST rises at clock 35, in cycle 7 of the second conversion after an EN at 100 ns
+build/rtl/trim_station_midconversion.vvp: tb/trim_tester.sv $(LOGIC_RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s trim_station -Ptrim_station.EnterAfter=35 -o $@ tb/trim_tester.sv $(LOGIC_RTL)
 
 netlist: build/synth/sar_ctrl.spice
 

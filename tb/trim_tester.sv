@@ -2,6 +2,7 @@
 
 // Production offset trim: binary search of TRIM by majority vote on DTEST
 module trim_tester #(
+  parameter int EnterAfter = 0,
   parameter int StartWait = 32,
   parameter int Settle    = 4,
   parameter int Votes     = 7,
@@ -16,9 +17,11 @@ module trim_tester #(
 
   logic input_fault = 1'b0;
 
+  // EnterAfter holds TEST low for that many clocks first, so that a bench can
+  // enter test mode in the middle of a running conversion.
   initial begin
-    test = 1'b1;
-    trim = 5'd0;
+    test = EnterAfter == 0;
+    trim = 5'd16;
     done = 1'b0;
     if (AutoStart) search();
   end
@@ -33,6 +36,10 @@ module trim_tester #(
     done        <= 1'b0;
     input_fault  = 1'b0;
     code         = '0;
+    if (EnterAfter > 0) begin
+      repeat (EnterAfter) @(posedge clk);
+      test <= 1'b1;
+    end
     repeat (StartWait) @(posedge clk);
 
     for (int b = 4; b >= 0; b--) begin
@@ -64,6 +71,7 @@ endmodule
 // d_cosim instance per process, so a transistor deck that trims through
 // DTEST needs both in one .vvp.
 module trim_station #(
+  parameter int EnterAfter = 0,
   parameter int StartWait = 32,
   parameter int Settle    = 4,
   parameter int Votes     = 7,
@@ -92,6 +100,7 @@ module trim_station #(
   );
 
   trim_tester #(
+    .EnterAfter (EnterAfter),
     .StartWait (StartWait),
     .Settle    (Settle),
     .Votes     (Votes),

@@ -85,7 +85,7 @@ def test_sign_of_offset_and_d_follow_the_record(tmp_path):
 
 def test_offset_beyond_the_ramp_fails(tmp_path):
     path = str(tmp_path / "far.txt")
-    write(path, strobed_record(thresholds(8e-3, 0.0, 0.0)))
+    write(path, strobed_record(thresholds(12e-3, 0.0, 0.0)))
     with pytest.raises(offset.BenchError):
         offset.offsets(path, VDD)
 

@@ -1,0 +1,102 @@
+# Design notes
+
+Failures met while building the first cut, each with its cause and fix. All
+runs are schematic runs at tt unless a corner is named.
+
+## Comparator
+
+**Decisions repeated the previous one.** A NAND set-reset latch loaded the
+StrongARM outputs by an amount that depended on the state it held, so a
+1.17 mV input repeated the last decision. Matched inverters now take the
+StrongARM outputs first and feed a NOR latch.
+
+**Trim step error at the major carry.** One minimum switch a bit carried up to
+16 units, and its drop lowered the heavy bits, so the 15 to 16 step was
+1.92 mV while the others were near 2.09 mV. One switch a unit fixed the
+weights but added output capacitance. Each bit now has one steering pair
+scaled to its unit count.
+
+**Gain and time constant could not both be met with plain loads.** W2 = 0.8 W1
+loads carrying the whole side current gave a gain of 5. PMOS bleeders now carry
+about 90% of each side's current, which gives 10.2 V/V at 4.8 ns. The margin is
+thin: the bleed ratio sets the load current, and the large-signal recovery is
+slow.
+
+**Bench faults.** A CMP load inverter had its output on ground (250 uA of
+supply current). The operating point also leaves the set-reset latch
+metastable, and a nodeset did not settle it, so every comparator bench fires
+LATCH once before it measures.
+
+## Sampler and CDAC
+
+**DAC step of 8.5 mV instead of 270 mV.** Internal nodes named rh, rl and flip
+were the ports RH, RL and FLIP, because ngspice ignores case, so the switch
+drivers drove the reference rails. The nodes are now rh_on, rh_off, exchange
+and exchange_b.
+
+**Mid-rail switches nearly off at ss_cold.** At 1.08 V and 0 C a 1 um TG
+measured 80 kohm at 0.55 V. The input TG's PMOS well now follows the input,
+which makes it about 2.5 times stronger, and the hold and reset switches are
+wide PMOS devices (48 um).
+
+**Hold-node leak with the switch well on VCM.** With the hold and reset PMOS
+wells on VCM, the well junction leaked 1.3 mV/us off a hold node at 0.83 V at
+ff_hot. The wells are on VDDA and the PMOS is twice as wide, which moved
+tracking at ss_cold from 1.67 to 1.78 ns.
+
+**Input TG opened too soon after the hold switch.** The margin was 0.08 ns at
+tt. Two more delay stages, four of them at L = 0.4 um, give 0.46 ns.
+
+**Shorting the input plates for common-mode immunity.** To keep the hold nodes
+at VCM whatever the input common mode, the two input plates were shorted to
+each other after sampling instead of being driven to VCM, with the input PMOS
+wells on VDDA. A 30 mV common-mode shift then moved the hold-to-DAC common-mode
+difference by only 1.6 mV (against 25 mV with the plates driven to VCM). But
+the input TGs' turn-off charge now stays on the floating plates. It put the
+hold common mode 23 mV off at zero shift and made the gain ratio 0.995 instead
+of 0.9999, and the weaker PMOS raised tracking at ss_cold to 2.46 ns. The
+change was not kept. The input common-mode error stays open (sampling bench,
+hand runs at tt and ss_cold).
+
+## Conversion control and co-simulation
+
+**Every clock counted twice.** The first input bridge of the controller had a
+dead band (0.45 to 0.55 vdd) to keep the operating point from alternating.
+Between the thresholds the bridge reports unknown, and Verilog takes both 0 to
+x and x to 1 as a posedge, so the controller counted each clock edge twice at
+reltol = 1e-4 (where time points fell inside the band) and once at 1e-3. The
+bridge now has a single threshold at vdd/2, and the converter decks start
+with uic, which skips the operating point. measure.py also fails a run whose
+sampling edges are not exactly one conversion apart.
+
+**Operating point never converged.** With the logic in the loop, the
+operating point alternated between the analog and event-driven solutions at
+the decision input until ngspice gave up, after six minutes. The converter
+decks use uic and start with the macro powered down or waking.
+
+**Converter decks too slow.** A 6.75 us run took 230 s with reltol = 1e-4 and a
+0.5 ns output step, which caps the internal step. The decks use the default
+reltol and a 2 ns output step: 141 s, with the same codes.
+
+**Shared net on two output pins.** flip and sel_rl[6] are the same function,
+so Yosys wrote one net for both, and a SPICE subcircuit cannot give one net
+two pins. The synthesis script inserts a buffer (insbuf), and the netlist
+converter refuses any port-to-port alias.
+
+**Kit cell models in Icarus.** Icarus rejects their specify blocks, and with
+specify removed the delayed_* signals are undriven, so every output goes X.
+The logic test makes a zero-delay copy that ties each delayed_X to its pin.
+
+**Only one Icarus co-simulation in a deck.** A second d_cosim instance fails
+even with another .vvp. A deck that needs the controller and the trim tester
+uses one top (trim_station) that holds both.
+
+## Benches
+
+**Comparisons read as redirects.** In an ngspice control block, `>` is an
+output redirect, so `let code = (v(trim4) > 0.6)` failed with "ambiguous
+output redirect". The offset bench uses `gt`.
+
+**A figure printed twice.** The trim tester prints trim_code itself, so the
+offset bench's own figure of the same name was read twice and refused. The
+bench reads tester_code.
