@@ -16,9 +16,9 @@ PERIOD = 62.5e-9
 # and top plates are near a transition at +-0.5 V input after the attenuation.
 LARGE = 0.45
 SEGMENTS = [("zero", 0.0, 0.0, 0), ("top", LARGE, LARGE, 0), ("bottom", -LARGE, LARGE, 1)]
-START = 1e-6
+START = 0.5e-6
 SETTLE = 0.1e-6
-RAMP_CYCLES = 64
+RAMP_CYCLES = 40
 RAMP_SPAN = 0.016
 
 
@@ -85,7 +85,7 @@ vflip FLIP 0 0
 ain [clks cmp_r] [clk_d dtest_d] to_logic
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 atester [clk_d dtest_d] [test_d t4_d t3_d t2_d t1_d t0_d done_d] tester
-.model tester d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/trim_tester.vvp"] delay=10p
+.model tester d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/trim_tester_bench.vvp"] delay=10p
 aout [t4_d t3_d t2_d t1_d t0_d done_d] [trims4 trims3 trims2 trims1 trims0 done] to_pins
 .model to_pins dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
 rtrim4 trims4 TRIM4 100
@@ -97,7 +97,7 @@ rtrim0 trims0 TRIM0 100
 .control
 set num_threads=1
 save done TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-tran 2n 7.5u uic
+tran 2n 4.5u uic
 let last = length(time) - 1
 let done_v = v(done)[last]
 let code = 0
