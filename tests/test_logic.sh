@@ -71,6 +71,8 @@ for top in tb_sar_ctrl tb_trim_tester; do
   sources="tb/$top.sv $rtl_files"
   [ "$top" = tb_trim_tester ] && sources="tb/$top.sv tb/trim_tester.sv $rtl_files"
   log="$run_dir/verilator_$top.log"
+  # Verilator does not make a missing parent of its -Mdir.
+  mkdir -p "build/verilator/$top"
   if verilator --binary --timing -j 2 -Wno-fatal -Wno-lint -Wno-style --top-module "$top" \
        -Mdir "build/verilator/$top" -o "$top" $sources > "$log" 2>&1; then
     "build/verilator/$top/$top" > "$log.run" 2>&1

@@ -100,3 +100,7 @@ output redirect". The offset bench uses `gt`.
 **A figure printed twice.** The trim tester prints trim_code itself, so the
 offset bench's own figure of the same name was read twice and refused. The
 bench reads tester_code.
+
+**Verilator benches failed in a fresh clone.** Verilator does not make a
+missing parent of its -Mdir, and build/verilator only existed in the working
+tree. The logic test makes the folder first.
