@@ -11,15 +11,17 @@ TRIM_TEMP = 27
 TRIM_VDD = 1.2
 PERIOD = 62.5e-9
 
-# measurement segments: (name, hold differential, physical DAC differential, FLIP)
-# The two large-residue segments put each pair 0.45 V apart, as the hold nodes
-# and top plates are near a transition at +-0.5 V input after the attenuation.
+# measurement segments: (name, hold differential, physical DAC differential,
+# FLIP, ramp span). The two large-residue segments put each pair 0.45 V apart,
+# as the hold nodes and top plates are near a transition at +-0.5 V input
+# after the attenuation. Their span is twice as wide, because d adds to the
+# offset there (one sample reached -8 mV at 0 C).
 LARGE = 0.45
-SEGMENTS = [("zero", 0.0, 0.0, 0), ("top", LARGE, LARGE, 0), ("bottom", -LARGE, LARGE, 1)]
+SEGMENTS = [("zero", 0.0, 0.0, 0, 0.016), ("top", LARGE, LARGE, 0, 0.032),
+            ("bottom", -LARGE, LARGE, 1, 0.032)]
 START = 0.5e-6
 SETTLE = 0.1e-6
 RAMP_CYCLES = 40
-RAMP_SPAN = 0.016
 
 
 class BenchError(Exception):
@@ -112,14 +114,14 @@ echo "tester_code = $&code"
 
 def ramp_points(segments=SEGMENTS):
     """PWL points of the four input sources: each segment settles at the low end of
-    its ramp, then sweeps the hold differential up by RAMP_SPAN."""
+    its ramp, then sweeps the hold differential up by its span."""
     points = {"inp": [], "inn": [], "dacp": [], "dacn": [], "flip": []}
     windows = []
     start = 0.0
-    for name, hold, dac, flip in segments:
+    for name, hold, dac, flip, span in segments:
         ramp_start = start + (START if not windows else SETTLE)
         ramp_end = ramp_start + RAMP_CYCLES * PERIOD
-        low, high = hold - RAMP_SPAN / 2, hold + RAMP_SPAN / 2
+        low, high = hold - span / 2, hold + span / 2
         for when, value in ((start, low), (ramp_start, low), (ramp_end, high)):
             points["inp"].append((when, value / 2))
             points["inn"].append((when, -value / 2))
@@ -127,7 +129,7 @@ def ramp_points(segments=SEGMENTS):
             points["dacp"].append((when, dac / 2))
             points["dacn"].append((when, -dac / 2))
             points["flip"].append((when, flip))
-        windows.append((name, ramp_start, ramp_end, hold, dac, flip))
+        windows.append((name, ramp_start, ramp_end, hold, dac, flip, span))
         start = ramp_end + 2e-9
     return points, windows, start
 
@@ -188,7 +190,7 @@ def interpolate(time, values, when):
     raise BenchError(f"time {when:.4g} s lies beyond the record")
 
 
-def trip(time, hold, cmp, latch, vdd, start, end):
+def trip(time, hold, cmp, latch, vdd, start, end, name=""):
     """Hold differential at which the decisions turn from 0 to 1 in a window.
 
     Each decision is read just before the next strobe, where the set-reset latch
@@ -205,7 +207,7 @@ def trip(time, hold, cmp, latch, vdd, start, end):
         decisions.append(1 if level > vdd / 2 else 0)
     changes = [i for i in range(1, len(decisions)) if decisions[i] != decisions[i - 1]]
     if decisions[0] != 0 or decisions[-1] != 1 or len(changes) != 1:
-        raise BenchError(f"decisions {''.join(map(str, decisions))} do not turn once from 0 to 1")
+        raise BenchError(f"{name} ramp: decisions {''.join(map(str, decisions))} do not turn once from 0 to 1")
     i = changes[0]
     return 0.5 * (interpolate(time, hold, instants[i - 1]) + interpolate(time, hold, instants[i]))
 
@@ -235,8 +237,8 @@ def offsets(path, vdd):
     table = read_columns(path, ["time", "hold", "latch", "cmp_r"])
     _, windows, _ = ramp_points()
     found = {}
-    for name, start, end, hold, dac, flip in windows:
-        level = trip(table["time"], table["hold"], table["cmp_r"], table["latch"], vdd, start, end)
+    for name, start, end, hold, dac, flip, _ in windows:
+        level = trip(table["time"], table["hold"], table["cmp_r"], table["latch"], vdd, start, end, name)
         # FLIP crosses the DAC inputs, so the threshold then sits at minus the physical DAC
         found[name] = level - (-dac if flip else dac)
     found["d"] = 0.5 * (found["top"] - found["bottom"])

@@ -89,12 +89,15 @@ cover yet are listed in ``signoff/pending``.
        40.4 dB with no mismatch. A reference midpoint off VCM shifts the DAC
        side the same way.
      - serious
-     - After sampling, the two input plates are shorted to each other instead
-       of each being driven to VCM. Charge conservation then leaves the hold
-       common mode at VCM whatever the input common mode. The reference
-       midpoint is a stated tolerance of the REFP, REFM and VCM pins.
-     - The sampling bench samples with the input common mode 30 mV off VCM
-       and prints the hold-to-DAC common-mode difference.
+     - Open. Shorting the two input plates to each other after sampling,
+       instead of driving each to VCM, kept the hold common mode within
+       1.6 mV for a 30 mV input shift, but left the input switches' charge on
+       the floating plates (23 mV of common mode and a 0.995 gain ratio), so
+       it was not kept. The input and reference common-mode tolerances and a
+       run at their limits are still to come.
+     - Hand runs of the sampling bench with the input common mode 30 mV off
+       VCM: the hold-to-DAC common-mode difference moves by -24.8 mV
+       (a = 0.83). Listed in signoff/pending.
    * - C2
      - The offset bench trims and measures at zero residue, where d has no
        effect, and the transistor runs have no mismatch, so the SNDR row could
@@ -103,8 +106,9 @@ cover yet are listed in ``signoff/pending``.
      - The offset bench measures the trimmed transition shift near +0.5 V
        (FLIP low) and -0.5 V (FLIP high), as in a conversion, and prints d.
        The model takes these measured shifts as its mismatch draws.
-     - The offset bench over its 16 samples. The model's use of d comes with
-       the model.
+     - The offset bench prints the trimmed shifts near +0.5 V and -0.5 V
+       and d for each of its 16 samples and 4 conditions. The model's use of
+       d comes with the model and is listed in signoff/pending.
    * - C3
      - TEST did not define SAMPLE. Entered mid-conversion after sampling
        0.4 V, the hold nodes keep 0.4 V and the trim search ends at an end
@@ -113,9 +117,10 @@ cover yet are listed in ``signoff/pending``.
      - In TEST, SAMPLE and DACRST are high, FLIP is low and LATCH fires every
        cycle, so the hold nodes and the top plates sit at VCM whatever the
        conversion was doing.
-     - The logic bench enters TEST mid-conversion. A run of the trim tester
-       on the whole transistor macro at typical, entering TEST in
-       mid-conversion, is listed until it lands.
+     - The trim_macro bench runs the production trim on the whole transistor
+       macro at tt, with TEST entered in cycle 7 of a conversion that sampled
+       0.4 V (row trim_on_macro). The controller's testbench also enters TEST
+       mid-conversion.
 
 The FlipDAC table itself was worked through and holds: -0.1 V gives 106,
 +-0.5 LSB gives 127 and 128, and both ends give 0 and 255. So do the

@@ -26,10 +26,9 @@ def strobed_record(threshold_of, points=64):
         t = k * PERIOD / points
         name, value = None, 0.0
         for window in windows:
-            seg, start, end, level, _, _ = window
+            seg, start, end, level, _, _, span = window
             if t >= start - offset.SETTLE and t <= end + 2e-9:
                 name = seg
-                span = offset.RAMP_SPAN
                 share = min(max((t - start) / (end - start), 0.0), 1.0)
                 value = level - span / 2 + span * share
         phase = (k % points) / points
@@ -68,11 +67,20 @@ def test_known_offsets_and_d(tmp_path):
     path = str(tmp_path / "offset.txt")
     write(path, strobed_record(thresholds(1.2e-3, 2.4e-3, -0.8e-3)))
     found = offset.offsets(path, VDD)
-    resolution = offset.RAMP_SPAN / offset.RAMP_CYCLES
-    assert found["zero"] == pytest.approx(1.2e-3, abs=resolution)
-    assert found["top"] == pytest.approx(2.4e-3, abs=resolution)
-    assert found["bottom"] == pytest.approx(-0.8e-3, abs=resolution)
-    assert found["d"] == pytest.approx(1.6e-3, abs=resolution)
+    fine, coarse = (span / offset.RAMP_CYCLES for span in (0.016, 0.032))
+    assert found["zero"] == pytest.approx(1.2e-3, abs=fine)
+    assert found["top"] == pytest.approx(2.4e-3, abs=coarse)
+    assert found["bottom"] == pytest.approx(-0.8e-3, abs=coarse)
+    assert found["d"] == pytest.approx(1.6e-3, abs=coarse)
+
+
+def test_large_residue_offsets_past_the_fine_span(tmp_path):
+    # d of 5 mV on top of 4 mV of offset: 9 mV at the bottom, beyond +-8 mV
+    path = str(tmp_path / "wide.txt")
+    write(path, strobed_record(thresholds(1.0e-3, 1.0e-3, -9.0e-3)))
+    found = offset.offsets(path, VDD)
+    assert found["bottom"] == pytest.approx(-9.0e-3, abs=0.8e-3)
+    assert found["d"] == pytest.approx(5.0e-3, abs=0.8e-3)
 
 
 def test_sign_of_offset_and_d_follow_the_record(tmp_path):
@@ -80,7 +88,7 @@ def test_sign_of_offset_and_d_follow_the_record(tmp_path):
     write(path, strobed_record(thresholds(-2.0e-3, -3.0e-3, 1.0e-3)))
     found = offset.offsets(path, VDD)
     assert found["zero"] < -1.8e-3
-    assert found["d"] == pytest.approx(-2.0e-3, abs=2e-4)
+    assert found["d"] == pytest.approx(-2.0e-3, abs=8e-4)
 
 
 def test_offset_beyond_the_ramp_fails(tmp_path):

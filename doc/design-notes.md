@@ -27,6 +27,32 @@ supply current). The operating point also leaves the set-reset latch
 metastable, and a nodeset did not settle it, so every comparator bench fires
 LATCH once before it measures.
 
+**Codes below mid-scale read one low.** In the first whole-macro transfer run
+every level below about -10 LSB converted one code low, while the positive
+side was exact (-0.1 V gave 105). During the first decision the preamplifier
+is saturated by the full held input, and its outputs leave charge on the DAC
+gates through Cgd. When FLIP swapped the DAC gates between the top plates,
+that charge went to the other plate: the DAC read 253.3 mV against 255.7 mV
+for the same step with FLIP low (0.5 LSB). A 3.7 ns equalisation of the
+preamplifier outputs now follows each strobe, FLIP reaches the crossbar
+2.8 ns after the edge, inside it, and the CDAC delays C6 to 3.9 ns, after the
+swap. The two steps then agree within 0.15 mV and -0.1 V reads 106. Two
+attempts on the way did not work: delaying C6 alone changed nothing, and the
+equaliser with FLIP delayed but C6 not made it worse (7.7 mV), because a DAC
+gate that changes plates after the step carries its Cgs times the step across.
+
+**Preamplifier time constant.** The equaliser adds load to the outputs, and
+the time constant is 5.07 ns against the 5 ns budget (preamp bench, tt). The
+residue at the strobe after a full-scale step is 0.03 mV, because the
+equaliser clears the outputs at every clock edge. The preamp bench strobes
+LATCH where the residue steps, as the converter does.
+
+**Power-down leakage.** 0.59 uA at ff_hot against 0.5 uA (pd bench). Split by
+block in a hand run: sampler 0.107, CDAC 0.202, comparator 0.278 and bias
+0.001 uA, all subthreshold leakage of switch drivers and switches. In the
+comparator the bleeder bias node floats up towards VDDA - |Vt| in power-down
+rather than being pulled to VDDA. Not fixed in the first cut.
+
 ## Sampler and CDAC
 
 **DAC step of 8.5 mV instead of 270 mV.** Internal nodes named rh, rl and flip
@@ -93,6 +119,15 @@ uses one top (trim_station) that holds both.
 
 ## Benches
 
+**Power bench stopped with "timestep too small".** With the logic as
+standard-cell transistors the run stopped at the REFP pin during the wake,
+at reltol 1e-3 and 1e-4 alike, with a 2 ns output step. It runs with a 0.5 ns
+output step.
+
+**Two sources on one node.** The first trim_macro deck named the tester's
+trim outputs like the harness's own trim sources, so two voltage sources
+drove each node and the matrix was singular at the first time point.
+
 **Comparisons read as redirects.** In an ngspice control block, `>` is an
 output redirect, so `let code = (v(trim4) > 0.6)` failed with "ambiguous
 output redirect". The offset bench uses `gt`.
@@ -104,3 +139,18 @@ bench reads tester_code.
 **Verilator benches failed in a fresh clone.** Verilator does not make a
 missing parent of its -Mdir, and build/verilator only existed in the working
 tree. The logic test makes the folder first.
+
+**Offset bench ramp too narrow at large residues.** One sample of 16 (trim
+code 20) had its transition at -0.5 V input 8.2 mV off at 0 C and 1.08 V,
+beyond the +-8 mV ramp, and the bench stopped. The large-residue ramps now
+span +-16 mV; the zero-residue ramp keeps +-8 mV in 0.4 mV steps.
+
+**Preamplifier residue at ss_cold.** 4.47 mV at the strobe after a
+full-scale step, against 0.47 mV (preamp bench). The output time constant is
+8.0 ns at ss_cold, and the output has not recovered from saturation 23 ns
+after the step, although the equaliser pulse (4.3 ns) and the crossbar swap
+(2.1 ns after it starts) keep their order there. Not fixed in the first cut.
+
+**Hold-to-DAC common mode at ff_hot.** 1.51 mV against 0.5 mV (sampling
+bench), against 0.38 mV at tt: the hold nodes and the top plates leak apart
+at 85 C. Not fixed in the first cut.
