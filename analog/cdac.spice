@@ -52,7 +52,7 @@ xmp Y A VDDA VDDA sg13_lv_pmos w=0.3u l=1u ng=1
 xmn Y A VSSA VSSA sg13_lv_nmos w=0.3u l=1u ng=1
 .ends cdac_slow_inv
 
-.subckt cdac VDDA VSSA REFP REFM VCM FLIP DACRST SEL_RH6 SEL_RH5 SEL_RH4 SEL_RH3 SEL_RH2 SEL_RH1 SEL_RH0 SEL_RL6 SEL_RL5 SEL_RL4 SEL_RL3 SEL_RL2 SEL_RL1 SEL_RL0 DACP DACN
+.subckt cdac VDDA VSSA REFP REFM VCM VINP VINN EN FLIP DACRST SEL_RH6 SEL_RH5 SEL_RH4 SEL_RH3 SEL_RH2 SEL_RH1 SEL_RH0 SEL_RL6 SEL_RL5 SEL_RL4 SEL_RL3 SEL_RL2 SEL_RL1 SEL_RL0 DACP DACN
 
 * One cap_cmim a bit, its square side solved so that the kit model gives
 * exactly 2^k units (area 1.5 fF/um2 plus 40 aF/um of perimeter). Eight

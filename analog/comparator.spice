@@ -52,7 +52,7 @@ xcrossb INB GATEA CROSS STRAIGHT VDDA VSSA comparator_tg
 xsink D NBIAS VSSA VSSA sg13_lv_nmos w=0.15u l=6.55u ng=1
 .ends comparator_trim_unit
 
-.subckt comparator VDDA VSSA INP INN DACP DACN FLIP LATCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP
+.subckt comparator VDDA VSSA INP INN DACP DACN FLIP LATCH TEST EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP
 
 * input interchange
 * FLIP reaches the DAC crossbar through two slow stages (2.8 ns at tt), so

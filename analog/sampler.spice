@@ -1,6 +1,6 @@
 * Bottom-plate input sampler, flipped around onto the hold nodes
 
-.subckt sampler VDDA VSSA VINP VINN VCM SAMPLE HOLDP HOLDN
+.subckt sampler VDDA VSSA VINP VINN VCM SAMPLE EN HOLDP HOLDN
 
 * Cs is built from the same eight cap_cmim shapes as one CDAC half, so it
 * equals the CDAC total at every capacitor corner and not only at typical.

@@ -1,18 +1,18 @@
 * sar_core: analog top of the SAR ADC macro
 
-.subckt sar_core VDDA VSSA VINP VINN REFP REFM VCM IBIAS EN
+.subckt sar_core VDDA VSSA VINP VINN REFP REFM VCM IBIAS EN TEST
 + SAMPLE DACRST FLIP LATCH
 + SEL_RH6 SEL_RH5 SEL_RH4 SEL_RH3 SEL_RH2 SEL_RH1 SEL_RH0
 + SEL_RL6 SEL_RL5 SEL_RL4 SEL_RL3 SEL_RL2 SEL_RL1 SEL_RL0
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
 
 * blocks
-xsampler VDDA VSSA VINP VINN VCM SAMPLE HOLDP HOLDN sampler
-xcdac VDDA VSSA REFP REFM VCM FLIP DACRST
+xsampler VDDA VSSA VINP VINN VCM SAMPLE EN HOLDP HOLDN sampler
+xcdac VDDA VSSA REFP REFM VCM VINP VINN EN FLIP DACRST
 + SEL_RH6 SEL_RH5 SEL_RH4 SEL_RH3 SEL_RH2 SEL_RH1 SEL_RH0
 + SEL_RL6 SEL_RL5 SEL_RL4 SEL_RL3 SEL_RL2 SEL_RL1 SEL_RL0 DACP DACN cdac
 * the flipped-around sampler inverts, so HOLDN carries +vin and drives the positive input
-xcomparator VDDA VSSA HOLDN HOLDP DACP DACN FLIP LATCH
+xcomparator VDDA VSSA HOLDN HOLDP DACP DACN FLIP LATCH TEST EN
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP comparator
 xbias VDDA VSSA IBIAS EN NBIAS bias
 

@@ -5,13 +5,13 @@
 * Analog core with the logic's receivers and control drivers. Ports after the
 * macro pins face the logic: its clock and decision inputs, then the register
 * outputs that the drivers buffer.
-.subckt sar_front VDDA VSSA VDDD VSSD VINP VINN REFP REFM VCM IBIAS CLK EN
+.subckt sar_front VDDA VSSA VDDD VSSD VINP VINN REFP REFM VCM IBIAS CLK EN TEST
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 clk_r cmp_r
 + sample_q dacrst_q flip_q latch_q
 + rh6_q rh5_q rh4_q rh3_q rh2_q rh1_q rh0_q
 + rl6_q rl5_q rl4_q rl3_q rl2_q rl1_q rl0_q
 
-xcore VDDA VSSA VINP VINN REFP REFM VCM IBIAS EN
+xcore VDDA VSSA VINP VINN REFP REFM VCM IBIAS EN TEST
 + SAMPLE DACRST FLIP LATCH
 + SEL_RH6 SEL_RH5 SEL_RH4 SEL_RH3 SEL_RH2 SEL_RH1 SEL_RH0
 + SEL_RL6 SEL_RL5 SEL_RL4 SEL_RL3 SEL_RL2 SEL_RL1 SEL_RL0
@@ -50,7 +50,7 @@ xdrl0 SEL_RL0 rl0_q VDDD VSSD sg13g2_buf_1
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID DTEST
 
-xfront VDDA VSSA VDDD VSSD VINP VINN REFP REFM VCM IBIAS CLK EN
+xfront VDDA VSSA VDDD VSSD VINP VINN REFP REFM VCM IBIAS CLK EN TEST
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 clk_r cmp_r
 + sample_q dacrst_q flip_q latch_q
 + rh6_q rh5_q rh4_q rh3_q rh2_q rh1_q rh0_q

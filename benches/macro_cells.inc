@@ -8,7 +8,7 @@
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DVALID DTEST
 
-xfront VDDA VSSA VDDD VSSD VINP VINN REFP REFM VCM IBIAS CLK EN
+xfront VDDA VSSA VDDD VSSD VINP VINN REFP REFM VCM IBIAS CLK EN TEST
 + TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 clk_r cmp_r
 + sample_q dacrst_q flip_q latch_q
 + rh6_q rh5_q rh4_q rh3_q rh2_q rh1_q rh0_q

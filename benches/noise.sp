@@ -38,7 +38,7 @@ rt2 t2_src t2 100
 rt1 t1_src t1 100
 rt0 t0_src t0 100
 
-xdut vdda 0 inp inn dacp dacn flip latch t4 t3 t2 t1 t0 nbias cmp comparator
+xdut vdda 0 inp inn dacp dacn flip latch 0 en t4 t3 t2 t1 t0 nbias cmp comparator
 xload cmp_load cmp vdda 0 sg13g2_inv_1
 ccmp cmp 0 5f
 

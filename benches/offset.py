@@ -52,7 +52,7 @@ xvcm VCM bench_ref value={{vcm}}
 xibias VBENCH IBIAS bench_ibias
 ven EN 0 {{vdd}}
 xbias VDDA 0 IBIAS EN NBIAS bias
-xcmp VDDA 0 INP INN DACP DACN FLIP LATCH TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP comparator
+xcmp VDDA 0 INP INN DACP DACN FLIP LATCH 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP comparator
 xload cmp_r CMP VDDA 0 sg13g2_buf_1
 * comparator inputs: 1 pF nodes, as the hold nodes and top plates are
 rinp srcinp INP 2k

@@ -55,8 +55,8 @@ rsel_rl1 0 sel_rl1 100
 rsel_rl0 0 sel_rl0 100
 
 * blocks
-xsamp vdda 0 vinp vinn vcm sample holdp holdn sampler
-xdac vdda 0 refp refm vcm flip dacrst sel_rh6 sel_rh5 sel_rh4 sel_rh3 sel_rh2 sel_rh1 sel_rh0
+xsamp vdda 0 vinp vinn vcm sample vdda holdp holdn sampler
+xdac vdda 0 refp refm vcm vinp vinn vdda flip dacrst sel_rh6 sel_rh5 sel_rh4 sel_rh3 sel_rh2 sel_rh1 sel_rh0
 + sel_rl6 sel_rl5 sel_rl4 sel_rl3 sel_rl2 sel_rl1 sel_rl0 dacp dacn cdac
 
 * preamplifier stand-ins

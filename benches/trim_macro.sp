@@ -14,7 +14,7 @@ trim_macro: production trim on the whole macro, TEST entered mid-conversion
 .include macro.inc
 vhalf half 0 pwl(0 0.2 {ttest} 0.2 {ttest + 1e-9} 0)
 
-xfront VDDA 0 VDDD 0 VINP VINN REFP REFM VCM IBIAS CLK EN
+xfront VDDA 0 VDDD 0 VINP VINN REFP REFM VCM IBIAS CLK EN TESTT
 + TRIMT4 TRIMT3 TRIMT2 TRIMT1 TRIMT0 clk_r cmp_r
 + sample_q dacrst_q flip_q latch_q
 + rh6_q rh5_q rh4_q rh3_q rh2_q rh1_q rh0_q
@@ -40,6 +40,7 @@ aout [sample_d dacrst_d flip_d latch_d
 +  q7 q6 q5 q4 q3 q2 q1 q0 valid dtest_out
 +  test_out tester4 tester3 tester2 tester1 tester0 done] station_out
 .model station_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+rtestt test_out TESTT 100
 rtrimt4 tester4 TRIMT4 100
 rtrimt3 tester3 TRIMT3 100
 rtrimt2 tester2 TRIMT2 100
