@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl netlist test test-measure test-logic signoff clean
+.PHONY: all rtl netlist layout test test-measure test-logic test-layout signoff converter-cm crossings clean
 
-all: rtl netlist
+all: rtl netlist layout
 
 rtl:
 	$(MAKE) -f rtl/Makefile rtl
@@ -14,7 +14,18 @@ rtl:
 netlist:
 	$(MAKE) -f rtl/Makefile netlist
 
-test: all test-measure test-logic signoff
+test: all test-measure test-logic test-layout signoff
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.py analog/comparator.spice
+	$(KLAYOUT_PYTHON) layout/comparator.py $@
+
+# rules.py exits 1 on any LU.b or wide-metal violation, 2 on a missing or unreadable GDS
+test-layout: layout
+	$(PYTHON) layout/rules.py build/layout/comparator.gds
 
 test-measure:
 	$(PYTHON) -m pytest -q tests
@@ -24,7 +35,16 @@ test-logic: rtl
 
 # SIGNOFF FAIL exits 1 and stops make; SIGNOFF OPEN lists what stands in signoff/pending
 signoff: all
+	$(SIGNOFF) run signoff/comparator.toml
 	$(SIGNOFF) run signoff/sar_adc.toml
+
+# Twelve codes at tt with the input common mode 25 mV above VCM, outside CI
+converter-cm: all
+	$(SIGNOFF) sim signoff/sar_adc.toml converter --corner tt --at cm_offset=0.025 --out build/sim/converter_cm
+
+# Block benches at the crossings of the supply, temperature and passive ranges, outside CI
+crossings: all
+	$(SIGNOFF) sim benches/crossings.toml sampling latch preamp --corner ss_cold_high,ff_hot_low,tt_wcs,tt_bcs --out build/sim/crossings
 
 clean:
 	rm -rf build

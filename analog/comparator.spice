@@ -13,6 +13,12 @@ xmp2 Y mid VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 xmn2 Y mid VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 .ends comparator_buf
 
+* crossbar gate driver
+.subckt comparator_drive A Y VDDA VSSA
+xmp Y A VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2
+xmn Y A VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
+.ends comparator_drive
+
 * delay stage, long channels
 .subckt comparator_slow_inv A Y VDDA VSSA
 xmp Y A VDDA VDDA sg13_lv_pmos w=0.3u l=1.5u ng=1
@@ -34,13 +40,15 @@ xmnb Y B VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends comparator_nor2
 
 .subckt comparator_tg A B ON OFF VDDA VSSA
-xmn A ON B VSSA sg13_lv_nmos w=1u l=0.13u ng=1
-xmp A OFF B VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xmn A ON B VSSA sg13_lv_nmos w=12u l=0.13u ng=6
+xmp A OFF B VDDA sg13_lv_pmos w=24u l=0.13u ng=12
 .ends comparator_tg
 
 * Both the DAC and the held inputs pass through this crossbar, so each pin
 * sees one conducting and one open switch and the four gates see the same
-* series resistance. The held-input copy is tied straight.
+* series resistance. The held-input copy is tied straight. The switches are
+* wide because each drives a 96 um^2 gate, and at ss_cold a 1 um switch left
+* the gate settling with a 9 ns time constant behind the preamplifier's own.
 .subckt comparator_interchange INA INB CROSS STRAIGHT GATEA GATEB VDDA VSSA
 xstraighta INA GATEA STRAIGHT CROSS VDDA VSSA comparator_tg
 xstraightb INB GATEB STRAIGHT CROSS VDDA VSSA comparator_tg
@@ -49,7 +57,7 @@ xcrossb INB GATEA CROSS STRAIGHT VDDA VSSA comparator_tg
 .ends comparator_interchange
 
 .subckt comparator_trim_unit D NBIAS VSSA
-xsink D NBIAS VSSA VSSA sg13_lv_nmos w=0.15u l=6.55u ng=1
+xsink D NBIAS VSSA VSSA sg13_lv_nmos w=0.15u l=3.43u ng=1
 .ends comparator_trim_unit
 
 .subckt comparator VDDA VSSA INP INN DACP DACN FLIP LATCH TEST EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP
@@ -59,22 +67,24 @@ xsink D NBIAS VSSA VSSA sg13_lv_nmos w=0.15u l=6.55u ng=1
 * the swap falls inside the output equalisation that follows each strobe and
 * ahead of the C6 step, which the CDAC delays by 3.9 ns.
 xflipd1 FLIP flipd VDDA VSSA comparator_slow_inv
-xflipd2 flipd flip_late VDDA VSSA comparator_slow_inv
-xflipl flip_late flipb VDDA VSSA comparator_inv
+xflipd2 flipd flipd2 VDDA VSSA comparator_slow_inv
+xflipl flipd2 flipb VDDA VSSA comparator_drive
+xflipr flipb flip_late VDDA VSSA comparator_drive
 xswhold INP INN VSSA VDDA gate_inp gate_inn VDDA VSSA comparator_interchange
 xswdac DACN DACP flip_late flipb gate_dacl gate_dacr VDDA VSSA comparator_interchange
 
 * Preamplifier. Left carries INP and the DAC gate that is DACN when FLIP is
 * low, so outl falls below outr when (INP - INN) > (DACP - DACN).
-* The inputs run at an inversion coefficient near 2 (W/L = 8/3, 24 um^2)
-* rather than deep weak inversion. That widens the four-device tanh enough
-* that the trim steps at codes 0 and 31 are about 2% above the middle step.
-xminp outl gate_inp cs VSSA sg13_lv_nmos w=8u l=3u ng=2
-xminn outr gate_inn cs VSSA sg13_lv_nmos w=8u l=3u ng=2
-xmdacl outl gate_dacl cs VSSA sg13_lv_nmos w=8u l=3u ng=2
-xmdacr outr gate_dacr cs VSSA sg13_lv_nmos w=8u l=3u ng=2
+* The inputs are 96 um^2 each, for a worst |d| near 2 mV over the mismatch
+* samples. They run at an inversion coefficient near 2 (W/L = 8/3) rather than
+* deep weak inversion, which widens the four-device tanh enough that the trim
+* steps at codes 0 and 31 stay within 2% of the middle step.
+xminp outl gate_inp cs VSSA sg13_lv_nmos w=16u l=6u ng=2
+xminn outr gate_inn cs VSSA sg13_lv_nmos w=16u l=6u ng=2
+xmdacl outl gate_dacl cs VSSA sg13_lv_nmos w=16u l=6u ng=2
+xmdacr outr gate_dacr cs VSSA sg13_lv_nmos w=16u l=6u ng=2
 
-* tail, 12 copies of the bias reference
+* tail, 24 copies of the bias reference
 xmtail1 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmtail2 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmtail3 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
@@ -87,20 +97,41 @@ xmtail9 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmtail10 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmtail11 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmtail12 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail13 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail14 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail15 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail16 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail17 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail18 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail19 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail20 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail21 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail22 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail23 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail24 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+
+* supply header
+* The loads and bleeders run from vddp, which a header opens in power-down.
+* With NBIAS low the 24 tail copies still leaked 0.3 uA at ff_hot through the
+* loads and the input devices.
+xenb EN enb VDDA VSSA comparator_inv
+xmheader vddp enb VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=2
 
 * loads, cross-coupled W2 = 0.8 W1 as 4 of the same 5 fingers
-xmdiodel outl outl VDDA VDDA sg13_lv_pmos w=0.75u l=0.3u ng=5
-xmdioder outr outr VDDA VDDA sg13_lv_pmos w=0.75u l=0.3u ng=5
-xmcrossl outl outr VDDA VDDA sg13_lv_pmos w=0.6u l=0.3u ng=4
-xmcrossr outr outl VDDA VDDA sg13_lv_pmos w=0.6u l=0.3u ng=4
+xmdiodel outl outl vddp VDDA sg13_lv_pmos w=1.5u l=0.3u ng=5
+xmdioder outr outr vddp VDDA sg13_lv_pmos w=1.5u l=0.3u ng=5
+xmcrossl outl outr vddp VDDA sg13_lv_pmos w=1.2u l=0.3u ng=4
+xmcrossr outr outl vddp VDDA sg13_lv_pmos w=1.2u l=0.3u ng=4
 
 * Bleeders carry about 90% of each side's current so that the loads run at
-* 0.4 uA. That sets the gain near 10 with small load devices, which keeps the
-* output time constant under 5 ns.
+* 0.8 uA. That sets the gain near 10 with small load devices. In power-down
+* pbias is tied to vddp, the bleeders' own source, because it would otherwise
+* float to VDDA - |Vt| and leave them leaking.
 xmbleedref pbias NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
-xmbleeddiode pbias pbias VDDA VDDA sg13_lv_pmos w=0.5u l=2u ng=1
-xmbleedl outl pbias VDDA VDDA sg13_lv_pmos w=2.7u l=2u ng=5
-xmbleedr outr pbias VDDA VDDA sg13_lv_pmos w=2.7u l=2u ng=5
+xmbleeddiode pbias pbias vddp VDDA sg13_lv_pmos w=0.5u l=2u ng=1
+xmbleedoff pbias EN vddp VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmbleedl outl pbias vddp VDDA sg13_lv_pmos w=5.4u l=2u ng=5
+xmbleedr outr pbias vddp VDDA sg13_lv_pmos w=5.4u l=2u ng=5
 
 * trim DAC
 * A set bit steers its units to outr, which raises the threshold.
@@ -154,6 +185,16 @@ xu2_4 unit2 NBIAS VSSA comparator_trim_unit
 xu1_1 unit1 NBIAS VSSA comparator_trim_unit
 xu1_2 unit1 NBIAS VSSA comparator_trim_unit
 xu0_1 unit0 NBIAS VSSA comparator_trim_unit
+
+* test-mode half step
+* One more unit goes to outl while TEST is high, which lowers the threshold
+* by half a step, so the production search ends within half a step of zero.
+* With TEST low it is steered to VDDA and keeps running, so entering test
+* mode moves no bias.
+xtestb TEST testb VDDA VSSA comparator_inv
+xsteerhalf outl TEST unithalf VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
+xsteerhalfoff VDDA testb unithalf VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
+xuhalf unithalf NBIAS VSSA comparator_trim_unit
 
 * output equaliser
 * A pulse of about 3.7 ns after LATCH falls shorts outl to outr. The DAC

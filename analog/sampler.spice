@@ -4,8 +4,9 @@
 
 * Cs is built from the same eight cap_cmim shapes as one CDAC half, so it
 * equals the CDAC total at every capacitor corner and not only at typical.
-.param unit_cap=8.1624e-15
-.param side0=2.28u
+.param unit_side=3.1
+.param unit_cap={(1.5*unit_side*unit_side+0.16*unit_side)*1e-15}
+.param side0={unit_side*1u}
 .param side1={(-0.16+sqrt(0.0256+6*2*unit_cap*1e15))/3*1u}
 .param side2={(-0.16+sqrt(0.0256+6*4*unit_cap*1e15))/3*1u}
 .param side3={(-0.16+sqrt(0.0256+6*8*unit_cap*1e15))/3*1u}
@@ -13,15 +14,32 @@
 .param side5={(-0.16+sqrt(0.0256+6*32*unit_cap*1e15))/3*1u}
 .param side6={(-0.16+sqrt(0.0256+6*64*unit_cap*1e15))/3*1u}
 
-* hold switch driver, identical to the CDAC top-plate reset driver
-xhdp1 hold_b SAMPLE VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=1
-xhdn1 hold_b SAMPLE VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1
-xhdp2 hold hold_b VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-xhdn2 hold hold_b VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+* power-down gating
+* EN enters the first stage of the hold driver and of the delay chain, so
+* power-down looks like holding. Every later output that idles low there
+* has its PMOS behind a header, and every one that idles high has its NMOS
+* behind a footer. Only edges that start tracking pass through them, so the
+* sampling edge is as fast as without. The headers and footers are small
+* long devices, because a thin-oxide NMOS leaks about 10 nA/um at ff_hot
+* whatever its length. Tracking then starts some nanoseconds late, which
+* the 250 ns tracking phase absorbs.
+xenp en_b EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
+xenn en_b EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1
+
+* hold switch driver, NAND(SAMPLE, EN), identical to the CDAC top-plate reset driver
+xhdp1 hold_b SAMPLE VDDA VDDA sg13_lv_pmos w=16u l=0.13u ng=4
+xhdpe hold_b EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xhdn1 hold_b SAMPLE hold_foot VSSA sg13_lv_nmos w=12u l=0.13u ng=2
+xhdf hold_foot EN VSSA VSSA sg13_lv_nmos w=0.5u l=1u ng=1
+xhdh hold_head en_b VDDA VDDA sg13_lv_pmos w=1u l=0.5u ng=1
+xhdp2 hold hold_b hold_head VDDA sg13_lv_pmos w=3u l=0.13u ng=1
+xhdn2 hold hold_b VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * delay chain
 xdp1 s1_b SAMPLE VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-xdn1 s1_b SAMPLE VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xdpe s1_b EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
+xdn1 s1_b SAMPLE s1_foot VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+xdne s1_foot EN VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 xdp2 s2 s1_b VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xdn2 s2 s1_b VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 xdp3 s3_b s2 VDDA VDDA sg13_lv_pmos w=1u l=0.4u ng=1
@@ -34,48 +52,52 @@ xdp6 s6 s5_b VDDA VDDA sg13_lv_pmos w=1u l=0.4u ng=1
 xdn6 s6 s5_b VSSA VSSA sg13_lv_nmos w=0.5u l=0.4u ng=1
 
 * plate-to-VCM phase, NOR(s2, track)
-xpnp1 pnor_mid s2 VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-xpnp2 plate track pnor_mid VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-xpnn1 plate s2 VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
-xpnn2 plate track VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
-xpip plate_b plate VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
-xpin plate_b plate VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
+xpnp1 pnor_mid s2 VDDA VDDA sg13_lv_pmos w=3u l=0.13u ng=1
+xpnp2 plate track pnor_mid VDDA sg13_lv_pmos w=3u l=0.13u ng=1
+xpnn1 plate s2 plate_foot VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1
+xpnn2 plate track plate_foot VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1
+xpnf plate_foot EN VSSA VSSA sg13_lv_nmos w=1u l=0.5u ng=1
+xpih plate_head en_b VDDA VDDA sg13_lv_pmos w=1u l=0.5u ng=1
+xpip plate_b plate plate_head VDDA sg13_lv_pmos w=6u l=0.13u ng=1
+xpin plate_b plate VSSA VSSA sg13_lv_nmos w=3u l=0.13u ng=1
 
 * track phase, AND(s6, plate_b)
 * The input TG must not start to open before the hold switch is off, or its
 * signal-dependent charge reaches the hold node. The four long stages put
 * the input TG edge about 0.45 ns after the hold edge at tt.
-xtap1 track_nand s6 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-xtap2 track_nand plate_b VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
-xtan1 track_nand s6 tnand_mid VSSA sg13_lv_nmos w=1u l=0.13u ng=1
-xtan2 tnand_mid plate_b VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
-xtip1 track track_nand VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2
-xtin1 track track_nand VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1
-xtip2 track_b track VDDA VDDA sg13_lv_pmos w=12u l=0.13u ng=3
-xtin2 track_b track VSSA VSSA sg13_lv_nmos w=6u l=0.13u ng=2
+xtap1 track_nand s6 VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xtap2 track_nand plate_b VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xtan1 track_nand s6 tnand_mid VSSA sg13_lv_nmos w=2u l=0.13u ng=1
+xtan2 tnand_mid plate_b VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
+xtih track_head en_b VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1
+xtip1 track track_nand track_head VDDA sg13_lv_pmos w=16u l=0.13u ng=4
+xtin1 track track_nand VSSA VSSA sg13_lv_nmos w=8u l=0.13u ng=2
+xtip2 track_b track VDDA VDDA sg13_lv_pmos w=24u l=0.13u ng=6
+xtin2 track_b track track_foot VSSA sg13_lv_nmos w=16u l=0.13u ng=4
+xtif track_foot EN VSSA VSSA sg13_lv_nmos w=0.5u l=1u ng=1
 
 * input switches
 * The PMOS well follows the input, which cuts its threshold near mid-rail
 * at ss and 1.08 V. The well-to-plate junction can only forward-bias while
 * the plate is driven to VCM, so no held charge is lost through it.
-xinp_n VINP track platep VSSA sg13_lv_nmos w=20u l=0.13u ng=4
-xinp_p VINP track_b platep VINP sg13_lv_pmos w=40u l=0.13u ng=8
-xinn_n VINN track platen VSSA sg13_lv_nmos w=20u l=0.13u ng=4
-xinn_p VINN track_b platen VINN sg13_lv_pmos w=40u l=0.13u ng=8
+xinp_n VINP track platep VSSA sg13_lv_nmos w=40u l=0.13u ng=10
+xinp_p VINP track_b platep VINP sg13_lv_pmos w=80u l=0.13u ng=20
+xinn_n VINN track platen VSSA sg13_lv_nmos w=40u l=0.13u ng=10
+xinn_p VINN track_b platen VINN sg13_lv_pmos w=80u l=0.13u ng=20
 
 * plate-to-VCM switches
-xplp_n platep plate VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1
-xplp_p platep plate_b VCM VDDA sg13_lv_pmos w=8u l=0.13u ng=2
-xpln_n platen plate VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1
-xpln_p platen plate_b VCM VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+xplp_n platep plate VCM VSSA sg13_lv_nmos w=6u l=0.13u ng=2
+xplp_p platep plate_b VCM VDDA sg13_lv_pmos w=12u l=0.13u ng=3
+xpln_n platen plate VCM VSSA sg13_lv_nmos w=6u l=0.13u ng=2
+xpln_p platen plate_b VCM VDDA sg13_lv_pmos w=12u l=0.13u ng=3
 
 * hold switches, identical to the CDAC top-plate reset
 * The PMOS well stays on VDDA. Tied to VCM it cut the threshold, but the
 * well junction then leaked 1.3 mV/us off a hold node at 0.83 V at ff_hot.
-xhsp_n HOLDP hold VCM VSSA sg13_lv_nmos w=8u l=0.13u ng=2
-xhsp_p HOLDP hold_b VCM VDDA sg13_lv_pmos w=48u l=0.13u ng=8
-xhsn_n HOLDN hold VCM VSSA sg13_lv_nmos w=8u l=0.13u ng=2
-xhsn_p HOLDN hold_b VCM VDDA sg13_lv_pmos w=48u l=0.13u ng=8
+xhsp_n HOLDP hold VCM VSSA sg13_lv_nmos w=16u l=0.13u ng=4
+xhsp_p HOLDP hold_b VCM VDDA sg13_lv_pmos w=96u l=0.13u ng=16
+xhsn_n HOLDN hold VCM VSSA sg13_lv_nmos w=16u l=0.13u ng=4
+xhsn_p HOLDN hold_b VCM VDDA sg13_lv_pmos w=96u l=0.13u ng=16
 
 * sampling capacitor, P side
 xcsp6 HOLDP platep cap_cmim w={side6} l={side6} mm_ok=1
@@ -100,10 +122,10 @@ xcsnt HOLDN platen cap_cmim w={side0} l={side0} mm_ok=1
 * plate parasitics (estimates until extraction)
 * Hold node as the CDAC top plate: 30 fF of routing over the array and to
 * the preamplifier. Input plate: MIM bottom plate to substrate at 1.2% of
-* the capacitor, 1 fF a capacitor for its strap, and 5 fF to the input TG.
+* the capacitor, 1 fF a capacitor for its strap, and 8 fF to the input TG.
 cpar_holdp HOLDP VSSA 30f
 cpar_holdn HOLDN VSSA 30f
-cpar_platep platep VSSA 25.5f
-cpar_platen platen VSSA 25.5f
+cpar_platep platep VSSA {0.012*128*unit_cap + 8f + 8f}
+cpar_platen platen VSSA {0.012*128*unit_cap + 8f + 8f}
 
 .ends sampler

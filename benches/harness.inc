@@ -15,9 +15,10 @@ xrefm REFM bench_ref value={vrefm}
 xvcm VCM bench_ref value={vcm}
 xibias VBENCH IBIAS bench_ibias
 
-* inputs through 500 ohm
-bsrcp srcp 0 v={vcm} + v(half)
-bsrcn srcn 0 v={vcm} - v(half)
+* inputs through 500 ohm, cm_offset above VCM
+.param cm_offset=0
+bsrcp srcp 0 v={vcm + cm_offset} + v(half)
+bsrcn srcn 0 v={vcm + cm_offset} - v(half)
 rinp srcp VINP 500
 rinn srcn VINN 500
 

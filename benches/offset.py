@@ -14,14 +14,29 @@ PERIOD = 62.5e-9
 # measurement segments: (name, hold differential, physical DAC differential,
 # FLIP, ramp span). The two large-residue segments put each pair 0.45 V apart,
 # as the hold nodes and top plates are near a transition at +-0.5 V input
-# after the attenuation. Their span is twice as wide, because d adds to the
-# offset there (one sample reached -8 mV at 0 C).
+# after the attenuation. Their span is wider, because d adds to the offset
+# there.
 LARGE = 0.45
-SEGMENTS = [("zero", 0.0, 0.0, 0, 0.016), ("top", LARGE, LARGE, 0, 0.032),
-            ("bottom", -LARGE, LARGE, 1, 0.032)]
-START = 0.5e-6
-SETTLE = 0.1e-6
-RAMP_CYCLES = 40
+SEGMENTS = [("zero", 0.0, 0.0, 0, 0.010), ("top", LARGE, LARGE, 0, 0.014),
+            ("bottom", -LARGE, LARGE, 1, 0.014)]
+START = 0.1e-6
+SETTLE = 0.05e-6
+RAMP_CYCLES = 20
+
+# Tester timing for the bench: the production search (Votes decisions a bit)
+# with a shorter start and settling, compiled into the run folder. Both decks
+# start from the operating point rather than uic, so the bias has settled
+# before the first strobe.
+TESTER_START = 2
+TESTER_SETTLE = 1
+TESTER_VOTES = 7
+TESTER_CYCLES = TESTER_START + 5 * (TESTER_SETTLE + TESTER_VOTES) + 2
+
+# untrimmed thresholds at codes 15 and 16, at the trim condition, each ramp
+# centred on the threshold that the code found predicts
+UNTRIMMED_SPAN = 0.008
+UNTRIMMED_CYCLES = 16
+STEP_GUESS = 1.97e-3
 
 
 class BenchError(Exception):
@@ -39,8 +54,8 @@ def trim_header(text, temp=TRIM_TEMP, vdd=TRIM_VDD):
     return text
 
 
-def fixture(root):
-    """Comparator, bias and bench sources, in one order for both decks so that a
+def fixture(root, test="0"):
+    """Comparator, bias and bench sources, in one order for every deck so that a
     sample draws the same mismatch in each."""
     cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     return f"""
@@ -52,7 +67,7 @@ xvcm VCM bench_ref value={{vcm}}
 xibias VBENCH IBIAS bench_ibias
 ven EN 0 {{vdd}}
 xbias VDDA 0 IBIAS EN NBIAS bias
-xcmp VDDA 0 INP INN DACP DACN FLIP LATCH 0 EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP comparator
+xcmp VDDA 0 INP INN DACP DACN FLIP LATCH {test} EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP comparator
 xload cmp_r CMP VDDA 0 sg13g2_buf_1
 * comparator inputs: 1 pF nodes, as the hold nodes and top plates are
 rinp srcinp INP 2k
@@ -70,12 +85,28 @@ rlatch latchs LATCH 100
 """
 
 
-def trim_deck(header, netlist, root):
+def tester_build(folder, root):
+    """Compile the trim tester with the bench's timing into the run folder."""
+    target = os.path.join(folder, "trim_tester.vvp")
+    command = ["iverilog", "-g2012", "-s", "trim_tester",
+               f"-Ptrim_tester.StartWait={TESTER_START}", f"-Ptrim_tester.Settle={TESTER_SETTLE}",
+               f"-Ptrim_tester.Votes={TESTER_VOTES}", "-o", target, os.path.join(root, "tb/trim_tester.sv")]
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    except OSError as error:
+        raise BenchError(f"iverilog did not start: {error}") from None
+    if result.returncode != 0 or not os.path.isfile(target):
+        raise BenchError(f"iverilog failed on the trim tester: {result.stderr.strip()}")
+    return target
+
+
+def trim_deck(header, netlist, root, tester):
+    stop = TESTER_CYCLES * PERIOD
     return f"""offset bench: production trim at {TRIM_TEMP} C and {TRIM_VDD} V
 {header}
 .include {netlist}
 .options reltol=1e-4
-{fixture(root)}
+{fixture(root, "TEST")}
 * inputs shorted to the common mode
 vinp srcinp VCM 0
 vinn srcinn VCM 0
@@ -87,32 +118,35 @@ vflip FLIP 0 0
 ain [clks cmp_r] [clk_d dtest_d] to_logic
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 atester [clk_d dtest_d] [test_d t4_d t3_d t2_d t1_d t0_d done_d] tester
-.model tester d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/trim_tester_bench.vvp"] delay=10p
-aout [t4_d t3_d t2_d t1_d t0_d done_d] [trims4 trims3 trims2 trims1 trims0 done] to_pins
+.model tester d_cosim simulation="ivlng" sim_args=["{tester}"] delay=10p
+aout [test_d t4_d t3_d t2_d t1_d t0_d done_d] [tests trims4 trims3 trims2 trims1 trims0 done] to_pins
 .model to_pins dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
 rtrim4 trims4 TRIM4 100
 rtrim3 trims3 TRIM3 100
 rtrim2 trims2 TRIM2 100
 rtrim1 trims1 TRIM1 100
 rtrim0 trims0 TRIM0 100
+rtest tests TEST 100
 
 .control
 set num_threads=1
-save done TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-tran 2n 4.5u uic
+save done TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+tran 2n {stop:.6e}
 let last = length(time) - 1
 let done_v = v(done)[last]
+let test_v = v(TEST)[last]
 let code = 0
 let code = 16 * (v(TRIM4)[last] gt 0.6) + 8 * (v(TRIM3)[last] gt 0.6) + 4 * (v(TRIM2)[last] gt 0.6)
 let code = code + 2 * (v(TRIM1)[last] gt 0.6) + (v(TRIM0)[last] gt 0.6)
 echo "tester_done = $&done_v"
+echo "tester_test = $&test_v"
 echo "tester_code = $&code"
 .endc
 .end
 """
 
 
-def ramp_points(segments=SEGMENTS):
+def ramp_points(segments=SEGMENTS, cycles=RAMP_CYCLES):
     """PWL points of the four input sources: each segment settles at the low end of
     its ramp, then sweeps the hold differential up by its span."""
     points = {"inp": [], "inn": [], "dacp": [], "dacn": [], "flip": []}
@@ -120,7 +154,7 @@ def ramp_points(segments=SEGMENTS):
     start = 0.0
     for name, hold, dac, flip, span in segments:
         ramp_start = start + (START if not windows else SETTLE)
-        ramp_end = ramp_start + RAMP_CYCLES * PERIOD
+        ramp_end = ramp_start + cycles * PERIOD
         low, high = hold - span / 2, hold + span / 2
         for when, value in ((start, low), (ramp_start, low), (ramp_end, high)):
             points["inp"].append((when, value / 2))
@@ -139,11 +173,34 @@ def pwl(pairs, scale=""):
     return f"pwl({text})"
 
 
-def measure_deck(header, netlist, root, code):
-    points, _, stop = ramp_points()
-    bits = [(code >> bit) & 1 for bit in range(4, -1, -1)]
-    trims = "\n".join(f"vtrim{4 - i} TRIM{4 - i} 0 {{{bit} * vdd}}" for i, bit in enumerate(bits))
-    return f"""offset bench: trimmed comparator at the corner
+def trim_sources(codes, windows):
+    """TRIM pin sources: each window of the ramps gets its own code."""
+    if len(codes) == 1:
+        bits = [(codes[0] >> bit) & 1 for bit in range(5)]
+        return "\n".join(f"vtrim{bit} TRIM{bit} 0 {{{bits[bit]} * vdd}}" for bit in range(4, -1, -1))
+    lines = []
+    for bit in range(4, -1, -1):
+        pairs = []
+        for code, window in zip(codes, windows):
+            level = (code >> bit) & 1
+            begin = window[1] - SETTLE
+            pairs += [(max(begin, 0.0), level), (window[2], level)]
+        lines.append(f"vtrim{bit} TRIM{bit} 0 {pwl(pairs, 'vdd * ')}")
+    return "\n".join(lines)
+
+
+def untrimmed_segments(code):
+    """Zero-input ramps at codes 15 and 16, centred where the code found puts them."""
+    guess = -(code - 15.5) * STEP_GUESS
+    return [("code15", guess - STEP_GUESS / 2, 0.0, 0, UNTRIMMED_SPAN),
+            ("code16", guess + STEP_GUESS / 2, 0.0, 0, UNTRIMMED_SPAN)]
+
+
+def measure_deck(header, netlist, root, code, segments=SEGMENTS, codes=None,
+                 title="trimmed comparator at the corner", record="offset.txt", cycles=RAMP_CYCLES):
+    points, windows, stop = ramp_points(segments, cycles)
+    trims = trim_sources(codes or [code], windows)
+    return f"""offset bench: {title}
 {header}
 .include {netlist}
 .options reltol=1e-4
@@ -159,12 +216,12 @@ vflip FLIP 0 {pwl(points["flip"], "vdd * ")}
 .control
 set num_threads=1
 save LATCH cmp_r INP INN DACP DACN
-tran 1n {stop:.6e} uic
+tran 1n {stop:.6e}
 let hold = v(INP) - v(INN)
 let dac = v(DACP) - v(DACN)
 set wr_singlescale
 set wr_vecnames
-wrdata offset.txt hold dac latch cmp_r
+wrdata {record} hold dac latch cmp_r
 .endc
 .end
 """
@@ -197,7 +254,7 @@ def trip(time, hold, cmp, latch, vdd, start, end, name=""):
     still holds it. The ramp must show exactly one change, from 0 to 1.
     """
     instants = [t for t in strobes(time, latch, vdd) if start <= t and t + PERIOD <= end]
-    if len(instants) < 10:
+    if len(instants) < 8:
         raise BenchError(f"{len(instants)} strobes in the window {start:.3g} to {end:.3g} s")
     decisions = []
     for t in instants:
@@ -232,17 +289,24 @@ def read_columns(path, names):
     return columns
 
 
-def offsets(path, vdd):
-    """Trip offsets of the three segments and d, in volts."""
+def offsets(path, vdd, segments=SEGMENTS, cycles=RAMP_CYCLES):
+    """Trip offsets of the segments, and d where both large residues are there, in volts."""
     table = read_columns(path, ["time", "hold", "latch", "cmp_r"])
-    _, windows, _ = ramp_points()
+    _, windows, _ = ramp_points(segments, cycles)
     found = {}
     for name, start, end, hold, dac, flip, _ in windows:
         level = trip(table["time"], table["hold"], table["cmp_r"], table["latch"], vdd, start, end, name)
         # FLIP crosses the DAC inputs, so the threshold then sits at minus the physical DAC
         found[name] = level - (-dac if flip else dac)
-    found["d"] = 0.5 * (found["top"] - found["bottom"])
+    if "top" in found and "bottom" in found:
+        found["d"] = 0.5 * (found["top"] - found["bottom"])
     return found
+
+
+def untrimmed(path, vdd, code):
+    """Untrimmed offset: the mean of the thresholds at codes 15 and 16."""
+    found = offsets(path, vdd, untrimmed_segments(code), UNTRIMMED_CYCLES)
+    return 0.5 * (found["code15"] + found["code16"])
 
 
 # runs
@@ -280,10 +344,20 @@ def main():
     try:
         with open(header_path) as handle:
             header = handle.read()
-        log = run_ngspice(trim_deck(trim_header(header), netlist, root), folder, "trim")
+        tester = tester_build(folder, root)
+        trim_condition = trim_header(header)
+        log = run_ngspice(trim_deck(trim_condition, netlist, root, tester), folder, "trim")
         if printed(log, "tester_done") < TRIM_VDD / 2:
             raise BenchError("the trim tester did not finish")
+        if printed(log, "tester_test") < TRIM_VDD / 2:
+            raise BenchError("TEST was not high at the end of the trim")
         code = int(round(printed(log, "tester_code")))
+
+        run_ngspice(measure_deck(trim_condition, netlist, root, code, untrimmed_segments(code), [15, 16],
+                                 "untrimmed thresholds at the trim condition", "untrimmed.txt", UNTRIMMED_CYCLES),
+                    folder, "untrimmed")
+        start = untrimmed(os.path.join(folder, "untrimmed.txt"), TRIM_VDD, code)
+
         run_ngspice(measure_deck(header, netlist, root, code), folder, "measure")
         found = offsets(os.path.join(folder, "offset.txt"), vdd)
     except BenchError as error:
@@ -291,10 +365,12 @@ def main():
         return 1
     print(f"trim_code = {code}")
     print(f"trimmed_mv = {abs(found['zero']) * 1e3:.4f}")
-    print(f"signed_mv = {found['zero'] * 1e3:.4f}")
+    print(f"trimmed_signed_mv = {found['zero'] * 1e3:.4f}")
+    print(f"untrimmed_mv = {start * 1e3:.4f}")
     print(f"top_mv = {found['top'] * 1e3:.4f}")
     print(f"bottom_mv = {found['bottom'] * 1e3:.4f}")
-    print(f"d_mv = {found['d'] * 1e3:.4f}")
+    print(f"d_signed_mv = {found['d'] * 1e3:.4f}")
+    print(f"d_mv = {abs(found['d']) * 1e3:.4f}")
     return 0
 
 

@@ -4,13 +4,21 @@ sampling: sampler and CDAC, aperture, tracking, hold-to-DAC match and DAC settli
 .include ../analog/cdac.spice
 .include sources.inc
 
-* one preamplifier input: interchange TG of the reset switch size, then the
-* input device gate
-.subckt preamp_input_load IN VDD VSS SRC
-xtn IN VDD gate VSS sg13_lv_nmos w=8u l=0.13u ng=2
-xtp IN VSS gate VDD sg13_lv_pmos w=48u l=0.13u ng=8
-xin SRC gate SRC VSS sg13_lv_nmos w=4u l=6u ng=1
-.ends preamp_input_load
+* One preamplifier input pair: the comparator's interchange set straight
+* (12u/24u TGs as in the comparator, so each pin sees one conducting and one
+* open switch), then the two input device gates.
+.subckt preamp_pair_load INA INB VDD VSS SRC
+xsan INA VDD gatea VSS sg13_lv_nmos w=12u l=0.13u ng=6
+xsap INA VSS gatea VDD sg13_lv_pmos w=24u l=0.13u ng=12
+xsbn INB VDD gateb VSS sg13_lv_nmos w=12u l=0.13u ng=6
+xsbp INB VSS gateb VDD sg13_lv_pmos w=24u l=0.13u ng=12
+xcan INA VSS gateb VSS sg13_lv_nmos w=12u l=0.13u ng=6
+xcap INA VDD gateb VDD sg13_lv_pmos w=24u l=0.13u ng=12
+xcbn INB VSS gatea VSS sg13_lv_nmos w=12u l=0.13u ng=6
+xcbp INB VDD gatea VDD sg13_lv_pmos w=24u l=0.13u ng=12
+xina SRC gatea SRC VSS sg13_lv_nmos w=16u l=6u ng=2
+xinb SRC gateb SRC VSS sg13_lv_nmos w=16u l=6u ng=2
+.ends preamp_pair_load
 
 * supplies and references
 vdda vdda 0 {vdd}
@@ -22,11 +30,15 @@ xvcm vcm bench_ref value={vcm}
 * inputs through 500 ohm
 * Small steps at 0.3, 0.6 and 0.9 V time the tracking, then VCM for the
 * zero sample, 0.3 V differential for the gain, and a 4 mV/ns differential
-* ramp through the last sampling edge for the aperture.
-vinp_src inp_src 0 pwl(0 0.3 50n 0.3 50.1n 0.31 150n 0.31 151n 0.6 200n 0.6 200.1n 0.61
+* ramp through the last sampling edge for the aperture. Both inputs sit
+* cm_offset above these levels.
+.param cm_offset=0
+vcm_offset cm_shift 0 {cm_offset}
+vlevel level 0 pwl(0 0.3 50n 0.3 50.1n 0.31 150n 0.31 151n 0.6 200n 0.6 200.1n 0.61
 + 300n 0.61 301n 0.9 350n 0.9 350.1n 0.89 400n 0.89 401n 0.6 850n 0.6 851n 0.75
 + 1200n 0.75 1201n 0.4 1400n 0.4 1560n 0.72)
-evinn_src inn_src 0 vol={2*vcm - v(inp_src)}
+evinp_src inp_src 0 vol={v(level) + cm_offset}
+evinn_src inn_src 0 vol={2*vcm - v(level) + cm_offset}
 rinp inp_src vinp 500
 rinn inn_src vinn 500
 
@@ -60,19 +72,18 @@ xdac vdda 0 refp refm vcm vinp vinn vdda flip dacrst sel_rh6 sel_rh5 sel_rh4 sel
 + sel_rl6 sel_rl5 sel_rl4 sel_rl3 sel_rl2 sel_rl1 sel_rl0 dacp dacn cdac
 
 * preamplifier stand-ins
-xload_holdp holdp vdda 0 src45 preamp_input_load
-xload_holdn holdn vdda 0 src45 preamp_input_load
-xload_dacp dacp vdda 0 src45 preamp_input_load
-xload_dacn dacn vdda 0 src45 preamp_input_load
+xload_hold holdn holdp vdda 0 src45 preamp_pair_load
+xload_dac dacn dacp vdda 0 src45 preamp_pair_load
 
 .control
 set num_threads=1
-save v(sample) v(vcm) v(vinp) v(vinn) v(holdp) v(holdn) v(dacp) v(dacn) v(xsamp.platep)
-tran 20p 1560n 0 50p
+save v(sample) v(vcm) v(vinp) v(vinn) v(holdp) v(holdn) v(dacp) v(dacn) v(xsamp.platep) v(cm_shift)
+tran 20p 1560n 0 100p
 
 * tracking: 0.1 LSB (0.234 mV a side) settling of the input plate after a
 * 10 mV step at each level, divided by ln(10/0.234) = 3.75
-let plate = v(xsamp.platep)
+meas tran shift find v(cm_shift) at=1n
+let plate = v(xsamp.platep) - shift
 let late_low = (abs(plate - 0.31) gt 0.234m) and (time gt 50.05n) and (time lt 150n)
 let late_mid = (abs(plate - 0.61) gt 0.234m) and (time gt 200.05n) and (time lt 300n)
 let late_high = (abs(plate - 0.89) gt 0.234m) and (time gt 350.05n) and (time lt 400n)
@@ -100,6 +111,7 @@ let cm_diff_mv = ((holdp0 + holdn0)/2 - (dacp0 + dacn0)/2)*1e3
 let cm_match_mv = abs(cm_diff_mv)
 meas tran vcm0 find v(vcm) at=540n
 let hold_cm_mv = ((holdp0 + holdn0)/2 - vcm0)*1e3
+let cm_offset_mv = shift*1e3
 let hold_zero = holdp0 - holdn0
 let dac_zero = dacp0 - dacn0
 
@@ -150,6 +162,7 @@ echo "tracking_mid_ns = $&tau_mid_ns"
 echo "tracking_high_ns = $&tau_high_ns"
 echo "cm_diff_mv = $&cm_diff_mv"
 echo "cm_match_mv = $&cm_match_mv"
+echo "cm_offset_mv = $&cm_offset_mv"
 echo "hold_cm_mv = $&hold_cm_mv"
 echo "gain_ratio = $&gain_ratio"
 echo "hold_gain = $&hold_gain"

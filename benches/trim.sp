@@ -3,7 +3,7 @@ trim: input-referred offset of the comparator at every trim code
 .include ../analog/bias.spice
 .include sources.inc
 
-.param t4=0 t3=0 t2=0 t1=0 t0=0
+.param t4=0 t3=0 t2=0 t1=0 t0=0 test=0
 
 vsupply vdda 0 {vdd}
 xibias vdda ibias bench_ibias
@@ -39,8 +39,10 @@ rt3 t3_src t3 100
 rt2 t2_src t2 100
 rt1 t1_src t1 100
 rt0 t0_src t0 100
+vtest test_src 0 {test*vdd}
+rtest test_src test 100
 
-xdut vdda 0 inp inn dacp dacn flip latch 0 en t4 t3 t2 t1 t0 nbias cmp comparator
+xdut vdda 0 inp inn dacp dacn flip latch test en t4 t3 t2 t1 t0 nbias cmp comparator
 xload cmp_load cmp vdda 0 sg13g2_inv_1
 ccmp cmp 0 5f
 
@@ -77,6 +79,32 @@ end
 end
 end
 
+* half step of test mode, at codes 15 and 16
+let test_offset = vector(2)
+let k = 0
+foreach b4 0 1
+  alterparam test=1
+  alterparam t4=$b4
+  alterparam t3=1-$b4
+  alterparam t2=1-$b4
+  alterparam t1=1-$b4
+  alterparam t0=1-$b4
+  reset
+  let centre = (0.5*$b4 - 0.5)*2e-3
+  let start = centre - 5e-3
+  let stop = centre + 5e-3
+  dc vdiff $&start $&stop 20u
+  let vo = v(xdut.outr) - v(xdut.outl)
+  meas dc zero find v(diff) when vo=0
+  let test_offset[k] = 1000*zero
+  destroy
+  let k = k + 1
+end
+let half_low = offset[15] - test_offset[0]
+let half_high = offset[16] - test_offset[1]
+let half_step_mv = (half_low + half_high)/2
+let half_step_ratio = 2*half_step_mv/(offset[16] - offset[15])
+
 let untrimmed_mv = (offset[15] + offset[16])/2
 let range_low = abs(offset[0] - untrimmed_mv)
 let range_high = abs(offset[31] - untrimmed_mv)
@@ -100,6 +128,8 @@ echo "range_mv = $&range_mv"
 echo "step_mv = $&step_mv"
 echo "min_step_mv = $&min_step_mv"
 echo "untrimmed_mv = $&untrimmed_mv"
+echo "half_step_mv = $&half_step_mv"
+echo "half_step_ratio = $&half_step_ratio"
 let k = 0
 foreach name 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let value = offset[k]

@@ -1,12 +1,13 @@
 trim_macro: production trim on the whole macro, TEST entered mid-conversion
 
 * The controller and the trim tester run in one co-simulation (trim_station),
-* because ngspice takes one Icarus instance a run. TEST rises at clock 35,
-* in cycle 7 of the second conversion, after 0.4 V has been sampled. The
+* because ngspice takes one Icarus instance a run. TEST rises at clock 19,
+* in cycle 7 of the first conversion, after 0.4 V has been sampled. The
 * inputs are shorted to the common mode from then on. If TEST did not reset
 * the hold nodes, every vote would read the held 0.4 V and the search would
-* end at an end code.
-.param ten=100n trim=16 ttest={35 * 62.5e-9 + 10e-9}
+* end at an end code. The tester waits 8 clocks after TEST and 2 after each
+* trial code, because the bias is already up.
+.param ten=100n trim=16 ttest={19 * 62.5e-9 + 10e-9}
 * The votes only have to tell a trimmed comparator from a held 0.4 V, so the
 * whole macro runs at the default reltol, as in the converter decks.
 .options reltol=1e-3
@@ -47,7 +48,7 @@ rtrimt2 tester2 TRIMT2 100
 rtrimt1 tester1 TRIMT1 100
 rtrimt0 tester0 TRIMT0 100
 
-.tran 2n 8.5u uic
+.tran 2n 4.8u uic
 
 .control
 set num_threads=1

@@ -122,6 +122,77 @@ cover yet are listed in ``signoff/pending``.
        0.4 V (row trim_on_macro). The controller's testbench also enters TEST
        mid-conversion.
 
+A third reading, after the first cut's measurements, added Q1 to Q7. It was
+done the same way, by reading and calculating against the measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - Q1
+     - With 24 um^2 input devices the 16 fixed seeds give sigma(d) = 1.85 mV
+       and a worst d of 4.15 mV (sample 7, all four conditions). At a = 0.84
+       that is 1.05 LSB, and a sine over those thresholds gives 44.7 to
+       45.9 dB at that draw. R1 took the worst of 16 as 2 sigma and left out
+       the attenuation.
+     - serious
+     - Input devices of 96 um^2 (16u/6u, same W/L), Cs and the CDAC unit
+       raised so that a stays at least 0.74.
+     - The offset bench prints |d| for every sample and condition, held to
+       2.1 mV by the project's row d_mismatch. The model's sndr row follows
+       with the model.
+   * - Q2
+     - A common-mode difference c between the hold and DAC pairs adds 2c to
+       d, not c, and a reference midpoint m off VCM adds 2 a m f_j.
+     - serious
+     - c at most 0.2 mV at every corner and input common mode. VCM within
+       about 0.2 mV of (REFP + REFM)/2, stated in the datasheet.
+     - The sampling bench prints c at every corner and at VCM +- 25 mV of
+       input common mode (row hold_dac_common_mode).
+   * - Q3
+     - Both inputs e above VCM move the hold nodes by -a e and not the DAC
+       top plates, so 5 mV of e adds 6 mV to d. This is C1 worked out.
+     - serious
+     - The CDAC bottom plates sample the input common mode while DACRST is
+       high (C6 against the rest, P and M halves crossed) and go to VCM with
+       the hold nodes' timing.
+     - Sampling bench rows at VCM +- 25 mV, and the twelve-code run at
+       +25 mV input common mode (make target, outside CI).
+   * - Q4
+     - A permanent half unit in the trim DAC still ends the search up to one
+       step below zero and moves the end codes to -15 and +16 steps
+       (trim_range 29.1 mV at a 1.94 mV step).
+     - serious
+     - A half step of the opposite sense switched in only while TEST is
+       high, so the end codes stay at +-15.5 steps.
+     - The offset bench prints the signed trimmed offset of every sample;
+       trim_range and trim_step.
+   * - Q5
+     - 96 um^2 gates of about 0.5 pF with Cs near 1.6 pF give a = 0.74, not
+       0.78.
+     - moderate
+     - The budget is written at a = 0.74.
+     - The sampling bench prints the attenuation (hold_gain).
+   * - Q6
+     - Interchange switches on the DAC side only would add about 40 fF to
+       the DAC nodes, 2.2 LSB at the sine peak.
+     - serious if unmatched
+     - The hold path passes through an identical interchange set straight,
+       and the hold switch stays identical to the DAC reset.
+     - hold_dac_gain at every corner.
+   * - Q7
+     - The first cut's sign-off took 46 minutes, and the layout checks come
+       on top.
+     - moderate
+     - A time budget for every bench (offset 60 s a run, power 360 s,
+       transfer 720 s, converter 480 s, wake 180 s, others 120 s).
+     - .ci/run prints its wall time. The README lists each bench's time.
+
 The FlipDAC table itself was worked through and holds: -0.1 V gives 106,
 +-0.5 LSB gives 127 and 128, and both ends give 0 and 255. So do the
 reference charge (about 0.4 uW), the capacitor area, CDAC mismatch and kT/C.

@@ -33,10 +33,10 @@ build/rtl/trim_station.vvp: tb/trim_tester.sv $(LOGIC_RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s trim_station -o $@ tb/trim_tester.sv $(LOGIC_RTL)
 
-# TEST rises at clock 35, in cycle 7 of the second conversion after an EN at 100 ns
-build/rtl/trim_station_midconversion.vvp: tb/trim_tester.sv $(LOGIC_RTL)
+# TEST rises at clock 19, in cycle 7 of the first conversion after an EN at 100 ns
+build/rtl/trim_station_midconversion.vvp: tb/trim_tester.sv $(LOGIC_RTL) rtl/Makefile
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s trim_station -Ptrim_station.EnterAfter=35 -o $@ tb/trim_tester.sv $(LOGIC_RTL)
+	$(IVERILOG) -g2012 -s trim_station -Ptrim_station.EnterAfter=19 -Ptrim_station.StartWait=8 -Ptrim_station.Settle=2 -o $@ tb/trim_tester.sv $(LOGIC_RTL)
 
 netlist: build/synth/sar_ctrl.spice
 

@@ -154,3 +154,27 @@ after the step, although the equaliser pulse (4.3 ns) and the crossbar swap
 **Hold-to-DAC common mode at ff_hot.** 1.51 mV against 0.5 mV (sampling
 bench), against 0.38 mV at tt: the hold nodes and the top plates leak apart
 at 85 C. Not fixed in the first cut.
+
+## Sign-off time
+
+**Standard-cell logic in its own power run.** To take the power bench under
+its time budget, the logic was split off: the analog part ran with the logic
+co-simulated, and the standard-cell netlist ran alone on the clock and
+decision waveforms that the analog run received, replayed as PWL sources. The
+logic alone still took 352 s for 3.75 us at tt (reltol 1e-3) and 253 s at
+reltol 1e-2, against 150 s for the whole analog part, and it stopped twice
+with "timestep too small" at the replayed clock node. Its codes also differed
+from the co-simulated run (161, 167, 135 against 161 three times). The split
+was dropped, and the power bench stays one run of the macro with the logic as
+standard-cell transistors.
+
+**Where a macro run spends its time.** In a wake run at tt, 132 s of 145 s go
+to loading the device models (67,600 Newton iterations over 12,600 accepted
+and 4,400 rejected time points). A larger maximum step changed nothing, the
+trapezoidal method saved 5%, and a looser trtol made it slower, so the decks
+keep their options.
+
+**Shorter production trim on the macro.** The trim_macro bench now enters
+TEST in cycle 7 of the first conversion (clock 19) instead of the second, and
+the tester waits 8 clocks after TEST and 2 after each trial code, because the
+bias is already up. The run is 4.8 us instead of 8.5 us.
