@@ -155,6 +155,76 @@ after the step, although the equaliser pulse (4.3 ns) and the crossbar swap
 bench), against 0.38 mV at tt: the hold nodes and the top plates leak apart
 at 85 C. Not fixed in the first cut.
 
+## Second cut: mismatch, common mode and power-down
+
+**Gate settling behind the interchange.** With 96 um^2 input devices the
+first cut's 1u/2u crossbar switches left each gate settling with about 9 ns
+at ss_cold, so the preamplifier time constant read 23 ns and the residue
+36 mV (preamp bench). The switches of both crossbars are 12u/24u now, with
+their own FLIP drivers after the slow delay chain, which would not drive
+them. The same switches also set the DAC settling that the sampling bench
+sees: with 1u/2u switches the top plates overshot by 3.2 mV and settled in
+10.7 ns at tt and 15.5 ns at ss_cold.
+
+**Noise and time constant pull against each other.** The input devices'
+drain capacitance dominates the output node, and their 160 fF of
+gate-to-drain transcapacitance passes broadband noise above the pole. Doubling
+the tail to 24 uA fixed the noise at tt in a first try but not at ss_cold or
+ff_hot. At ff_hot the gain falls to 6.75 because the bleeders approach triode
+(outputs near 1.0 V). Loads of L = 0.6 um raised the ff_hot gain to 8.1 and
+cut the noise to 356 uV, but made ss_cold worse (time constant 6.5 ns, residue
+1.3 mV), so they were not kept. Still open (schematic: 328 uV at tt, 444 uV at
+ff_hot, time constant 5.26 ns at ss_cold).
+
+**Tail leakage in power-down.** The 24 tail devices at NBIAS = 0 leaked about
+12 nA each at ff_hot into the loads and inputs, which took the comparator and
+bias from 0.307 to 0.518 uA in a hand run. A PMOS header switched by EN now
+feeds the loads, bleeders and the bleeder bias diode, and the bleeder bias is
+tied to that rail in power-down: 0.126 uA.
+
+**Trim search ended below zero.** The binary search keeps a trial bit on a
+majority of ones, so it settles on the highest code below zero. A half-step
+unit now steers to outl while TEST is high and to VDDA while TEST is low, so
+the search ends within half a step of zero and the end codes stay at +-15.5
+steps (trim bench: half step 0.978 mV at tt, 0.997 of half the 15 to 16
+step).
+
+**Common mode of the CDAC input sampling.** With CDAC input switches twice as
+strong per unit capacitance as the sampler's, c was 0.45 to 0.54 mV at ff_hot:
+the two sets of bottom plates recovered at different rates from the switch
+charge at the sampling instant. Matching their time constants to the sampler
+plate's gives 0.04 to 0.18 mV over the corners and VCM +- 25 mV (sampling
+bench, schematic, before the final crossbar size).
+
+**Attenuation at ff_hot.** A 12.2 fF unit gave a = 0.738 at ff_hot, where the
+MIM is 10% low and the input gates are largest. The unit is a 3.1 um square
+(14.9 fF), so Cs is 1.91 pF a side.
+
+**Tracking at ss_cold.** The 500 ohm source alone gives about 1.9 ns with
+twice the capacitance (sampler and CDAC input sampling), and the hold and reset
+switches at VCM add the rest. Wider input switches and 96 um hold PMOS devices
+brought it only from 3.53 to 3.27 ns. Still open.
+
+**Power-down footers.** A thin-oxide NMOS leaks about 10 nA/um at ff_hot almost
+regardless of length, so wide stacked footers saved little, and small long
+ones are used. A version that kept the hold switches on in power-down leaked
+94 nA through a 32 um PMOS and was dropped.
+
+**Figures from the wrong netlist.** Once the comparator had its layout key,
+every bench without --schematic ran the extracted comparator, and a layout
+drawn from the first-cut netlist gave a preamplifier time constant of 41 ns.
+The layout is now built by make from the current netlist before every
+sign-off run.
+
+**Wiring capacitance of the drawn comparator.** The first drawing put about
+270 fF on each preamplifier output. Moving the sensitive nets to the tracks
+nearest their rows cut it to 207 fF; the rest comes from long Metal3 tracks
+to the trunks and from Metal2 risers at minimum space. Still open.
+
+**Metal1 minimum area.** The first DRC run of the drawn comparator found 156
+M1.d errors on the Via1 pads of narrow devices (0.084 um^2). The pads are
+0.34 um tall now.
+
 ## Sign-off time
 
 **Standard-cell logic in its own power run.** To take the power bench under
