@@ -2,7 +2,8 @@
 """Draws the datasheet's plots from the run folders of a sign-off run.
 
 Usage: python3 doc/plots.py [RUN_FOLDER]   (default build/signoff/sar_adc/spec)
-Writes doc/transfer.png, doc/twelve_codes.png and doc/trim_steps.png.
+Writes doc/transfer.png, doc/twelve_codes.png, doc/trim_steps.png and
+doc/offsets.png, and prints the datasheet's offset table.
 """
 
 import csv
@@ -77,12 +78,65 @@ def trim_steps(folder, out):
     figure.savefig(os.path.join(out, "trim_steps.png"), dpi=90)
 
 
+def offset_runs(folder):
+    """Figures of every offset run, by sample and condition."""
+    runs = {}
+    base = os.path.join(folder, "offset")
+    for name in sorted(os.listdir(base)):
+        found = re.match(r"tt_temp_(\S+)_vdd_(\S+)_sample_(\d+)$", name)
+        if not found:
+            continue
+        with open(os.path.join(base, name, "command.log")) as handle:
+            text = handle.read()
+        values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
+        needed = ("trim_code", "untrimmed_mv", "trimmed_signed_mv", "d_signed_mv")
+        if any(key not in values for key in needed):
+            raise SystemExit(f"{name}: the offset run printed no {needed}")
+        sample = int(found.group(3))
+        runs.setdefault(sample, []).append({key: float(values[key]) for key in needed})
+    if len(runs) != 16 or any(len(conditions) != 4 for conditions in runs.values()):
+        raise SystemExit(f"{base}: expected 16 samples of 4 conditions")
+    return runs
+
+
+def offsets(folder, out):
+    runs = offset_runs(folder)
+    samples = sorted(runs)
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for sample in samples:
+        axes.plot([sample] * 4, [run["d_signed_mv"] for run in runs[sample]], "o", color="C0", ms=3)
+        axes.plot([sample] * 4, [run["trimmed_signed_mv"] for run in runs[sample]], "s", color="C1", ms=3)
+        axes.plot([sample], [runs[sample][0]["untrimmed_mv"]], "x", color="C2")
+    axes.plot([], [], "o", color="C0", label="d")
+    axes.plot([], [], "s", color="C1", label="trimmed offset")
+    axes.plot([], [], "x", color="C2", label="untrimmed offset")
+    axes.axhline(2.1, color="r", lw=0.8, ls="--")
+    axes.axhline(-2.1, color="r", lw=0.8, ls="--")
+    axes.set_xlabel("mismatch sample")
+    axes.set_ylabel("mV")
+    axes.legend(loc="upper right", fontsize=7)
+    axes.set_title("Offsets over 16 samples, 0 to 85 C, 1.08 to 1.32 V (schematic)")
+    figure.tight_layout()
+    figure.savefig(os.path.join(out, "offsets.png"), dpi=90)
+
+    print("| sample | trim code | untrimmed (mV) | trimmed, 4 conditions (mV) | d, 4 conditions (mV) |")
+    print("|---|---|---|---|---|")
+    for sample in samples:
+        conditions = runs[sample]
+        codes = sorted({int(run["trim_code"]) for run in conditions})
+        trimmed = [run["trimmed_signed_mv"] for run in conditions]
+        d = [run["d_signed_mv"] for run in conditions]
+        print(f"| {sample} | {', '.join(map(str, codes))} | {conditions[0]['untrimmed_mv']:+.2f} | "
+              f"{min(trimmed):+.2f} to {max(trimmed):+.2f} | {min(d):+.2f} to {max(d):+.2f} |")
+
+
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/sar_adc/spec"
     out = os.path.dirname(os.path.abspath(__file__))
     transfer(folder, out)
     twelve_codes(folder, out)
     trim_steps(folder, out)
+    offsets(folder, out)
 
 
 if __name__ == "__main__":

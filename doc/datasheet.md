@@ -1,10 +1,11 @@
-# SAR ADC macro on IHP SG13G2: datasheet (first cut)
+# SAR ADC macro on IHP SG13G2: datasheet (second cut)
 
 The macro converts a differential input of +-(REFP - REFM) around VCM into an
 8-bit offset-binary code, one conversion every 16 clocks of a 16 MHz clock.
 Every figure below comes from a schematic simulation of the transistor
-netlists in this repository, in the sign-off run named beside it; nothing is
-extracted from a layout yet, and nothing comes from a model yet.
+netlists in this repository, in the sign-off run named below. The comparator
+is drawn and passes DRC and LVS, but the macro figures do not use its
+extracted netlist yet (see Layout), and nothing comes from a model yet.
 
 ## Pins
 
@@ -12,8 +13,8 @@ extracted from a layout yet, and nothing comes from a model yet.
 |---|---|---|
 | VDDA, VSSA | supply | analog supply, 1.08 to 1.32 V |
 | VDDD, VSSD | supply | logic supply, same range |
-| VINP, VINN | input | analog input, VCM +- 0.3 V on each side |
-| REFP, REFM, VCM | input | 0.9, 0.3 and 0.6 V |
+| VINP, VINN | input | analog input, VCM +- 0.3 V on each side, common mode within VCM +- 25 mV |
+| REFP, REFM, VCM | input | 0.9, 0.3 and 0.6 V, VCM within 0.2 mV of (REFP + REFM)/2 |
 | IBIAS | input | 1 uA bias current into the macro |
 | CLK | input | 16 MHz clock |
 | EN | input | 1 converts, 0 powers down |
@@ -27,8 +28,8 @@ extracted from a layout yet, and nothing comes from a model yet.
 
 | cycle | action |
 |---|---|
-| 0-3 | SAMPLE and DACRST high: the sampler tracks, the DAC top plates sit at VCM |
-| 4 | the rising edge ends SAMPLE (the sampling instant); LATCH fires on the falling edge and decides d7 |
+| 0-3 | SAMPLE and DACRST high: the sampler tracks, the DAC top plates sit at VCM and the bottom plates sample the input common mode |
+| 4 | the rising edge ends SAMPLE and DACRST (the sampling instant), the bottom plates go to VCM; LATCH fires on the falling edge and decides d7 |
 | 5 | FLIP rises if d7 = 0; C6 switches, d6 is decided |
 | 6-11 | C5 to C0 switch one a cycle, d5 to d0 are decided |
 | 12 | DOUT takes d7..d0, DVALID is high |
@@ -40,14 +41,31 @@ first, so the first DVALID is high in the 23rd clock cycle after EN.
 TEST is used directly by the logic and must change away from the rising
 clock edge. The production trim (tb/trim_tester.sv) raises TEST with the
 inputs at VCM and searches TRIM from the MSB, by a majority of 7 decisions a
-bit.
+bit, then writes the code. While TEST is high the comparator adds half a
+trim step against the search, so the search ends within half a step of zero
+instead of up to one step below it. With TEST low the end codes stay at
++-15.5 steps from the untrimmed offset.
+
+## Input and reference common mode
+
+The CDAC samples the input common mode with the input, so the hold nodes and
+the DAC top plates move together. Over VCM +- 25 mV of input common mode the
+difference c between them stays under 0.14 mV at every corner (sampling
+bench), against the 0.2 mV that the SNDR budget allows. VCM itself is not
+derived inside the macro, and a difference m between VCM and (REFP + REFM)/2
+adds to the comparator's large-signal error d as 2 a m f, about 0.4 LSB a
+millivolt at the last decisions. The budget leaves about +-0.2 mV for m, so
+VCM should come from the same ladder as the references.
 
 ## Performance
 
 Corners are tt (27 C, 1.2 V), ss_cold (0 C, 1.08 V) and ff_hot (85 C,
 1.32 V), with REFP, REFM and VCM at 0.9, 0.3 and 0.6 V from 200 ohm sources and
-the input from 500 ohm. All figures are schematic, from the CI run of commit
-c7faa31 (`signoff run signoff/sar_adc.toml` in a clean clone).
+the input from 500 ohm. All figures are schematic, from `.ci/run` in a clean
+clone of commit 90931c8 (`signoff run signoff/sar_adc.toml`), whose circuits,
+benches and configuration are those of this commit. Blank cells are not run
+at that corner: power, trim and transfer are specified at tt, and power-down
+current at ff_hot.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
@@ -55,66 +73,94 @@ c7faa31 (`signoff run signoff/sar_adc.toml` in a clean clone).
 | full scale | differential | +-0.6 V | | | |
 | conversion rate | 16 MHz clock | 1 MS/s | | | |
 | largest code error, 32 DC levels | | 1 LSB | | | at most 1 LSB |
-| largest code error, 5/12 fs sine | twelve conversions | 1 LSB | 2 LSB | 1 LSB | at most 2 LSB |
-| first valid conversion after EN | DC input | 1.375 us | 1.376 us | 1.375 us | at most 2 us |
+| largest code error, 5/12 fs sine | twelve conversions | 2 LSB | 2 LSB | 1 LSB | at most 2 LSB |
+| first valid conversion after EN | DC input | 1.375 us | 1.375 us | 1.375 us | at most 2 us |
 | first code after EN against steady state | | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB |
-| power at 1 MS/s | logic as standard cells | 34.7 uW | | | at most 80 uW |
-| power-down current, VDDA and references | EN low | | | 0.647 uA | at most 0.5 uA (missed) |
-| trim range from untrimmed | | 30.45 mV | | | at least 30 mV |
-| trim step, largest (smallest) | | 1.989 (1.947) mV | | | at most 2 mV |
-| preamplifier hysteresis | slow sweep | 0.005 mV | 0.011 mV | | at most 0.5 mV |
-| preamplifier noise, input-referred | .noise estimate | 376 uV | | 515 uV | budget 300 uV (missed) |
-| latch decision, 0.25 LSB | | | 2.13 ns | | budget 15 ns |
-| sampler tracking time constant | | 0.93 ns | 1.78 ns | | budget 3 ns |
+| power at 1 MS/s | logic as standard cells | 52.7 uW | | | at most 80 uW |
+| production trim on the macro, TEST entered mid-conversion | distance of the code from 15.5 | 0.5 | | | budget 2.5 |
+| power-down current, VDDA and references | EN low | | | 0.525 uA | at most 0.5 uA (missed) |
+| trim range from untrimmed | | 30.36 mV | | | at least 30 mV |
+| trim step, largest (smallest) | | 1.976 (1.943) mV | | | at most 2 mV |
+| test-mode half step | over half the 15 to 16 step | 0.997 | | | 0.95 to 1.05 |
+| preamplifier hysteresis | slow sweep | 0.008 mV | 0.009 mV | 0.007 mV | at most 0.5 mV |
+| preamplifier gain | | 9.30 | 9.70 | 6.75 | |
+| preamplifier time constant | 2 mV step | 4.59 ns | 5.26 ns | 3.82 ns | budget 5 ns (missed at ss_cold) |
+| residue at the strobe | after a full-scale step | 0.06 mV | 0.83 mV | 0.11 mV | budget 0.47 mV (missed at ss_cold) |
+| preamplifier noise, input-referred | .noise estimate | 328 uV | 297 uV | 444 uV | budget 300 uV (missed at tt and ff_hot) |
+| latch decision, 0.25 LSB | | 0.54 ns | 1.96 ns | 0.32 ns | budget 15 ns |
+| attenuation a | hold gain, input common mode VCM (VCM +- 25 mV) | 0.80 (0.78 to 0.81) | 0.85 (0.84 to 0.86) | 0.71 (0.69 to 0.73) | budget 0.74 (missed at ff_hot) |
+| hold-to-DAC gain ratio | | 1.00028 | 0.99974 | 1.00056 | 0.998 to 1.002 |
+| hold-to-DAC common mode c | input common mode VCM, VCM +- 25 mV | 0.04 to 0.07 mV | 0.09 to 0.14 mV | 0.01 to 0.03 mV | at most 0.2 mV |
+| sampler tracking time constant | 0.3 to 0.9 V | 2.45 ns | 3.33 ns | 2.10 ns | budget 3 ns (missed at ss_cold) |
+| DAC settling to 0.1 LSB | MSB-1 step, 200 ohm reference | 7.59 ns | 9.44 ns | 6.48 ns | budget 8 ns (missed at ss_cold) |
+| sampling aperture delay | against the falling edge of SAMPLE | -2.60 ns | -3.91 ns | -2.14 ns | |
 
-The 34.7 uW of the power run split into 20.9 uW from VDDA, 12.4 uW of logic
-from VDDD (standard-cell transistors), 0.19 uW of reference charge, and
-1.2 uW counted for the 1 uA of IBIAS at the supply.
-
-Blank cells were not run at that corner: power, trim and transfer are
-specified at tt, and power-down current at ff_hot.
+The 52.7 uW of the power run split into 38.9 uW from VDDA (the comparator's
+24 uA tail is most of it), 12.3 uW of logic from VDDD (standard-cell
+transistors), 0.25 uW of reference charge, and 1.2 uW counted for the 1 uA of
+IBIAS at the supply. The 40 uW stretch figure is missed because the
+preamplifier's current doubled to meet its time constant and noise.
 
 ## Offset before and after trim
 
 The offset bench simulates the comparator and bias alone over 16 fixed-seed
-mismatch samples. For each sample the production trim runs at 27 C and 1.2 V,
-and the trimmed comparator is then measured at 0 and 85 C and 1.08 and 1.32 V.
-The untrimmed offset is not measured directly: it is inferred from the code
-that the trim chose, as (15.5 - code) times the 1.97 mV step.
+mismatch samples. For each sample the production trim runs through d_cosim
+at 27 C and 1.2 V, and the untrimmed offset is measured there directly as the
+mean of the thresholds at codes 15 and 16 (TEST low). The trimmed comparator
+is then measured at 0 and 85 C and 1.08 and 1.32 V, at zero residue and near
++0.45 V (FLIP low) and -0.45 V (FLIP high) as a conversion sees them. d is
+half the difference of the two large-residue thresholds. The table is printed
+by doc/plots.py from the run folders of the CI run named under Performance.
 
-| | worst or range over 16 samples |
+| | over 16 samples |
 |---|---|
-| untrimmed offset, inferred from the trim code | -8.9 to +4.9 mV (3.1 mV rms) |
-| trimmed offset, 0 to 85 C, 1.08 to 1.32 V | 3.61 mV (limit 5 mV) |
-| d, the transition shift near +-0.5 V | -4.15 to +3.07 mV |
+| untrimmed offset, 27 C, 1.2 V | -3.74 to +4.39 mV (2.49 mV rms) |
+| trimmed offset, 0 to 85 C, 1.08 to 1.32 V | -1.83 to +1.68 mV (offset_trimmed, limit 5 mV) |
+| d, 0 to 85 C, 1.08 to 1.32 V | largest magnitude 1.46 mV (offset_d, limit 2.1 mV) |
 
-| sample | trim code | untrimmed, inferred (mV) | trimmed, worst of 4 conditions (mV) | d, range over 4 conditions (mV) |
+| sample | trim code | untrimmed (mV) | trimmed, 4 conditions (mV) | d, 4 conditions (mV) |
 |---|---|---|---|---|
-| 1 | 15 | +1.0 | -1.61 | -2.53 to -2.13 |
-| 2 | 15 | +1.0 | -1.61 | +2.25 to +2.67 |
-| 3 | 15 | +1.0 | -1.21 | +2.64 to +3.07 |
-| 4 | 15 | +1.0 | -1.61 | +1.05 to +1.47 |
-| 5 | 13 | +4.9 | -2.81 | -1.75 to -1.33 |
-| 6 | 14 | +3.0 | -1.22 | -1.76 to -1.33 |
-| 7 | 15 | +1.0 | -0.81 | -4.15 to -4.13 |
-| 8 | 16 | -1.0 | -1.61 | -0.16 to +0.27 |
-| 9 | 17 | -3.0 | -1.21 | -0.55 to -0.16 |
-| 10 | 15 | +1.0 | -3.61 | -1.75 to -1.73 |
-| 11 | 14 | +3.0 | -1.61 | -0.95 to -0.93 |
-| 12 | 20 | -8.9 | -2.81 | +2.65 to +3.07 |
-| 13 | 17 | -3.0 | -2.01 | -0.93 to -0.53 |
-| 14 | 15 | +1.0 | -0.82 | -1.76 to -1.33 |
-| 15 | 14 | +3.0 | -1.21 | -0.56 to -0.53 |
-| 16 | 16 | -1.0 | -0.81 | +0.25 to +0.67 |
+| 1 | 16 | -0.02 | +0.18 to +1.18 | -0.12 to -0.05 |
+| 2 | 17 | -1.99 | +0.18 to +1.18 | -0.82 to -0.75 |
+| 3 | 13 | +4.14 | -1.83 to +0.18 | -0.81 to -0.75 |
+| 4 | 13 | +3.89 | -1.83 to -0.32 | -0.81 to -0.40 |
+| 5 | 16 | -1.27 | -0.33 to +0.18 | -1.12 to -0.75 |
+| 6 | 16 | -1.27 | -0.82 to +0.18 | -1.12 to -0.75 |
+| 7 | 13 | +4.39 | -0.82 to +1.18 | +0.94 to +1.00 |
+| 8 | 16 | -1.02 | -0.82 to +1.68 | -0.07 to +0.30 |
+| 9 | 15 | +1.45 | +0.18 to +0.68 | -0.12 to -0.05 |
+| 10 | 17 | -2.49 | -0.82 to +0.68 | +0.58 to +0.65 |
+| 11 | 17 | -3.74 | -1.32 to +0.68 | -0.76 to -0.42 |
+| 12 | 15 | +2.45 | +0.68 to +1.18 | -0.82 to -0.75 |
+| 13 | 16 | -0.52 | +0.68 to +1.18 | -0.12 to -0.05 |
+| 14 | 16 | -1.52 | -1.32 to -0.32 | +0.94 to +1.00 |
+| 15 | 15 | +1.20 | +0.18 to +1.18 | +0.61 to +1.00 |
+| 16 | 17 | -2.74 | +0.18 to +1.67 | -1.46 to -1.11 |
 
-The trimmed offset is signed as the comparator threshold at zero residue. d
-is half the difference of the trimmed thresholds near +0.5 V (FLIP low) and
--0.5 V (FLIP high), as a conversion sees them.
+The trimmed offsets now straddle zero, because of the half step in test mode.
+The trimmed figures step by about 0.5 mV, the resolution of the bench's ramp
+at zero residue.
 
-Note that every trimmed offset is negative. The binary search keeps a bit
-while the comparator still reads positive, so it ends on the highest code
-whose threshold is below zero, and the trim leaves up to one step (about
-2 mV) below zero at 27 C before any drift.
+## Layout
+
+![Comparator layout](comparator_layout.png)
+
+The comparator with its trim DAC is drawn by layout/comparator.py from the
+netlist in analog/comparator.spice, with the kit's PCells: the four input
+devices in two rows, each split into halves on diagonal corners, the loads
+and bleeders split into fingers and alternated, the trim units in one array,
+each row inside its own tie ring, and every port labelled on Metal4. It is
+119 x 276 um (32,928 um^2). `signoff run signoff/comparator.toml` passes DRC
+(the kit's KLayout deck), LVS (Magic and netgen, 164 devices) and the
+preamplifier hysteresis row on the extracted netlist at all three corners,
+and the project's own LU.b and wide-metal spacing script finds no violation.
+
+The extracted netlist is not yet good enough for the macro. The channel
+router leaves about 100 fF on each preamplifier output and 90 to 96 fF on
+each stage of the equaliser delay chain, which stretches the output short
+past the strobe, so the latch decides on its own asymmetry. The macro rows
+therefore run on the comparator schematic, and this is listed in
+signoff/pending.
 
 ## Plots
 
@@ -123,5 +169,7 @@ whose threshold is below zero, and the trim leaves up to one step (about
 ![Twelve conversions](twelve_codes.png)
 
 ![Trim DAC](trim_steps.png)
+
+![Offsets over the mismatch samples](offsets.png)
 
 The plots are drawn by doc/plots.py from the run folders of the sign-off run.

@@ -221,9 +221,30 @@ sign-off run.
 nearest their rows cut it to 207 fF; the rest comes from long Metal3 tracks
 to the trunks and from Metal2 risers at minimum space. Still open.
 
+**Extracted latch decided on its own asymmetry.** With the drawn comparator's
+extracted netlist the StrongARM pulled decl low first whatever the input
+(latch bench, tt), and every production trim ended at code 0. The channel
+router put complementary nets on neighbouring tracks (decl to decr 44 fF, set
+to reset 39 fF) and loaded them unequally (decr 16.7 fF to VSSA, decl 5.4 fF).
+Mirrored track order with spare tracks between the pairs cut the couplings
+below 13 fF, but the latch still failed. The larger cause is timing: each
+stage of the equaliser's delay chain (0.3/1.5 um inverters) carries 90 to
+96 fF of wiring, so the output short lasts until the strobe and the outputs
+are equal when the latch fires. The delay stages and the output nets must be
+placed next to the devices they drive. Until then the macro rows run on the
+comparator schematic.
+
 **Metal1 minimum area.** The first DRC run of the drawn comparator found 156
 M1.d errors on the Via1 pads of narrow devices (0.084 um^2). The pads are
 0.34 um tall now.
+
+**Aperture delay grew with the power-down gating.** The sampling bench's
+aperture delay moved from about -1 ns to -2.6 ns at tt and -3.9 ns at
+ss_cold once the hold and track drivers were gated by EN and sized for the
+larger capacitors. The twelve-code sine slews up to 1.48 mV/ns, so at ss_cold
+the sample nearest a zero crossing is taken about 1.2 LSB away from where the
+ideal quantiser samples it, and twelve_codes reads 2 LSB at tt and ss_cold
+(limit 2). The driver chain is still to be shortened.
 
 ## Sign-off time
 
