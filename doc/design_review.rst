@@ -144,7 +144,7 @@ done the same way, by reading and calculating against the measured figures.
      - Input devices of 96 um^2 (16u/6u, same W/L), Cs and the CDAC unit
        raised so that a stays at least 0.74.
      - The offset bench prints |d| for every sample and condition, held to
-       2.1 mV by the project's row d_mismatch. The model's sndr row follows
+       2.1 mV by the project's row offset_d (1.46 mV worst). The model's sndr row follows
        with the model.
    * - Q2
      - A common-mode difference c between the hold and DAC pairs adds 2c to
