@@ -63,9 +63,10 @@ xsink D NBIAS VSSA VSSA sg13_lv_nmos w=0.15u l=3.43u ng=1
 .subckt comparator VDDA VSSA INP INN DACP DACN FLIP LATCH TEST EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP
 
 * input interchange
-* FLIP reaches the DAC crossbar through two slow stages (2.8 ns at tt), so
-* the swap falls inside the output equalisation that follows each strobe and
-* ahead of the C6 step, which the CDAC delays by 3.9 ns.
+* FLIP reaches the DAC crossbar through two slow stages and two drivers
+* (2.6 ns at tt), so the swap falls inside the output equalisation that
+* follows each strobe and ahead of the C6 step, which the CDAC delays by
+* 3.9 ns.
 xflipd1 FLIP flipd VDDA VSSA comparator_slow_inv
 xflipd2 flipd flipd2 VDDA VSSA comparator_slow_inv
 xflipl flipd2 flipb VDDA VSSA comparator_drive

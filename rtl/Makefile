@@ -13,7 +13,7 @@ LOGIC_RTL     := rtl/sar_ctrl.sv rtl/clock_gate.sv
 
 .PHONY: rtl netlist test
 
-rtl: build/rtl/sar_ctrl.vvp build/rtl/trim_tester.vvp build/rtl/trim_tester_bench.vvp build/rtl/trim_station.vvp build/rtl/trim_station_midconversion.vvp
+rtl: build/rtl/sar_ctrl.vvp build/rtl/trim_tester.vvp build/rtl/trim_station.vvp build/rtl/trim_station_midconversion.vvp
 
 build/rtl/sar_ctrl.vvp: $(LOGIC_RTL)
 	mkdir -p $(@D)
@@ -22,12 +22,6 @@ build/rtl/sar_ctrl.vvp: $(LOGIC_RTL)
 build/rtl/trim_tester.vvp: tb/trim_tester.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s trim_tester -o $@ tb/trim_tester.sv
-
-# The comparator-alone offset bench starts with its bias already settling, so
-# the tester waits 8 clocks instead of 32.
-build/rtl/trim_tester_bench.vvp: tb/trim_tester.sv
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s trim_tester -Ptrim_tester.StartWait=8 -o $@ tb/trim_tester.sv
 
 build/rtl/trim_station.vvp: tb/trim_tester.sv $(LOGIC_RTL)
 	mkdir -p $(@D)
