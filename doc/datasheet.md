@@ -139,7 +139,8 @@ by doc/plots.py from the run folders of the CI run named under Performance.
 
 The trimmed offsets now straddle zero, because of the half step in test mode.
 The trimmed figures step by about 0.5 mV, the resolution of the bench's ramp
-at zero residue.
+at zero residue. The large-residue ramps step by 0.7 mV, so each d is known to
+about +-0.35 mV, and the worst d of 1.46 mV may be as high as 1.8 mV.
 
 ## Layout
 
