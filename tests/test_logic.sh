@@ -82,8 +82,11 @@ for top in tb_sar_ctrl tb_trim_tester; do
 done
 
 # d_cosim smoke deck
+# ngspice lowercases sim_args, so the decks reach the .vvp files by a path
+# relative to the run folder, which holds no capitals of the clone's path.
+rtl_from_run=$(realpath --relative-to="$run_dir" "$root/build/rtl")
 log="$run_dir/cosim_smoke.log"
-sed "s#\"build/rtl/#\"$root/build/rtl/#" tb/cosim_smoke.sp > "$run_dir/cosim_smoke.sp"
+sed "s#\"build/rtl/#\"$rtl_from_run/#" tb/cosim_smoke.sp > "$run_dir/cosim_smoke.sp"
 (cd "$run_dir" && timeout 300 ngspice -b cosim_smoke.sp > "$log" 2>&1)
 edges=$(value dvalid_edges "$log")
 dout7=$(value dout7 "$log")
@@ -104,7 +107,7 @@ vclk clk 0 pulse(0 1.2 31.25n 100p 100p 31.15n 62.5n)
 ain [clk dtest] [clk_d dtest_d] to_digital
 .model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
 atester [clk_d dtest_d] [test_d t4_d t3_d t2_d t1_d t0_d done_d] tester
-.model tester d_cosim simulation="ivlng" sim_args=["$root/build/rtl/trim_tester.vvp"] delay=10p
+.model tester d_cosim simulation="ivlng" sim_args=["$rtl_from_run/trim_tester.vvp"] delay=10p
 aout [test_d t4_d t3_d t2_d t1_d t0_d done_d] [test t4 t3 t2 t1 t0 done] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=100p t_fall=100p
 bcode code 0 v = (v(t4)*16 + v(t3)*8 + v(t2)*4 + v(t1)*2 + v(t0)) / 1.2
