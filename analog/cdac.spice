@@ -2,12 +2,13 @@
 
 * One bit of both halves: drivers and the RH, RL, VCM and input switches of
 * the P and M bottom plates. Switch widths scale with the capacitor so that
-* every bit settles with about the same time constant. Driver outputs that
-* idle low in power-down pull up from VDD_ON, and those that idle high pull
-* down to VSS_ON, the CDAC's gated rails.
+* every bit settles with about the same time constant, and skew widens the
+* rail PMOS, which alone passes a rail at 0.9 V. Driver outputs that idle low
+* in power-down pull up from VDD_ON, and those that idle high pull down to
+* VSS_ON, the CDAC's gated rails. The VCM switches are off in power-down.
 .subckt cdac_slice VDDA VSSA VDD_ON VSS_ON VCM RH RL INPUTP INPUTM TRACK TRACK_B PARK_B
 + SEL_RH SEL_RL BOTP BOTM
-+ params: wr=1u ngr=1 wvp=1u wvn=0.5u ngv=1 wd=0.5u wtn=0.3u wtp=0.6u ngt=1
++ params: wr=1u ngr=1 skew=1 wvp=1u wvn=0.5u ngv=1 wd=0.5u wtn=0.3u wtp=0.6u ngt=1
 
 * select drivers
 xrhp1 rh_off SEL_RH VDDA VDDA sg13_lv_pmos w={2*wd} l=0.13u ng=1
@@ -25,9 +26,9 @@ xvnp2 vnor_mid2 SEL_RH vnor_mid1 VDDA sg13_lv_pmos w={4*wd} l=0.13u ng=1
 xvnp3 vcm_on SEL_RL vnor_mid2 VDDA sg13_lv_pmos w={4*wd} l=0.13u ng=1
 xvnn1 vcm_on SEL_RH VSS_ON VSSA sg13_lv_nmos w={wd} l=0.13u ng=1
 xvnn2 vcm_on SEL_RL VSS_ON VSSA sg13_lv_nmos w={wd} l=0.13u ng=1
-xvnn3 vcm_on PARK_B VSS_ON VSSA sg13_lv_nmos w={wd} l=0.13u ng=1
-xvip vcm_off vcm_on VDD_ON VDDA sg13_lv_pmos w={4*wd} l=0.13u ng=1
-xvin vcm_off vcm_on VSSA VSSA sg13_lv_nmos w={2*wd} l=0.13u ng=1
+xvnn3 vcm_on PARK_B VSSA VSSA sg13_lv_nmos w={wd} l=0.13u ng=1
+xvip vcm_off vcm_on VDDA VDDA sg13_lv_pmos w={4*wd} l=0.13u ng=1
+xvin vcm_off vcm_on VSS_ON VSSA sg13_lv_nmos w={2*wd} l=0.13u ng=1
 
 * P half bottom plate
 * The VCM switch PMOS well sits at VCM to cut its threshold at ss. Its
@@ -36,9 +37,9 @@ xvin vcm_off vcm_on VSSA VSSA sg13_lv_nmos w={2*wd} l=0.13u ng=1
 * stays on VDDA, because a well on the input would be forward-biased by up
 * to 0.6 V whenever the plate sits on the far rail.
 xprh_n BOTP rh_on RH VSSA sg13_lv_nmos w={wr} l=0.13u ng={ngr}
-xprh_p BOTP rh_off RH VDDA sg13_lv_pmos w={wr} l=0.13u ng={ngr}
+xprh_p BOTP rh_off RH VDDA sg13_lv_pmos w={wr*skew} l=0.13u ng={ngr*skew}
 xprl_n BOTP rl_on RL VSSA sg13_lv_nmos w={wr} l=0.13u ng={ngr}
-xprl_p BOTP rl_off RL VDDA sg13_lv_pmos w={wr} l=0.13u ng={ngr}
+xprl_p BOTP rl_off RL VDDA sg13_lv_pmos w={wr*skew} l=0.13u ng={ngr*skew}
 xpvc_n BOTP vcm_on VCM VSSA sg13_lv_nmos w={wvn} l=0.13u ng=1
 xpvc_p BOTP vcm_off VCM VCM sg13_lv_pmos w={wvp} l=0.13u ng={ngv}
 xpin_n BOTP TRACK INPUTP VSSA sg13_lv_nmos w={wtn} l=0.13u ng={ngt}
@@ -46,9 +47,9 @@ xpin_p BOTP TRACK_B INPUTP VDDA sg13_lv_pmos w={wtp} l=0.13u ng={2*ngt}
 
 * M half bottom plate, rails crossed
 xmrl_n BOTM rh_on RL VSSA sg13_lv_nmos w={wr} l=0.13u ng={ngr}
-xmrl_p BOTM rh_off RL VDDA sg13_lv_pmos w={wr} l=0.13u ng={ngr}
+xmrl_p BOTM rh_off RL VDDA sg13_lv_pmos w={wr*skew} l=0.13u ng={ngr*skew}
 xmrh_n BOTM rl_on RH VSSA sg13_lv_nmos w={wr} l=0.13u ng={ngr}
-xmrh_p BOTM rl_off RH VDDA sg13_lv_pmos w={wr} l=0.13u ng={ngr}
+xmrh_p BOTM rl_off RH VDDA sg13_lv_pmos w={wr*skew} l=0.13u ng={ngr*skew}
 xmvc_n BOTM vcm_on VCM VSSA sg13_lv_nmos w={wvn} l=0.13u ng=1
 xmvc_p BOTM vcm_off VCM VCM sg13_lv_pmos w={wvp} l=0.13u ng={ngv}
 xmin_n BOTM TRACK INPUTM VSSA sg13_lv_nmos w={wtn} l=0.13u ng={ngt}
@@ -60,12 +61,12 @@ xmin_p BOTM TRACK_B INPUTM VDDA sg13_lv_pmos w={wtp} l=0.13u ng={2*ngt}
 .subckt cdac_term VSSA VDDA VCM INPUTP INPUTM TRACK TRACK_B PARK PARK_B BOTP BOTM
 xpvc_n BOTP PARK VCM VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpvc_p BOTP PARK_B VCM VCM sg13_lv_pmos w=0.45u l=0.13u ng=1
-xpin_n BOTP TRACK INPUTP VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
-xpin_p BOTP TRACK_B INPUTP VDDA sg13_lv_pmos w=0.8u l=0.13u ng=1
+xpin_n BOTP TRACK INPUTP VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
+xpin_p BOTP TRACK_B INPUTP VDDA sg13_lv_pmos w=1.6u l=0.13u ng=1
 xmvc_n BOTM PARK VCM VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmvc_p BOTM PARK_B VCM VCM sg13_lv_pmos w=0.45u l=0.13u ng=1
-xmin_n BOTM TRACK INPUTM VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
-xmin_p BOTM TRACK_B INPUTM VDDA sg13_lv_pmos w=0.8u l=0.13u ng=1
+xmin_n BOTM TRACK INPUTM VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmin_p BOTM TRACK_B INPUTM VDDA sg13_lv_pmos w=1.6u l=0.13u ng=1
 .ends cdac_term
 
 
@@ -74,6 +75,12 @@ xmin_p BOTM TRACK_B INPUTM VDDA sg13_lv_pmos w=0.8u l=0.13u ng=1
 xmp Y A VDDA VDDA sg13_lv_pmos w=0.3u l=1u ng=1
 xmn Y A VSSA VSSA sg13_lv_nmos w=0.3u l=1u ng=1
 .ends cdac_slow_inv
+
+* buffer stage, which drives the wide bit 6 slice
+.subckt cdac_fast_inv A Y VDDA VSSA
+xmp Y A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
+xmn Y A VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+.ends cdac_fast_inv
 
 .subckt cdac VDDA VSSA REFP REFM VCM VINP VINN EN FLIP DACRST SEL_RH6 SEL_RH5 SEL_RH4 SEL_RH3 SEL_RH2 SEL_RH1 SEL_RH0 SEL_RL6 SEL_RL5 SEL_RL4 SEL_RL3 SEL_RL2 SEL_RL1 SEL_RL0 DACP DACN
 
@@ -94,9 +101,9 @@ xmn Y A VSSA VSSA sg13_lv_nmos w=0.3u l=1u ng=1
 
 * power-down gating
 * EN enters the first stage of the reset driver and of the delay chain, as
-* in the sampler, so in power-down the top plates float and the bottom plates
-* sit on VCM. The gated rails carry the conversion edges of the slices and the
-* exchange driver, so they are wider than the sampler's headers.
+* in the sampler, so in power-down the top and bottom plates float. The gated
+* rails carry the conversion edges of the slices and the exchange driver, so
+* they are wider than the sampler's headers.
 xenp en_b EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1
 xenn en_b EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.5u ng=1
 xvddon vdd_on en_b VDDA VDDA sg13_lv_pmos w=16u l=0.4u ng=4
@@ -112,10 +119,12 @@ xrdp2 reset reset_b reset_head VDDA sg13_lv_pmos w=3u l=0.13u ng=1
 xrdn2 reset reset_b VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * top-plate reset switches, identical to the sampler hold switches
-xrsp_n DACP reset VCM VSSA sg13_lv_nmos w=16u l=0.13u ng=4
-xrsp_p DACP reset_b VCM VDDA sg13_lv_pmos w=96u l=0.13u ng=16
-xrsn_n DACN reset VCM VSSA sg13_lv_nmos w=16u l=0.13u ng=4
-xrsn_p DACN reset_b VCM VDDA sg13_lv_pmos w=96u l=0.13u ng=16
+xrsd_n DACP reset DACN VSSA sg13_lv_nmos w=24u l=0.13u ng=6
+xrsd_p DACP reset_b DACN VDDA sg13_lv_pmos w=128u l=0.13u ng=16
+xrsp_n DACP reset VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1
+xrsp_p DACP reset_b VCM VDDA sg13_lv_pmos w=24u l=0.13u ng=4
+xrsn_n DACN reset VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1
+xrsn_p DACN reset_b VCM VDDA sg13_lv_pmos w=24u l=0.13u ng=4
 
 * input common-mode sampling, the sampler's phases from DACRST
 * While DACRST is high the bottom plates track the inputs (C6 of the P half
@@ -138,15 +147,17 @@ xdn5 s5_b s4 VSSA VSSA sg13_lv_nmos w=0.5u l=0.4u ng=1
 xdp6 s6 s5_b VDDA VDDA sg13_lv_pmos w=1u l=0.4u ng=1
 xdn6 s6 s5_b VSSA VSSA sg13_lv_nmos w=0.5u l=0.4u ng=1
 
-* park phase (bottom plates free for VCM), NOR(s2, track)
-xpnp1 pnor_mid s2 VDDA VDDA sg13_lv_pmos w=3u l=0.13u ng=1
+* park phase (bottom plates free for VCM), NOR(s2, track, en_b)
+* In power-down the bottom plates float, as the sampler plates do.
+xpnp0 pnor_top en_b VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+xpnp1 pnor_mid s2 pnor_top VDDA sg13_lv_pmos w=3u l=0.13u ng=1
 xpnp2 park track pnor_mid VDDA sg13_lv_pmos w=3u l=0.13u ng=1
-xpnn1 park s2 park_foot VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1
-xpnn2 park track park_foot VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1
-xpnf park_foot EN VSSA VSSA sg13_lv_nmos w=1u l=0.5u ng=1
-xpih park_head en_b VDDA VDDA sg13_lv_pmos w=1u l=0.5u ng=1
-xpip park_b park park_head VDDA sg13_lv_pmos w=6u l=0.13u ng=1
-xpin park_b park VSSA VSSA sg13_lv_nmos w=3u l=0.13u ng=1
+xpnn1 park s2 VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1
+xpnn2 park track VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1
+xpnne park en_b VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpip park_b park VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=1
+xpin park_b park park_foot VSSA sg13_lv_nmos w=3u l=0.13u ng=1
+xpnf park_foot EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
 
 * track phase, AND(s6, park_b)
 xtap1 track_nand s6 VDDA VDDA sg13_lv_pmos w=3u l=0.13u ng=1
@@ -161,32 +172,43 @@ xtin2 track_b track track_foot VSSA sg13_lv_nmos w=18u l=0.13u ng=4
 xtif track_foot EN VSSA VSSA sg13_lv_nmos w=0.5u l=1u ng=1
 
 * rail exchange driver
-xfdp1 exchange_b FLIP VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=1
-xfdn1 exchange_b FLIP vss_on VSSA sg13_lv_nmos w=3u l=0.13u ng=1
-xfdp2 exchange exchange_b vdd_on VDDA sg13_lv_pmos w=6u l=0.13u ng=1
-xfdn2 exchange exchange_b VSSA VSSA sg13_lv_nmos w=3u l=0.13u ng=1
+xfdp1 exchange_b FLIP VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+xfdn1 exchange_b FLIP vss_on VSSA sg13_lv_nmos w=4u l=0.13u ng=1
+xfdp2 exchange exchange_b vdd_on VDDA sg13_lv_pmos w=8u l=0.13u ng=2
+xfdn2 exchange exchange_b VSSA VSSA sg13_lv_nmos w=4u l=0.13u ng=1
 
 * rail exchange
 * REFP is always passed by a PMOS and REFM by an NMOS, so single devices do
 * and the exchange is symmetric.
-xxph REFP exchange RH VDDA sg13_lv_pmos w=18u l=0.13u ng=4
-xxml REFM exchange_b RL VSSA sg13_lv_nmos w=16u l=0.13u ng=4
-xxpl REFP exchange_b RL VDDA sg13_lv_pmos w=18u l=0.13u ng=4
-xxmh REFM exchange RH VSSA sg13_lv_nmos w=16u l=0.13u ng=4
+xxph REFP exchange RH VDDA sg13_lv_pmos w=32u l=0.13u ng=8
+xxml REFM exchange_b RL VSSA sg13_lv_nmos w=20u l=0.13u ng=5
+xxpl REFP exchange_b RL VDDA sg13_lv_pmos w=32u l=0.13u ng=8
+xxmh REFM exchange RH VSSA sg13_lv_nmos w=20u l=0.13u ng=5
 
 * bit 6 delay
 * C6 is the only capacitor that moves on the edge where FLIP can rise. Its
-* selects arrive about 3.9 ns after the edge, after the comparator's DAC
-* crossbar has swapped: a DAC gate that changes plates after the step would
-* carry its Cgs times the step across to the other plate.
+* plates must start to move after the comparator's DAC crossbar has swapped,
+* because a DAC gate that changes plates after the step would carry its Cgs
+* times the step across to the other plate. Six light slow stages and two
+* fast ones start the plates 0.4 to 0.6 ns after the crossbar gate crosses
+* mid-supply at every corner (3.1 ns after the logic edge at tt). The wide bit 6
+* drivers hung on the last slow stage added 1.3 ns.
 xd6h1 SEL_RH6 sel_rh6_1 VDDA VSSA cdac_slow_inv
 xd6h2 sel_rh6_1 sel_rh6_2 VDDA VSSA cdac_slow_inv
 xd6h3 sel_rh6_2 sel_rh6_3 VDDA VSSA cdac_slow_inv
-xd6h4 sel_rh6_3 sel_rh6_late VDDA VSSA cdac_slow_inv
+xd6h4 sel_rh6_3 sel_rh6_4 VDDA VSSA cdac_slow_inv
+xd6h5 sel_rh6_4 sel_rh6_5 VDDA VSSA cdac_slow_inv
+xd6h6 sel_rh6_5 sel_rh6_6 VDDA VSSA cdac_slow_inv
+xd6h7 sel_rh6_6 sel_rh6_7 VDDA VSSA cdac_fast_inv
+xd6h8 sel_rh6_7 sel_rh6_late VDDA VSSA cdac_fast_inv
 xd6l1 SEL_RL6 sel_rl6_1 VDDA VSSA cdac_slow_inv
 xd6l2 sel_rl6_1 sel_rl6_2 VDDA VSSA cdac_slow_inv
 xd6l3 sel_rl6_2 sel_rl6_3 VDDA VSSA cdac_slow_inv
-xd6l4 sel_rl6_3 sel_rl6_late VDDA VSSA cdac_slow_inv
+xd6l4 sel_rl6_3 sel_rl6_4 VDDA VSSA cdac_slow_inv
+xd6l5 sel_rl6_4 sel_rl6_5 VDDA VSSA cdac_slow_inv
+xd6l6 sel_rl6_5 sel_rl6_6 VDDA VSSA cdac_slow_inv
+xd6l7 sel_rl6_6 sel_rl6_7 VDDA VSSA cdac_fast_inv
+xd6l8 sel_rl6_7 sel_rl6_late VDDA VSSA cdac_fast_inv
 
 * bit slices
 * C6 samples VINP in the P half and VINN in the M half, the lower bits the
@@ -195,19 +217,19 @@ xd6l4 sel_rl6_3 sel_rl6_late VDDA VSSA cdac_slow_inv
 * faster from the top-plate switch charge than the sampler plates did, and
 * the top plates ended 0.45 mV above the hold nodes at ff_hot.
 xbit6 VDDA VSSA vdd_on vss_on VCM RH RL VINP VINN track track_b park_b sel_rh6_late sel_rl6_late botp6 botm6 cdac_slice
-+ wr=6u ngr=3 wvp=15u wvn=7.5u ngv=3 wd=1u wtn=16u wtp=48u ngt=4
++ wr=8u ngr=2 skew=2 wvp=15u wvn=7.5u ngv=3 wd=2u wtn=32u wtp=96u ngt=8
 xbit5 VDDA VSSA vdd_on vss_on VCM RH RL VINN VINP track track_b park_b SEL_RH5 SEL_RL5 botp5 botm5 cdac_slice
-+ wr=3u ngr=1 wvp=15u wvn=7.5u ngv=3 wd=1u wtn=8u wtp=24u ngt=2
++ wr=3u ngr=1 wvp=15u wvn=7.5u ngv=3 wd=1u wtn=16u wtp=48u ngt=4
 xbit4 VDDA VSSA vdd_on vss_on VCM RH RL VINN VINP track track_b park_b SEL_RH4 SEL_RL4 botp4 botm4 cdac_slice
-+ wr=1.5u ngr=1 wvp=7.5u wvn=3.8u ngv=2 wd=0.5u wtn=4u wtp=12u ngt=1
++ wr=1.5u ngr=1 wvp=7.5u wvn=3.8u ngv=2 wd=0.5u wtn=8u wtp=24u ngt=2
 xbit3 VDDA VSSA vdd_on vss_on VCM RH RL VINN VINP track track_b park_b SEL_RH3 SEL_RL3 botp3 botm3 cdac_slice
-+ wr=0.8u ngr=1 wvp=3.8u wvn=1.8u ngv=1 wd=0.3u wtn=2u wtp=6u ngt=1
++ wr=0.8u ngr=1 wvp=3.8u wvn=1.8u ngv=1 wd=0.3u wtn=4u wtp=12u ngt=2
 xbit2 VDDA VSSA vdd_on vss_on VCM RH RL VINN VINP track track_b park_b SEL_RH2 SEL_RL2 botp2 botm2 cdac_slice
-+ wr=0.45u ngr=1 wvp=1.8u wvn=0.9u ngv=1 wd=0.3u wtn=1u wtp=3u ngt=1
++ wr=0.45u ngr=1 wvp=1.8u wvn=0.9u ngv=1 wd=0.3u wtn=2u wtp=6u ngt=2
 xbit1 VDDA VSSA vdd_on vss_on VCM RH RL VINN VINP track track_b park_b SEL_RH1 SEL_RL1 botp1 botm1 cdac_slice
-+ wr=0.3u ngr=1 wvp=0.9u wvn=0.45u ngv=1 wd=0.3u wtn=0.5u wtp=1.5u ngt=1
++ wr=0.3u ngr=1 wvp=0.9u wvn=0.45u ngv=1 wd=0.3u wtn=1u wtp=3u ngt=2
 xbit0 VDDA VSSA vdd_on vss_on VCM RH RL VINN VINP track track_b park_b SEL_RH0 SEL_RL0 botp0 botm0 cdac_slice
-+ wr=0.3u ngr=1 wvp=0.45u wvn=0.3u ngv=1 wd=0.3u wtn=0.3u wtp=0.8u ngt=1
++ wr=0.3u ngr=1 wvp=0.45u wvn=0.3u ngv=1 wd=0.3u wtn=0.6u wtp=1.6u ngt=2
 xterm VSSA VDDA VCM VINN VINP track track_b park park_b botpt botmt cdac_term
 
 * P half

@@ -51,15 +51,19 @@ xdn5 s5_b s4 VSSA VSSA sg13_lv_nmos w=0.5u l=0.4u ng=1
 xdp6 s6 s5_b VDDA VDDA sg13_lv_pmos w=1u l=0.4u ng=1
 xdn6 s6 s5_b VSSA VSSA sg13_lv_nmos w=0.5u l=0.4u ng=1
 
-* plate-to-VCM phase, NOR(s2, track)
-xpnp1 pnor_mid s2 VDDA VDDA sg13_lv_pmos w=3u l=0.13u ng=1
+* plate-to-VCM phase, NOR(s2, track, en_b)
+* In power-down the plates float with the hold nodes. Left on VCM, they drew
+* the leak of the floating hold nodes into the comparator inputs from the VCM
+* pin through Cs, about 0.1 uA a block at ff_hot.
+xpnp0 pnor_top en_b VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
+xpnp1 pnor_mid s2 pnor_top VDDA sg13_lv_pmos w=3u l=0.13u ng=1
 xpnp2 plate track pnor_mid VDDA sg13_lv_pmos w=3u l=0.13u ng=1
-xpnn1 plate s2 plate_foot VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1
-xpnn2 plate track plate_foot VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1
-xpnf plate_foot EN VSSA VSSA sg13_lv_nmos w=1u l=0.5u ng=1
-xpih plate_head en_b VDDA VDDA sg13_lv_pmos w=1u l=0.5u ng=1
-xpip plate_b plate plate_head VDDA sg13_lv_pmos w=6u l=0.13u ng=1
-xpin plate_b plate VSSA VSSA sg13_lv_nmos w=3u l=0.13u ng=1
+xpnn1 plate s2 VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1
+xpnn2 plate track VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1
+xpnne plate en_b VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpip plate_b plate VDDA VDDA sg13_lv_pmos w=6u l=0.13u ng=1
+xpin plate_b plate plate_foot VSSA sg13_lv_nmos w=3u l=0.13u ng=1
+xpnf plate_foot EN VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
 
 * track phase, AND(s6, plate_b)
 * The input TG must not start to open before the hold switch is off, or its
@@ -80,10 +84,10 @@ xtif track_foot EN VSSA VSSA sg13_lv_nmos w=0.5u l=1u ng=1
 * The PMOS well follows the input, which cuts its threshold near mid-rail
 * at ss and 1.08 V. The well-to-plate junction can only forward-bias while
 * the plate is driven to VCM, so no held charge is lost through it.
-xinp_n VINP track platep VSSA sg13_lv_nmos w=40u l=0.13u ng=10
-xinp_p VINP track_b platep VINP sg13_lv_pmos w=80u l=0.13u ng=20
-xinn_n VINN track platen VSSA sg13_lv_nmos w=40u l=0.13u ng=10
-xinn_p VINN track_b platen VINN sg13_lv_pmos w=80u l=0.13u ng=20
+xinp_n VINP track platep VSSA sg13_lv_nmos w=80u l=0.13u ng=20
+xinp_p VINP track_b platep VINP sg13_lv_pmos w=160u l=0.13u ng=40
+xinn_n VINN track platen VSSA sg13_lv_nmos w=80u l=0.13u ng=20
+xinn_p VINN track_b platen VINN sg13_lv_pmos w=160u l=0.13u ng=40
 
 * plate-to-VCM switches
 xplp_n platep plate VCM VSSA sg13_lv_nmos w=6u l=0.13u ng=2
@@ -92,12 +96,17 @@ xpln_n platen plate VCM VSSA sg13_lv_nmos w=6u l=0.13u ng=2
 xpln_p platen plate_b VCM VDDA sg13_lv_pmos w=12u l=0.13u ng=3
 
 * hold switches, identical to the CDAC top-plate reset
-* The PMOS well stays on VDDA. Tied to VCM it cut the threshold, but the
-* well junction then leaked 1.3 mV/us off a hold node at 0.83 V at ff_hot.
-xhsp_n HOLDP hold VCM VSSA sg13_lv_nmos w=16u l=0.13u ng=4
-xhsp_p HOLDP hold_b VCM VDDA sg13_lv_pmos w=96u l=0.13u ng=16
-xhsn_n HOLDN hold VCM VSSA sg13_lv_nmos w=16u l=0.13u ng=4
-xhsn_p HOLDN hold_b VCM VDDA sg13_lv_pmos w=96u l=0.13u ng=16
+* The pair switch between the hold nodes carries the differential tracking
+* current, so each node sees half its resistance for the capacitance of one
+* switch. The small switches to VCM only hold the common mode. The PMOS wells
+* stay on VDDA. Tied to VCM they cut the threshold, but the well junction
+* then leaked 1.3 mV/us off a hold node at 0.83 V at ff_hot.
+xhsd_n HOLDP hold HOLDN VSSA sg13_lv_nmos w=24u l=0.13u ng=6
+xhsd_p HOLDP hold_b HOLDN VDDA sg13_lv_pmos w=128u l=0.13u ng=16
+xhsp_n HOLDP hold VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1
+xhsp_p HOLDP hold_b VCM VDDA sg13_lv_pmos w=24u l=0.13u ng=4
+xhsn_n HOLDN hold VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1
+xhsn_p HOLDN hold_b VCM VDDA sg13_lv_pmos w=24u l=0.13u ng=4
 
 * sampling capacitor, P side
 xcsp6 HOLDP platep cap_cmim w={side6} l={side6} mm_ok=1
