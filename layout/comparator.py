@@ -38,6 +38,7 @@ DEVICE_GAP = 1000
 ROW_GAP = 1000
 ROW_WIDTH = 52000
 TAP_EVERY = 40000
+TAP_ROOM = 2500
 TRUNK_MARGIN = 2000
 RING_SPACE = 600
 RING_WIDTH = 360
@@ -135,6 +136,11 @@ def flatten(subcircuits, cell, prefix="", mapping=None):
 
 # placement items
 
+def snap(value, grid=10):
+    """Nearest multiple of grid towards zero, so that mirrored positions stay mirrored."""
+    return int(value / grid) * grid
+
+
 class Item:
     """One PCell instance: a device, a part of one, a dummy or a tap."""
 
@@ -143,6 +149,9 @@ class Item:
         self.params = params
         self.nets = nets
         self.label = label
+        self.column = None
+        self.x = None
+        self.mirror = False
 
 
 def microns(value):
@@ -178,8 +187,12 @@ def rail_of(kind):
 
 
 def cross_quad(devices):
-    """Two rows, each device's halves on opposite corners, dummies at the ends."""
-    order = [device for name in ("xminp", "xminn", "xmdacl", "xmdacr")
+    """Two rows, each device's halves on opposite corners, dummies at the ends.
+
+    The two devices of one output sit side by side, the right one mirrored,
+    so their drains face each other and the output net stays short. Every
+    device has one half in each orientation."""
+    order = [device for name in ("xminp", "xmdacl", "xmdacr", "xminn")
              for device in devices if device.top == name]
     order += [device for device in devices if device not in order]
     parts = [halves(device) for device in order]
@@ -187,32 +200,24 @@ def cross_quad(devices):
     lower = [pair[1] for pair in reversed(parts)]
     rows = []
     for row in (upper, lower):
+        for index, item in enumerate(row):
+            item.mirror = index % 2 == 1
         rail = rail_of(row[0].kind)
         rows.append([dummy_of(row[0], rail)] + row + [dummy_of(row[-1], rail)])
     return rows
 
 
-def interdigitated(devices):
-    """Left and right partners alternate finger by finger, dummies at the ends."""
-    by_name = {device.top: device for device in devices}
-    used = set()
-    sequence = []
-    for device in devices:
-        if device.top in used:
-            continue
-        partner = None
-        if device.top[-1] in "lr":
-            other = device.top[:-1] + ("r" if device.top[-1] == "l" else "l")
-            partner = by_name.get(other) if other not in used else None
-        used.add(device.top)
-        if partner is None:
-            sequence += single_fingers(device)
-            continue
-        used.add(partner.top)
-        left, right = single_fingers(device), single_fingers(partner)
-        for index in range(max(len(left), len(right))):
-            sequence += left[index:index + 1] + right[index:index + 1]
-    return wrap(sequence, dummies=True)
+def mirrored_row(devices):
+    """Left devices, the unpaired ones, then right devices as their mirror image, dummies at the ends."""
+    names = {device.top for device in devices}
+    order = mirrored(devices)
+    items = [device_item(device) for device in order]
+    for item, device in zip(items, order):
+        # an unpaired device between the halves turns its right-hand terminal to the left-hand side
+        item.mirror = is_right(device, names) or device.nets["s"] in RIGHT_NETS
+    ends = [dummy_of(single_fingers(device)[0], rail_of(device.kind)) for device in (order[0], order[-1])]
+    ends[1].mirror = True
+    return [[ends[0]] + items + [ends[1]]]
 
 
 def wrap(items, dummies=False, limit=ROW_WIDTH):
@@ -240,16 +245,108 @@ def estimate_width(item):
     return int(fingers * (length + 380) + 300)
 
 
+def partner(device, names):
+    base = device.top.rstrip("0123456789")
+    digits = device.top[len(base):]
+    if base[-1:] not in ("l", "r"):
+        return None
+    other = base[:-1] + ("r" if base[-1] == "l" else "l") + digits
+    return other if other in names else None
+
+
+def mirrored(devices):
+    """Left-hand devices from the outside in, then the unpaired ones, then right-hand ones from the inside out."""
+    names = {device.top for device in devices}
+    left = [device for device in devices if partner(device, names) and device.top.rstrip("0123456789")[-1] == "l"]
+    right = [device for device in devices if partner(device, names) and device not in left]
+    centre = [device for device in devices if device not in left and device not in right]
+    return list(reversed(left)) + centre + right
+
+
+def is_right(device, names):
+    return bool(partner(device, names)) and device.top.rstrip("0123456789")[-1] == "r"
+
+
+def columns(devices, key, order=(), symmetric=False):
+    """NMOS and PMOS of one column sit above each other, so a gate's input and output stay local.
+
+    A symmetric cluster is one row pair whose right half mirrors its left half
+    about the middle column."""
+    grouped = {}
+    for device in devices:
+        grouped.setdefault(key(device), []).append(device)
+    keys = [name for name in order if name in grouped]
+    keys += [name for name in grouped if name not in keys]
+    pairs = []
+    width = 0
+    for position, name in enumerate(keys):
+        members = mirrored(grouped[name])
+        names = {device.top for device in members}
+        column = {}
+        for kind in ("nmos", "pmos"):
+            items = []
+            for device in members:
+                if device.kind != kind:
+                    continue
+                item = device_item(device)
+                item.mirror = is_right(device, names)
+                items.append(item)
+            if symmetric and position > len(keys) // 2:
+                items.reverse()
+                for item in items:
+                    item.mirror = True
+            column[kind] = items
+        estimate = max(sum(estimate_width(item) + DEVICE_GAP for item in items) for items in column.values())
+        if not pairs or (width and width + estimate > ROW_WIDTH and not symmetric):
+            pairs.append([])
+            width = 0
+        pairs[-1].append(column)
+        width += estimate
+    rows = []
+    for pair in pairs:
+        marker = Cluster(symmetric)
+        for kind in ("nmos", "pmos"):
+            row = []
+            for index, column in enumerate(pair):
+                for item in column[kind]:
+                    item.column = (marker, index)
+                    row.append(item)
+            if row:
+                rows.append((kind, row))
+    return rows
+
+
+class Cluster:
+    def __init__(self, symmetric):
+        self.symmetric = symmetric
+
+
+def logic_key(device):
+    return "strongarm" if device.top.startswith("xml") else device.top
+
+
+# Each half of the StrongARM has its own set-reset gate and output stage on
+# its own side, mirrored about the tail.
+LATCH_ORDER = ["xout", "xnorq", "xresetinv", "strongarm", "xsetinv", "xnorqb", "xoutdummy"]
+LOGIC_ORDER = ["xenb", "xeqlb", "xeqd1", "xeqd2", "xeqd3", "xeqd4", "xeqnand"]
+
+
 GROUPS = [
     ("input", re.compile(r"^xm(inp|inn|dacl|dacr)$"), cross_quad),
-    ("load", re.compile(r"^xm(diode|cross|bleed)"), interdigitated),
-    ("tail", re.compile(r"^xmtail"), None),
+    ("tail", re.compile(r"^xm(tail|bleedref)"), None),
+    ("load", re.compile(r"^xm(diode[lr]|cross[lr]|bleed[lr]|eq)$"), mirrored_row),
     ("trim", re.compile(r"^xu"), None),
-    ("other", re.compile(r""), None),
+    ("steer", re.compile(r"^xsteer"), mirrored_row),
+    ("switch", re.compile(r"^x(flip|sw|trimb|testb)"), lambda devices: columns(devices, lambda device: device.top)),
+    ("latch", re.compile(r"^x(ml|set|reset|nor|out)"),
+     lambda devices: columns(devices, logic_key, LATCH_ORDER, symmetric=True)),
+    ("logic", re.compile(r""), lambda devices: columns(devices, logic_key, LOGIC_ORDER)),
 ]
 
+MIXED = ("switch", "latch", "logic")
 
-STACK = ["trim", "tail", "input", "load", "other"]
+# bottom to top, so that the preamplifier outputs cross the fewest rows
+STACK = ["switch", "trim", "tail", "input", "steer", "load", "latch", "logic"]
 
 
 def plan_rows(devices):
@@ -258,6 +355,9 @@ def plan_rows(devices):
         members = [device for device in devices if pattern.search(device.top) and not device.placed]
         for device in members:
             device.placed = True
+        if name in MIXED:
+            rows += [(name, kind, row) for kind, row in rule(members)]
+            continue
         for kind in ("nmos", "pmos"):
             group = [device for device in members if device.kind == kind]
             if not group:
@@ -267,8 +367,42 @@ def plan_rows(devices):
             else:
                 dummies = name in ("trim", "tail")
                 rows += [(name, kind, row) for row in wrap([device_item(device) for device in group], dummies)]
-    # the preamplifier outputs reach the input, load, steering and latch rows, so keep those together
     return sorted(rows, key=lambda row: STACK.index(row[0]))
+
+
+def align(drawing, rows):
+    """Gives every column the same place in each row of its pair, its content centred in it.
+
+    Returns the width of each cluster from its first tap to its last."""
+    used = {}
+    widths = {}
+    for _, kind, row in rows:
+        for item in row:
+            if item.column is None:
+                continue
+            cell, _ = drawing.pcell(item.kind, item.params)
+            key = (item.column, kind)
+            used[key] = used.get(key, -DEVICE_GAP) + cell.bbox().width() + DEVICE_GAP
+            widths[item.column] = max(widths.get(item.column, 0), used[key])
+    count = {}
+    for marker, index in widths:
+        count[marker] = max(count.get(marker, 0), index + 1)
+    for marker, index in list(widths):
+        if marker.symmetric:
+            other = (marker, count[marker] - 1 - index)
+            widths[(marker, index)] = widths[other] = max(widths[(marker, index)], widths[other])
+    starts = {}
+    position = {}
+    for column in sorted(widths, key=lambda column: column[1]):
+        marker = column[0]
+        start = position.get(marker, TAP_ROOM)
+        starts[column] = start
+        position[marker] = start + widths[column] + DEVICE_GAP
+    for _, kind, row in rows:
+        for item in row:
+            if item.column is not None:
+                item.x = starts[item.column] + snap((widths[item.column] - used[(item.column, kind)]) // 2)
+    return {marker: end - DEVICE_GAP + TAP_ROOM for marker, end in position.items()}
 
 
 # drawing
@@ -320,45 +454,62 @@ class Drawing:
         self.box(layer, x - half, y - half, x + half, y + half)
 
 
-def place_row(drawing, row, base_y, tap_kind):
-    """Places one row from x = 0 and returns its drops and extent."""
-    x = 0
-    placed = []
+def row_sequence(drawing, row, tap_kind, start=0):
+    """Items and taps of one row with their left edges, from start."""
     since_tap = None
     sequence = []
+    aligned = any(item.x is not None for item in row)
     for item in row:
-        if since_tap is None or since_tap > TAP_EVERY:
-            sequence.append(("tap", None))
+        if since_tap is None or (since_tap > TAP_EVERY and not aligned):
+            sequence.append(None)
             since_tap = 0
-        sequence.append(("item", item))
+        sequence.append(item)
         since_tap += estimate_width(item) + DEVICE_GAP
-    sequence.append(("tap", None))
+    sequence.append(None)
 
-    drops_up = []
-    drops_down = []
-    low = base_y
-    high = base_y
-    for what, item in sequence:
-        if what == "tap":
+    placed = []
+    x = start
+    for item in sequence:
+        if item is None:
             kind = tap_kind
             params = {"w": "1u", "l": "1u"} if tap_kind == "ntap1" else {}
             nets = {"b": "VSSA" if tap_kind == "ptap1" else "VDDA"}
         else:
             kind, params, nets = item.kind, item.params, item.nets
+            if item.x is not None:
+                x = max(x, start + item.x)
+        cell, _ = drawing.pcell(kind, params)
+        placed.append((item, kind, params, nets, x))
+        x += cell.bbox().width() + DEVICE_GAP
+    return placed, x - DEVICE_GAP - start
+
+
+def place_row(drawing, row, base_y, tap_kind, start=0):
+    """Places one row from x = start and returns its drops and extent."""
+    placed = []
+    drops_up = []
+    drops_down = []
+    low = base_y
+    high = base_y
+    for item, kind, params, nets, x in row_sequence(drawing, row, tap_kind, start)[0]:
+        what = "tap" if item is None else "item"
         cell, terminals = drawing.pcell(kind, params)
         bbox = cell.bbox()
-        shift = db.Vector(x - bbox.left, base_y)
-        drawing.top.insert(db.CellInstArray(cell.cell_index(), db.Trans(shift)))
-        placed.append(bbox.moved(shift))
+        if what == "item" and item.mirror:
+            trans = db.Trans(db.Trans.M90, db.Vector(x + bbox.right, base_y))
+        else:
+            trans = db.Trans(db.Vector(x - bbox.left, base_y))
+        drawing.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        placed.append(bbox.transformed(trans))
         low = min(low, bbox.bottom + base_y)
         high = max(high, bbox.top + base_y)
 
         for box in terminals["taps"]:
-            center = box.moved(shift).center()
+            center = box.transformed(trans).center()
             drops_up.append(tie_drop(drawing, kind, center.x, center.y, nets["b"]))
 
         for index, box in enumerate(terminals["strips"]):
-            box = box.moved(shift)
+            box = box.transformed(trans)
             center_x = box.center().x
             if box.height() >= PAD + 50:
                 pad_y = box.top - PAD // 2
@@ -371,10 +522,10 @@ def place_row(drawing, row, base_y, tap_kind):
             drawing.pad("metal2", center_x, pad_y)
             drops_up.append((center_x, pad_y, nets["s"] if index % 2 == 0 else nets["d"]))
 
-        gates = [box.moved(shift) for box in terminals["gates"]]
+        gates = sorted((box.transformed(trans) for box in terminals["gates"]), key=lambda box: box.left)
         if gates:
             gate_bottom = min(box.bottom for box in gates)
-            contact_x = gates[0].center().x
+            contact_x = (gates[-1] if what == "item" and item.mirror else gates[0]).center().x
             reach = CONT // 2 + 70
             left = min(gates[0].left, contact_x - reach)
             right = max(gates[-1].right, contact_x + reach)
@@ -386,7 +537,6 @@ def place_row(drawing, row, base_y, tap_kind):
             drawing.pad("metal2", contact_x, pad_y)
             drops_down.append((contact_x, pad_y, nets["g"]))
             low = min(low, gate_bottom - 440)
-        x = max(box.right for box in placed) + DEVICE_GAP
     left = min(box.left for box in placed)
     right = max(box.right for box in placed)
     ring = guard_ring(drawing, tap_kind, left, low, right, high, "VSSA" if tap_kind == "ptap1" else "VDDA")
@@ -441,15 +591,118 @@ def guard_ring(drawing, tap_kind, left, bottom, right, top, net):
     return outer + (drop,)
 
 
-# nets whose wiring capacitance slows the preamplifier and latch, given the tracks next to the rows
-SENSITIVE = ["outl", "outr", "decl", "decr", "xl", "xr", "cs"]
+# nets whose wiring capacitance slows the preamplifier and latch, nearest their rows and placed first
+SENSITIVE = ["outl", "outr", "decl", "decr", "xl", "xr", "eqd1", "eqd2", "eqd3", "eqd4", "eq_b", "latch_b",
+             "reset", "set", "held", "held_bar", "cs"]
+
+# Complementary nets, left-hand one first. Each pair is drawn as mirror
+# images about x = 0 wherever the rows allow it.
+PAIRS = [("outl", "outr"), ("decl", "decr"), ("xl", "xr"), ("reset", "set"), ("held", "held_bar"),
+         ("gate_inp", "gate_inn"), ("gate_dacl", "gate_dacr")]
+RIGHT_NETS = {right for _, right in PAIRS}
 
 
-def track_order(drops):
+def rank(net):
+    return SENSITIVE.index(net) if net in SENSITIVE else len(SENSITIVE)
+
+
+def track_order(drops, farther=None):
+    """Tracks from the row outwards: a net, a pair of nets sharing a track, or None for an empty one.
+
+    Each sensitive net has an empty track on its far side. A pair whose
+    terminals lie on opposite sides of x = 0 shares one track. Otherwise its
+    two nets are one empty track apart, between empty tracks, and the net that
+    has so far had the longer Metal2 risers in total takes the nearer track
+    (farther counts them)."""
     first = {}
+    xs = {}
+    count = {}
     for x, _, net in drops:
         first[net] = min(first.get(net, x), x)
-    return sorted(first, key=lambda net: (net not in SENSITIVE, first[net], net))
+        xs.setdefault(net, []).append(x)
+        count[net] = count.get(net, 0) + 1
+    order = []
+    done = set()
+    for net in sorted(first, key=lambda net: (rank(net), first[net], net)):
+        if net in done:
+            continue
+        done.add(net)
+        pair = next((pair for pair in PAIRS if net in pair and all(other in first for other in pair)), None)
+        if pair is None:
+            order.append(net)
+            if net in SENSITIVE:
+                order.append(None)
+            continue
+        done.update(pair)
+        if order and order[-1] is not None:
+            order.append(None)
+        left, right = pair
+        if max(xs[left]) <= -PITCH and min(xs[right]) >= PITCH:
+            order += [pair, None]
+            continue
+        near, far = pair
+        if farther is not None:
+            if farther.get(near, 0) < farther.get(far, 0):
+                near, far = far, near
+            farther[far] = farther.get(far, 0) + count[far]
+        order += [near, None, far, None]
+    while order and order[-1] is None:
+        order.pop()
+    return order
+
+
+def track_map(order, first, step):
+    tracks = {}
+    for index, entry in enumerate(order):
+        for net in (entry if isinstance(entry, tuple) else (entry,)):
+            if net:
+                tracks[net] = first + index * step
+    return tracks
+
+
+def jumper_columns(nets, drop_xs, track_ys):
+    """One vertical Metal4 jumper a net, as near the middle of its terminals as the others leave room.
+
+    The two nets of a pair take mirrored places."""
+    taken = []
+    placed = {}
+
+    def free(x, low, high, net):
+        return all(abs(x - other) >= PITCH * (2 if net in SENSITIVE or name in SENSITIVE else 1)
+                   or low > top + PITCH or high < bottom - PITCH
+                   for other, bottom, top, name in taken)
+
+    def middle(net):
+        xs = sorted(drop_xs[net])
+        return snap(xs[len(xs) // 2])
+
+    for net in sorted(nets, key=lambda net: (rank(net), max(track_ys[net]) - min(track_ys[net]), net)):
+        if net in placed:
+            continue
+        pair = next((pair for pair in PAIRS if pair[0] == net or pair[1] == net), None)
+        mate = None
+        if pair and all(other in nets for other in pair):
+            mate = pair[1] if net == pair[0] else pair[0]
+        low, high = min(track_ys[net]), max(track_ys[net])
+        want = middle(net)
+        if mate:
+            want = snap((want - middle(mate)) // 2)
+            want = min(want, -PITCH) if net == pair[0] else max(want, PITCH)
+            low, high = min(low, min(track_ys[mate])), max(high, max(track_ys[mate]))
+        for step in range(10000):
+            x = want + (step + 1) // 2 * PITCH * (1 if step % 2 else -1)
+            if not free(x, low, high, net):
+                continue
+            if mate is None:
+                break
+            if (x <= -PITCH if net == pair[0] else x >= PITCH) and free(-x, low, high, mate):
+                break
+        taken.append((x, min(track_ys[net]), max(track_ys[net]), net))
+        placed[net] = x
+        if mate:
+            taken.append((-x, min(track_ys[mate]), max(track_ys[mate]), mate))
+            placed[mate] = -x
+    return placed
 
 
 def draw(out_path, netlist=NETLIST):
@@ -463,35 +716,45 @@ def draw(out_path, netlist=NETLIST):
     rows = plan_rows(devices)
 
     drawing = Drawing()
-    channels = []
-    y = 0
-    right_edge = 0
-    for name, kind, row in rows:
-        tap_kind = "ptap1" if kind == "nmos" else "ntap1"
-        # room below the row for one gate track per net
-        gate_nets = {item.nets["g"] for item in row}
-        base = y + CHANNEL_MARGIN + len(gate_nets) * PITCH + CHANNEL_MARGIN + 700 + RING_SPACE + RING_WIDTH
-        drops_up, drops_down, low, high, right, placed = place_row(drawing, row, base, tap_kind)
-        right_edge = max(right_edge, right)
+    clusters = align(drawing, rows)
 
-        down_nets = track_order(drops_down)
-        tracks = {net: low - CHANNEL_MARGIN - index * PITCH for index, net in enumerate(down_nets)}
+    # every row centred on x = 0, a cluster's rows by its columns
+    starts = []
+    for name, kind, row in rows:
+        marker = next((item.column[0] for item in row if item.column is not None), None)
+        width = clusters[marker] if marker else row_sequence(drawing, row, "ptap1" if kind == "nmos" else "ntap1")[1]
+        starts.append(-snap(width // 2))
+
+    channels = []
+    farther = {}
+    y = 0
+    for (name, kind, row), start in zip(rows, starts):
+        tap_kind = "ptap1" if kind == "nmos" else "ntap1"
+        # room below the row for its gate tracks
+        gate_tracks = track_order([(0, 0, item.nets["g"]) for item in row])
+        base = y + CHANNEL_MARGIN + len(gate_tracks) * PITCH + CHANNEL_MARGIN + 700 + RING_SPACE + RING_WIDTH
+        drops_up, drops_down, low, high, right, placed = place_row(drawing, row, base, tap_kind, start)
+
+        down_nets = track_order(drops_down, farther)
+        tracks = track_map(down_nets, low - CHANNEL_MARGIN, -PITCH)
         channels.append((drops_down, tracks, -1))
-        up_nets = track_order(drops_up)
+        up_nets = track_order(drops_up, farther)
         top_track = high + CHANNEL_MARGIN
-        tracks = {net: top_track + index * PITCH for index, net in enumerate(up_nets)}
+        tracks = track_map(up_nets, top_track, PITCH)
         channels.append((drops_up, tracks, 1))
 
         if kind == "pmos":
-            drawing.box("nwell", -RING_SPACE - RING_WIDTH - WELL_OVER_RING, low - WELL_OVER_RING,
+            drawing.box("nwell", start - RING_SPACE - RING_WIDTH - WELL_OVER_RING, low - WELL_OVER_RING,
                         right + WELL_OVER_RING, high + WELL_OVER_RING)
         y = top_track + max(len(up_nets) - 1, 0) * PITCH + LINE // 2 + ROW_GAP
 
     # Every terminal rises on Metal2 to its net's Metal3 track in the channel
-    # beside its row. We read placement and routing from the netlist only, so a
-    # re-sized schematic is drawn again without edits.
+    # beside its row, and a net in more than one channel joins its tracks with
+    # a Metal4 jumper near its terminals. We read placement and routing from
+    # the netlist only, so a re-sized schematic is drawn again without edits.
     spans = {}
     track_ys = {}
+    drop_xs = {}
     for drops, tracks, direction in channels:
         for x, pad_y, net in drops:
             track_y = tracks[net]
@@ -503,24 +766,38 @@ def draw(out_path, netlist=NETLIST):
             key = (net, track_y)
             low, high = spans.get(key, (x, x))
             spans[key] = (min(low, x), max(high, x))
+            drop_xs.setdefault(net, []).append(x)
         for net, track_y in tracks.items():
             track_ys.setdefault(net, []).append(track_y)
 
-    # Metal4 trunks for nets that leave their channel and for every port
-    trunk_nets = [net for net in sorted(track_ys, key=lambda net: (net not in SENSITIVE, net not in ports, net))
-                  if len(track_ys[net]) > 1 or net in ports]
-    trunk_nets += [port for port in ports if port not in trunk_nets]
-    trunk_x = {net: right_edge + TRUNK_MARGIN + index * PITCH for index, net in enumerate(trunk_nets)}
+    missing = [port for port in ports if port not in track_ys]
+    if missing:
+        raise SystemExit("%s: ports with no terminal: %s" % (netlist, " ".join(missing)))
+    jumper_nets = [net for net in track_ys if len(track_ys[net]) > 1 or net in ports]
+    jumper_x = jumper_columns(jumper_nets, drop_xs, track_ys)
     for (net, track_y), (low, high) in spans.items():
-        if net in trunk_x:
-            high = max(high, trunk_x[net])
-            drawing.via("via3", trunk_x[net], track_y)
-        if high - low < 1000:
+        if net in jumper_x:
+            spans[(net, track_y)] = (min(low, jumper_x[net]), max(high, jumper_x[net]))
+            drawing.via("via3", jumper_x[net], track_y)
+
+    # the two tracks of a pair in one channel run over the same, mirrored extent
+    for _, tracks, _ in channels:
+        for left, right in PAIRS:
+            if left in tracks and right in tracks and tracks[left] != tracks[right]:
+                keys = [(left, tracks[left]), (right, tracks[right])]
+                low = min(min(spans[key][0] for key in keys), -max(spans[key][1] for key in keys))
+                for key in keys:
+                    spans[key] = (low, -low)
+
+    for (net, track_y), (low, high) in spans.items():
+        # a short track grows away from x = 0, where the other net of a shared track may end
+        if high - low < 1000 and low + high < 0:
+            low = high - 1000
+        elif high - low < 1000:
             high = low + 1000
         drawing.box("metal3", low - LINE // 2, track_y - LINE // 2, high + LINE // 2, track_y + LINE // 2)
-    top_y = y
-    for net, x in trunk_x.items():
-        ys = track_ys.get(net, [top_y])
+    for net, x in jumper_x.items():
+        ys = track_ys[net]
         low, high = min(ys), max(ys)
         if high - low < 1000:
             high = low + 1000
