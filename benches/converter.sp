@@ -9,6 +9,9 @@ converter: twelve conversions of a 5/12 fs sine at -0.5 dBFS
 .options reltol=1e-3
 .include harness.inc
 .include dut.inc
+* input common mode, moved by make converter-cm
+.param cm_offset=0
+.param input_cm={vcm+cm_offset}
 bhalf half 0 v={0.5 * amplitude} * sin(2 * pi * fin * (time - tfirst - 1e-6) + pi / 12)
 .tran 2n {tfirst + 12.75e-6} uic
 

@@ -15,10 +15,11 @@ xrefm REFM bench_ref value={vrefm}
 xvcm VCM bench_ref value={vcm}
 xibias VBENCH IBIAS bench_ibias
 
-* inputs through 500 ohm, cm_offset above VCM
-.param cm_offset=0
-bsrcp srcp 0 v={vcm + cm_offset} + v(half)
-bsrcn srcn 0 v={vcm + cm_offset} - v(half)
+* inputs through 500 ohm about input_cm, which a deck may set after this
+* include
+.param input_cm={vcm}
+bsrcp srcp 0 v={input_cm} + v(half)
+bsrcn srcn 0 v={input_cm} - v(half)
 rinp srcp VINP 500
 rinn srcn VINN 500
 

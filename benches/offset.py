@@ -101,6 +101,8 @@ def tester_build(folder, root):
 
 
 def trim_deck(header, netlist, root, tester):
+    # ngspice lowercases sim_args, so the tester is reached from the run folder
+    # by its bare name.
     stop = TESTER_CYCLES * PERIOD
     return f"""offset bench: production trim at {TRIM_TEMP} C and {TRIM_VDD} V
 {header}
@@ -118,7 +120,7 @@ vflip FLIP 0 0
 ain [clks cmp_r] [clk_d dtest_d] to_logic
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 atester [clk_d dtest_d] [test_d t4_d t3_d t2_d t1_d t0_d done_d] tester
-.model tester d_cosim simulation="ivlng" sim_args=["{tester}"] delay=10p
+.model tester d_cosim simulation="ivlng" sim_args=["{os.path.basename(tester)}"] delay=10p
 aout [test_d t4_d t3_d t2_d t1_d t0_d done_d] [tests trims4 trims3 trims2 trims1 trims0 done] to_pins
 .model to_pins dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
 rtrim4 trims4 TRIM4 100
@@ -331,12 +333,30 @@ def printed(log, name):
     return float(values[0])
 
 
-def main():
+def condition(text):
+    """--untrimmed-at TEMP,VDD: the one run of a sample that measures the untrimmed offset."""
+    try:
+        temp, vdd = (float(value) for value in text.split(","))
+    except ValueError:
+        raise BenchError(f"--untrimmed-at takes TEMP,VDD, not {text!r}") from None
+    return temp, vdd
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if len(argv) != 2 or argv[0] != "--untrimmed-at":
+            raise BenchError("usage: offset.py --untrimmed-at TEMP,VDD")
+        untrimmed_at = condition(argv[1])
+    except BenchError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 2
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header_path = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         print(f"offset: {missing} is not set", file=sys.stderr)
         return 1
@@ -353,10 +373,15 @@ def main():
             raise BenchError("TEST was not high at the end of the trim")
         code = int(round(printed(log, "tester_code")))
 
-        run_ngspice(measure_deck(trim_condition, netlist, root, code, untrimmed_segments(code), [15, 16],
-                                 "untrimmed thresholds at the trim condition", "untrimmed.txt", UNTRIMMED_CYCLES),
-                    folder, "untrimmed")
-        start = untrimmed(os.path.join(folder, "untrimmed.txt"), TRIM_VDD, code)
+        # The untrimmed thresholds lie at the trim condition, so the other runs
+        # of a sample would repeat the same simulation.
+        start = None
+        if (temp, vdd) == untrimmed_at:
+            run_ngspice(measure_deck(trim_condition, netlist, root, code, untrimmed_segments(code), [15, 16],
+                                     "untrimmed thresholds at the trim condition", "untrimmed.txt",
+                                     UNTRIMMED_CYCLES),
+                        folder, "untrimmed")
+            start = untrimmed(os.path.join(folder, "untrimmed.txt"), TRIM_VDD, code)
 
         run_ngspice(measure_deck(header, netlist, root, code), folder, "measure")
         found = offsets(os.path.join(folder, "offset.txt"), vdd)
@@ -366,7 +391,8 @@ def main():
     print(f"trim_code = {code}")
     print(f"trimmed_mv = {abs(found['zero']) * 1e3:.4f}")
     print(f"trimmed_signed_mv = {found['zero'] * 1e3:.4f}")
-    print(f"untrimmed_mv = {start * 1e3:.4f}")
+    if start is not None:
+        print(f"untrimmed_mv = {start * 1e3:.4f}")
     print(f"top_mv = {found['top'] * 1e3:.4f}")
     print(f"bottom_mv = {found['bottom'] * 1e3:.4f}")
     print(f"d_signed_mv = {found['d'] * 1e3:.4f}")

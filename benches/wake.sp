@@ -1,7 +1,8 @@
 wake: first conversion after enable, DC input, from power-down
 
 * EN rises after 1 us of power-down. The input sits at 50.6 LSB above
-* mid-scale, away from a code transition.
+* mid-scale, away from a code transition. The third conversion is taken as
+* the steady state.
 .param ten=1u tfirst={ten + 0.9e-6} trim=16 level={50.6 * 0.0046875}
 * The whole macro runs at the default reltol to keep the run short. Benches
 * that resolve fractions of a millivolt keep the configuration's 1e-4.
@@ -9,7 +10,7 @@ wake: first conversion after enable, DC input, from power-down
 .include harness.inc
 .include dut.inc
 vhalf half 0 {level / 2}
-.tran 2n {tfirst + 4.75e-6} uic
+.tran 2n {tfirst + 2.75e-6} uic
 
 .control
 set num_threads=1

@@ -187,3 +187,19 @@ def test_trim_deck_drives_test_from_the_tester():
     assert "[tests trims4" in text and "rtest tests TEST 100" in text
     measure = offset.measure_deck("* header\n", "netlist.spice", "/root", 16)
     assert "xcmp VDDA 0 INP INN DACP DACN FLIP LATCH 0 EN" in measure
+
+
+@pytest.mark.parametrize("text, expected", [("0,1.08", (0.0, 1.08)), ("85,1.32", (85.0, 1.32))])
+def test_untrimmed_condition(text, expected):
+    assert offset.condition(text) == expected
+
+
+@pytest.mark.parametrize("text", ["0", "0;1.08", "zero,1.08", ""])
+def test_garbled_untrimmed_condition_fails(text):
+    with pytest.raises(offset.BenchError):
+        offset.condition(text)
+
+
+def test_bench_without_untrimmed_condition_stops(capsys):
+    assert offset.main([]) == 2
+    assert "--untrimmed-at" in capsys.readouterr().err
