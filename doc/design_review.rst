@@ -89,15 +89,14 @@ cover yet are listed in ``signoff/pending``.
        40.4 dB with no mismatch. A reference midpoint off VCM shifts the DAC
        side the same way.
      - serious
-     - Open. Shorting the two input plates to each other after sampling,
-       instead of driving each to VCM, kept the hold common mode within
-       1.6 mV for a 30 mV input shift, but left the input switches' charge on
-       the floating plates (23 mV of common mode and a 0.995 gain ratio), so
-       it was not kept. The input and reference common-mode tolerances and a
-       run at their limits are still to come.
-     - Hand runs of the sampling bench with the input common mode 30 mV off
-       VCM: the hold-to-DAC common-mode difference moves by -24.8 mV
-       (a = 0.83). Listed in signoff/pending.
+     - Fixed as Q3: the CDAC bottom plates sample the input common mode, so
+       the top plates move with the hold nodes. A first try that shorted the
+       two input plates to each other after sampling left the input
+       switches' charge on the floating plates (23 mV of common mode and a
+       0.995 gain ratio) and was not kept. The datasheet states the input
+       common-mode range and the VCM tolerance.
+     - hold_dac_common_mode at VCM and VCM +- 25 mV at every corner, and the
+       twelve-code run at +25 mV input common mode (2 LSB, doc/crossings.md).
    * - C2
      - The offset bench trims and measures at zero residue, where d has no
        effect, and the transistor runs have no mismatch, so the SNDR row could
@@ -162,7 +161,8 @@ done the same way, by reading and calculating against the measured figures.
        high (C6 against the rest, P and M halves crossed) and go to VCM with
        the hold nodes' timing.
      - Sampling bench rows at VCM +- 25 mV, and the twelve-code run at
-       +25 mV input common mode (make target, outside CI).
+       +25 mV input common mode (make converter-cm, outside CI, 2 LSB
+       against 2 at tt).
    * - Q4
      - A permanent half unit in the trim DAC still ends the search up to one
        step below zero and moves the end codes to -15 and +16 steps
@@ -176,8 +176,11 @@ done the same way, by reading and calculating against the measured figures.
      - 96 um^2 gates of about 0.5 pF with Cs near 1.6 pF give a = 0.74, not
        0.78.
      - moderate
-     - The budget is written at a = 0.74.
-     - The sampling bench prints the attenuation (hold_gain).
+     - The budget is written at a = 0.74. The third cut reaches 0.78 at tt
+       and 0.83 at ss_cold but 0.695 at ff_hot, where the input gates are
+       largest, and a larger Cs would break the tracking budget at ss_cold.
+     - The sampling bench prints the attenuation (hold_gain). The ff_hot
+       shortfall is listed in signoff/pending.
    * - Q6
      - Interchange switches on the DAC side only would add about 40 fF to
        the DAC nodes, 2.2 LSB at the sine peak.

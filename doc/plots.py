@@ -89,24 +89,34 @@ def offset_runs(folder):
         with open(os.path.join(base, name, "command.log")) as handle:
             text = handle.read()
         values = dict(re.findall(r"(?m)^(\w+) = (\S+)$", text))
-        needed = ("trim_code", "untrimmed_mv", "trimmed_signed_mv", "d_signed_mv")
+        needed = ("trim_code", "trimmed_signed_mv", "d_signed_mv")
         if any(key not in values for key in needed):
             raise SystemExit(f"{name}: the offset run printed no {needed}")
         sample = int(found.group(3))
-        runs.setdefault(sample, []).append({key: float(values[key]) for key in needed})
+        run = {key: float(values[key]) for key in needed}
+        if "untrimmed_mv" in values:
+            run["untrimmed_mv"] = float(values["untrimmed_mv"])
+        runs.setdefault(sample, []).append(run)
     if len(runs) != 16 or any(len(conditions) != 4 for conditions in runs.values()):
         raise SystemExit(f"{base}: expected 16 samples of 4 conditions")
-    return runs
+    # one run of each sample measures the untrimmed offset, at the trim condition
+    untrimmed = {}
+    for sample, conditions in runs.items():
+        found = [run["untrimmed_mv"] for run in conditions if "untrimmed_mv" in run]
+        if len(found) != 1:
+            raise SystemExit(f"{base}: sample {sample} has {len(found)} untrimmed offsets, expected one")
+        untrimmed[sample] = found[0]
+    return runs, untrimmed
 
 
 def offsets(folder, out):
-    runs = offset_runs(folder)
+    runs, untrimmed = offset_runs(folder)
     samples = sorted(runs)
     figure, axes = plt.subplots(figsize=(6, 3.2))
     for sample in samples:
         axes.plot([sample] * 4, [run["d_signed_mv"] for run in runs[sample]], "o", color="C0", ms=3)
         axes.plot([sample] * 4, [run["trimmed_signed_mv"] for run in runs[sample]], "s", color="C1", ms=3)
-        axes.plot([sample], [runs[sample][0]["untrimmed_mv"]], "x", color="C2")
+        axes.plot([sample], [untrimmed[sample]], "x", color="C2")
     axes.plot([], [], "o", color="C0", label="d")
     axes.plot([], [], "s", color="C1", label="trimmed offset")
     axes.plot([], [], "x", color="C2", label="untrimmed offset")
@@ -126,7 +136,7 @@ def offsets(folder, out):
         codes = sorted({int(run["trim_code"]) for run in conditions})
         trimmed = [run["trimmed_signed_mv"] for run in conditions]
         d = [run["d_signed_mv"] for run in conditions]
-        print(f"| {sample} | {', '.join(map(str, codes))} | {conditions[0]['untrimmed_mv']:+.2f} | "
+        print(f"| {sample} | {', '.join(map(str, codes))} | {untrimmed[sample]:+.2f} | "
               f"{min(trimmed):+.2f} to {max(trimmed):+.2f} | {min(d):+.2f} to {max(d):+.2f} |")
 
 

@@ -6,12 +6,14 @@ dedicated cap_cmim capacitors, flipped around, and a separate binary CDAC
 with FlipDAC switching makes the trial levels. A four-input preamplifier with
 partial positive-feedback loads and a 5-bit offset trim compares the held
 input with the DAC directly, and a StrongARM latch decides. The conversion
-control is synthesisable SystemVerilog. This is the second cut. The input
+control is synthesisable SystemVerilog. This is the third cut. The input
 devices are 96 um^2 for mismatch, the CDAC samples the input common mode so
-that the hold nodes and the DAC top plates move together, the trim search is
-centred by a half step in test mode, and the comparator with its trim DAC is
-drawn by a script and passes DRC and LVS. The real-number model and the
-logic's flow come next.
+that the hold nodes and the DAC top plates move together, and the trim search
+is centred by a half step in test mode. The sampler and the CDAC now meet
+their time budgets at ss_cold and the power-down current is met, and the
+comparator with its trim DAC is drawn by a script, passes DRC and LVS, and
+latches correctly when extracted. A faster preamplifier was tried and
+reverted, because it cost d at 1.08 V. The real-number model and the logic's flow come next.
 
 ```
  VINP,VINN --[sampler]-- HOLDP,HOLDN ---------------+
@@ -26,54 +28,64 @@ logic's flow come next.
 
 ## Results
 
-Every figure is from the schematic and comes from `signoff run
-signoff/sar_adc.toml` as `.ci/run` ran it in a clean clone of commit 90931c8,
-whose circuits, benches and configuration are those of this one. It ended
-SIGNOFF OPEN. The drawn comparator passes `signoff run
-signoff/comparator.toml` on its own (DRC, LVS and its preamplifier row on the
-extracted netlist), but the macro rows still run on its schematic (see
-doc/datasheet.md, Layout). Rows of the specification first, then the
-project's own budget rows.
+The figures come from three kinds of run, all on the schematic:
 
-| row | limit | figure | worst at | status |
-|---|---|---|---|---|
-| transfer_typical (32 DC levels) | at most 1 LSB | 1 LSB | tt | met |
-| twelve_codes | at most 2 LSB | 2 LSB | tt and ss_cold (1 at ff_hot) | met, no margin |
-| wake_time | at most 2 us | 1.375 us | ss_cold | met |
-| wake_code | at most 1 LSB | 0 LSB | all corners | met |
-| power (1 MS/s) | at most 80 uW | 52.7 uW | tt | met, stretch 40 uW missed |
-| powerdown_current | at most 0.5 uA | 0.525 uA | ff_hot | missed, pending |
-| offset_trimmed (16 samples, 4 conditions) | at most 5 mV | 1.83 mV | sample 3 | met |
-| trim_range | at least 30 mV | 30.36 mV | tt | met |
-| trim_step | at most 2 mV | 1.976 mV (smallest 1.943) | tt | met |
-| preamp_no_latch | at most 0.5 mV | 0.009 mV | ss_cold | met |
-| logic_reset | 0 outputs | 0 | RTL | met |
-| sndr, model_agreement, logic_bench | | | | model not built, pending |
-| flow_slack, flow_violations | | | | flow not set up, pending |
-| offset_d (16 samples, 4 conditions) | at most 2.1 mV | 1.46 mV | sample 16 | met |
-| hold_dac_common_mode (VCM, VCM +- 25 mV) | at most 0.2 mV | 0.14 mV | ss_cold, VCM - 25 mV | met |
-| hold_dac_gain | 0.998 to 1.002 | 1.00063 | ff_hot, VCM + 25 mV | met |
-| rail_exchange | 0.999 to 1.001 | 0.99994 | ff_hot | met |
-| trim_half_step | 0.95 to 1.05 | 0.997 | tt | met |
-| trim_on_macro (TEST entered mid-conversion) | at most 2.5 codes | 0.5 (code 15) | tt | met |
-| latch_decision | at most 15 ns | 1.96 ns | ss_cold | met |
-| sampler_tracking | at most 3 ns | 3.33 ns | ss_cold (2.45 at tt) | missed, pending |
-| dac_settling | at most 8 ns | 9.44 ns | ss_cold (7.59 at tt) | missed, pending |
-| preamp_time_constant | at most 5 ns | 5.26 ns | ss_cold (4.59 at tt) | missed, pending |
-| preamp_residue | at most 0.47 mV | 0.83 mV | ss_cold (0.06 at tt) | missed, pending |
-| comparator_noise (.noise estimate) | at most 300 uV | 444 uV | ff_hot (328 at tt) | missed, pending |
+- The sampler and CDAC rows (the sampling bench) and the crossings come from CI run A. This was `.ci/run` in a clean clone of commit 3535546, which holds the same sampler and CDAC as this commit.
+- The comparator rows, the offset rows and the offset table in the datasheet come from CI run B. This was `.ci/run` in a clean clone of commit 90931c8, which holds the same comparator as this commit. The third-cut preamplifier was tried between the two and reverted (doc/design-notes.md).
+- The whole-macro rows come from hand runs of `signoff sim signoff/sar_adc.toml BENCH --corner X` on commit c9ce703, one run per bench at the corners named. Corners that are not named were not run on this combination.
 
-The planted circuit fault (the rail exchange driven from the wrong phase of
-FLIP) is caught by hold_dac_gain, and the planted layout fault (a missing via
-that leaves the n-wells off VDDA) by LVS. The comparator's own rows and checks
-end SIGNOFF PASS.
+The drawn comparator passes `signoff run signoff/comparator.toml` on its own: DRC, LVS and its preamplifier row on the extracted netlist. The macro rows still run on the comparator's schematic (see doc/datasheet.md, Layout). Rows of the specification come first, then the project's own budget rows.
 
-Bench times from that run, each a benchmark on 8 busy cores and not a timed
-test: offset up to 172 s a run (64 runs; budget 60), power 1558 s (budget 360), transfer 1489 s (720), converter up to 711 s (480), wake up to 358 s (180), trim_macro 244 s (120), pd 105 s, sampling up to 91 s, preamp up to 69 s, trim 68 s, latch up to 34 s and noise 1 s. The drawn comparator's own configuration took about 3 minutes. The whole `.ci/run` took 3237 s (54 minutes), over the 30 minutes it
-aims at (signoff/pending, ci_time).
+| row | limit | figure | worst at | run | status |
+|---|---|---|---|---|---|
+| transfer_typical (32 DC levels) | at most 1 LSB | 1 LSB | tt | hand | met, no margin |
+| twelve_codes | at most 2 LSB | 2 LSB | tt and ss_cold | hand, tt and ss_cold | met, no margin |
+| wake_time | at most 2 us | 1.375 us | ss_cold | hand, ss_cold | met |
+| wake_code | at most 1 LSB | 0 LSB | ss_cold | hand, ss_cold | met |
+| power (1 MS/s) | at most 80 uW | 52.5 uW | tt | hand | met, stretch 40 uW missed |
+| powerdown_current | at most 0.5 uA | 0.454 uA | ff_hot | hand | met |
+| offset_trimmed (16 samples, 4 conditions) | at most 5 mV | 1.83 mV | sample 3 | B | met |
+| trim_range | at least 30 mV | 30.36 mV | tt | B | met |
+| trim_step | at most 2 mV | 1.976 mV (smallest 1.943) | tt | B | met |
+| preamp_no_latch | at most 0.5 mV | 0.009 mV | ss_cold | B | met |
+| logic_reset | 0 outputs | 0 | RTL | A | met |
+| sndr, model_agreement, logic_bench | | | | | model not built, pending |
+| flow_slack, flow_violations | | | | | flow not set up, pending |
+| offset_d (16 samples, 4 conditions) | at most 2.1 mV | 1.46 mV | sample 16 | B | met |
+| hold_dac_common_mode (VCM, VCM +- 25 mV) | at most 0.2 mV | 0.063 mV | ss_cold, VCM - 25 mV | A | met |
+| hold_dac_gain | 0.998 to 1.002 | 1.00091 | ff_hot, VCM + 25 mV | A | met |
+| rail_exchange | 0.999 to 1.001 | 0.99992 | ff_hot | A | met |
+| trim_half_step | 0.95 to 1.05 | 0.997 | tt | B | met |
+| trim_on_macro (TEST entered mid-conversion) | at most 2.5 codes | 0.5 (code 15) | tt | hand | met |
+| latch_decision | at most 15 ns | 1.96 ns | ss_cold | B | met |
+| sampler_tracking | at most 3 ns | 2.98 ns | ss_cold (2.50 at tt) | A | met |
+| dac_settling | at most 8 ns | 7.87 ns | ss_cold (6.61 at tt) | A | met |
+| preamp_time_constant | at most 5 ns | 5.26 ns | ss_cold (4.59 at tt) | B | missed, pending |
+| preamp_residue | at most 0.47 mV | 0.83 mV | ss_cold (0.06 at tt) | B | missed, pending |
+| comparator_noise (.noise estimate) | at most 300 uV | 444 uV | ff_hot (328 at tt) | B | missed, out of reach after three attempts, pending |
+
+The planted circuit fault (the rail exchange driven from the wrong phase of FLIP) is caught by hold_dac_gain (run A). The planted layout fault (a missing via that leaves the n-wells off VDDA) is caught by LVS.
+
+Run A ended SIGNOFF FAIL. Its offset runs used the trapezoidal method on the third-cut comparator, and decisions chattered there. Its transfer run also passed the 30-minute time-out. Both are fixed in this commit: the offset decks are back on gear, and the transfer bench allows 60 minutes. No whole CI run has been made on this commit.
+
+The bench times below are benchmarks on a loaded machine, not timed tests:
+
+| bench | time | budget |
+|---|---|---|
+| offset | about 150 s for a run with the untrimmed ramps, 64 runs (run A) | 60 s |
+| power | 586 s | 360 s |
+| transfer | 1622 s (hand run; over 1800 s in run A, which timed out) | 720 s |
+| converter | 786 to 809 s | 480 s |
+| wake | 220 to 223 s | 180 s |
+| trim_macro | 330 s | 120 s |
+| sampling | 84 to 99 s | |
+| pd | 92 s | |
+
+Run A's `.ci/run` took 3374 s, over the 30 minutes it aims at (signoff/pending, ci_time).
 
 The datasheet is doc/datasheet.md, the design review doc/design_review.rst,
-and the failures met on the way doc/design-notes.md.
+the runs at the range crossings and at +25 mV input common mode
+doc/crossings.md, and the failures met on the way doc/design-notes.md.
 
 ## Use
 
@@ -104,7 +116,7 @@ needs nothing from HOME.
 | layout/ | the comparator's layout script, its plot, and the LU.b and wide-metal rule measurement |
 | rtl/ | sar_ctrl and its clock gate, and the logic's Makefile |
 | tb/ | the trim tester, the logic testbenches and the d_cosim smoke deck |
-| benches/ | ngspice decks, the offset command bench, the measurement code and the crossings configuration |
+| benches/ | ngspice decks, the offset and power command benches, the measurement code and the crossings configuration |
 | scripts/ | synthesis and the netlist converter for the power bench |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | doc/ | datasheet, design review, design notes and plots |

@@ -1,4 +1,4 @@
-# SAR ADC macro on IHP SG13G2: datasheet (second cut)
+# SAR ADC macro on IHP SG13G2: datasheet (third cut)
 
 The macro converts a differential input of +-(REFP - REFM) around VCM into an
 8-bit offset-binary code, one conversion every 16 clocks of a 16 MHz clock.
@@ -61,11 +61,15 @@ VCM should come from the same ladder as the references.
 
 Corners are tt (27 C, 1.2 V), ss_cold (0 C, 1.08 V) and ff_hot (85 C,
 1.32 V), with REFP, REFM and VCM at 0.9, 0.3 and 0.6 V from 200 ohm sources and
-the input from 500 ohm. All figures are schematic, from `.ci/run` in a clean
-clone of commit 90931c8 (`signoff run signoff/sar_adc.toml`), whose circuits,
-benches and configuration are those of this commit. Blank cells are not run
-at that corner: power, trim and transfer are specified at tt, and power-down
-current at ff_hot.
+the input from 500 ohm. All figures are schematic. The sampler and CDAC rows
+come from `.ci/run` in a clean clone of commit 3535546 (run A), which holds
+this commit's sampler and CDAC. The comparator rows come from `.ci/run` in a
+clean clone of commit 90931c8 (run B), which holds this commit's comparator.
+The whole-macro rows come from single `signoff sim` runs on commit c9ce703 at
+the corners filled in; the empty cells of those rows were not run on this
+combination. Power, trim and transfer are specified at tt, and power-down
+current at ff_hot. The range crossings and the run at +25 mV input common
+mode are in doc/crossings.md.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
@@ -73,12 +77,12 @@ current at ff_hot.
 | full scale | differential | +-0.6 V | | | |
 | conversion rate | 16 MHz clock | 1 MS/s | | | |
 | largest code error, 32 DC levels | | 1 LSB | | | at most 1 LSB |
-| largest code error, 5/12 fs sine | twelve conversions | 2 LSB | 2 LSB | 1 LSB | at most 2 LSB |
-| first valid conversion after EN | DC input | 1.375 us | 1.375 us | 1.375 us | at most 2 us |
-| first code after EN against steady state | | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB |
-| power at 1 MS/s | logic as standard cells | 52.7 uW | | | at most 80 uW |
+| largest code error, 5/12 fs sine | twelve conversions | 2 LSB | 2 LSB | | at most 2 LSB |
+| first valid conversion after EN | DC input | | 1.375 us | | at most 2 us |
+| first code after EN against steady state | | | 0 LSB | | at most 1 LSB |
+| power at 1 MS/s | logic as standard cells | 52.5 uW | | | at most 80 uW |
 | production trim on the macro, TEST entered mid-conversion | distance of the code from 15.5 | 0.5 | | | budget 2.5 |
-| power-down current, VDDA and references | EN low | | | 0.525 uA | at most 0.5 uA (missed) |
+| power-down current, VDDA and references | EN low | | | 0.454 uA | at most 0.5 uA |
 | trim range from untrimmed | | 30.36 mV | | | at least 30 mV |
 | trim step, largest (smallest) | | 1.976 (1.943) mV | | | at most 2 mV |
 | test-mode half step | over half the 15 to 16 step | 0.997 | | | 0.95 to 1.05 |
@@ -88,29 +92,36 @@ current at ff_hot.
 | residue at the strobe | after a full-scale step | 0.06 mV | 0.83 mV | 0.11 mV | budget 0.47 mV (missed at ss_cold) |
 | preamplifier noise, input-referred | .noise estimate | 328 uV | 297 uV | 444 uV | budget 300 uV (missed at tt and ff_hot) |
 | latch decision, 0.25 LSB | | 0.54 ns | 1.96 ns | 0.32 ns | budget 15 ns |
-| attenuation a | hold gain, input common mode VCM (VCM +- 25 mV) | 0.80 (0.78 to 0.81) | 0.85 (0.84 to 0.86) | 0.71 (0.69 to 0.73) | budget 0.74 (missed at ff_hot) |
-| hold-to-DAC gain ratio | | 1.00028 | 0.99974 | 1.00056 | 0.998 to 1.002 |
-| hold-to-DAC common mode c | input common mode VCM, VCM +- 25 mV | 0.04 to 0.07 mV | 0.09 to 0.14 mV | 0.01 to 0.03 mV | at most 0.2 mV |
-| sampler tracking time constant | 0.3 to 0.9 V | 2.45 ns | 3.33 ns | 2.10 ns | budget 3 ns (missed at ss_cold) |
-| DAC settling to 0.1 LSB | MSB-1 step, 200 ohm reference | 7.59 ns | 9.44 ns | 6.48 ns | budget 8 ns (missed at ss_cold) |
-| sampling aperture delay | against the falling edge of SAMPLE | -2.60 ns | -3.91 ns | -2.14 ns | |
+| attenuation a | hold gain, input common mode VCM (VCM +- 25 mV) | 0.78 (0.77 to 0.80) | 0.83 (0.82 to 0.84) | 0.69 (0.68 to 0.71) | budget 0.74 (missed at ff_hot) |
+| hold-to-DAC gain ratio | VCM (VCM +- 25 mV) | 1.00071 (1.00064 to 1.00076) | 0.99955 (0.99931 to 0.99979) | 1.00078 (1.00062 to 1.00091) | 0.998 to 1.002 |
+| hold-to-DAC common mode c | input common mode VCM, VCM +- 25 mV | 0.04 to 0.05 mV | 0.04 to 0.06 mV | 0.02 to 0.03 mV | at most 0.2 mV |
+| sampler tracking time constant | 0.3 to 0.9 V | 2.50 ns | 2.98 ns (3.09 at VCM - 25 mV) | 2.26 ns | budget 3 ns |
+| DAC settling to 0.1 LSB | MSB-1 step, 200 ohm reference | 6.61 ns | 7.87 ns | 6.00 ns | budget 8 ns |
+| sampling aperture delay | against the falling edge of SAMPLE | -2.52 ns | -3.18 ns | -2.21 ns | |
 
-The 52.7 uW of the power run split into 38.9 uW from VDDA (the comparator's
-24 uA tail is most of it), 12.3 uW of logic from VDDD (standard-cell
-transistors), 0.25 uW of reference charge, and 1.2 uW counted for the 1 uA of
-IBIAS at the supply. The 40 uW stretch figure is missed because the
-preamplifier's current doubled to meet its time constant and noise.
+The power run is two runs on one stimulus (hand run on commit c9ce703). The
+analog run, with the logic co-simulated, gives 39.7 uW from VDDA (the
+comparator's 24 uA tail is most of it), 1.2 uW for the front's standard-cell
+receivers and drivers on VDDD, 0.21 uW of reference charge, and 1.2 uW
+counted for the 1 uA of IBIAS at the supply. The conversion control, as
+standard-cell transistors driven by the same clock and by the analog run's
+decisions, adds 10.2 uW, so the logic is 11.4 uW in all and the total
+52.5 uW. The 40 uW stretch figure is missed because the preamplifier's current
+was doubled in the second cut to meet its time constant and noise.
 
 ## Offset before and after trim
 
 The offset bench simulates the comparator and bias alone over 16 fixed-seed
 mismatch samples. For each sample the production trim runs through d_cosim
 at 27 C and 1.2 V, and the untrimmed offset is measured there directly as the
-mean of the thresholds at codes 15 and 16 (TEST low). The trimmed comparator
+mean of the thresholds at codes 15 and 16 (TEST low), once a sample, in the
+run of the 0 C and 1.08 V condition. The trimmed comparator
 is then measured at 0 and 85 C and 1.08 and 1.32 V, at zero residue and near
 +0.45 V (FLIP low) and -0.45 V (FLIP high) as a conversion sees them. d is
 half the difference of the two large-residue thresholds. The table is printed
-by doc/plots.py from the run folders of the CI run named under Performance.
+by doc/plots.py from the run folders of run B (commit 90931c8, the same
+comparator and offset ramps; the untrimmed offset was then measured in every
+run of a sample, and the table takes the first).
 
 | | over 16 samples |
 |---|---|
@@ -147,21 +158,31 @@ about +-0.35 mV, and the worst d of 1.46 mV may be as high as 1.8 mV.
 ![Comparator layout](comparator_layout.png)
 
 The comparator with its trim DAC is drawn by layout/comparator.py from the
-netlist in analog/comparator.spice, with the kit's PCells: the four input
-devices in two rows, each split into halves on diagonal corners, the loads
-and bleeders split into fingers and alternated, the trim units in one array,
-each row inside its own tie ring, and every port labelled on Metal4. It is
-119 x 276 um (32,928 um^2). `signoff run signoff/comparator.toml` passes DRC
-(the kit's KLayout deck), LVS (Magic and netgen, 164 devices) and the
-preamplifier hysteresis row on the extracted netlist at all three corners,
-and the project's own LU.b and wide-metal spacing script finds no violation.
+netlist in analog/comparator.spice, with the kit's PCells. The rows run, from
+the bottom: the crossbar switches with the FLIP chain, the trim array, the
+tails, the input cross-quad (each device split into halves on diagonal
+corners, the two devices of an output side by side with their drains facing),
+the steering pairs, the loads mirrored about the equaliser switch, the
+mirror-symmetric StrongARM latch, and the equaliser delay chain with the rest
+of the logic. Every row sits inside its own tie ring, nets that span rows are
+joined by short Metal4 jumpers near their terminals, complementary nets take
+mirrored tracks, and every port is labelled on Metal4. The cell is
+68.5 x 321.2 um (22,016 um^2).
 
-The extracted netlist is not yet good enough for the macro. The channel
-router leaves about 100 fF on each preamplifier output and 90 to 96 fF on
-each stage of the equaliser delay chain, which stretches the output short
-past the strobe, so the latch decides on its own asymmetry. The macro rows
-therefore run on the comparator schematic, and this is listed in
-signoff/pending.
+`signoff run signoff/comparator.toml` on this netlist (a hand run on commit
+c9ce703) passes DRC (the kit's KLayout deck), LVS (Magic and netgen, 164
+devices and 17 ports), extraction (1269 fF of wiring in all) and the
+preamplifier hysteresis row on the extracted netlist at all three corners (at
+most 0.016 mV), and catches the planted missing n-well via. The project's own LU.b and wide-metal spacing
+script finds no violation.
+
+The extracted comparator is not yet used in the macro rows. Its latch
+decides correctly (1.29 ns at tt, 5.06 ns at ss_cold, latch bench on the
+extraction), but each preamplifier output carries
+35 to 39 fF of wiring against an own node capacitance of about 45 fF, and on
+that extraction the time constant read 10.9 ns and the macro's transfer bench
+2 LSB. The macro rows therefore run on the comparator schematic, and the item
+is listed in signoff/pending.
 
 ## Plots
 
@@ -173,4 +194,6 @@ signoff/pending.
 
 ![Offsets over the mismatch samples](offsets.png)
 
-The plots are drawn by doc/plots.py from the run folders of the sign-off run.
+The plots are drawn by doc/plots.py from the run folders of run B (commit
+90931c8). The transfer and twelve-code plots therefore show the second-cut
+sampler and CDAC, and they have not been redrawn for this commit's.

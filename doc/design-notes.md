@@ -246,7 +246,165 @@ the sample nearest a zero crossing is taken about 1.2 LSB away from where the
 ideal quantiser samples it, and twelve_codes reads 2 LSB at tt and ss_cold
 (limit 2). The driver chain is still to be shortened.
 
+## Third cut: the preamplifier at the corners (reverted)
+
+**Residue at ss_cold, bleeder bias kick.** On release from saturation the
+bleeders' gate charge kicked pbias by about 40 mV, so the output common mode
+rose to about 0.84 V and took some 50 ns to return, dragging the differential
+output with it (hand residue runs, ss_cold). Three reference copies now stiffen
+pbias. A 0.6 pF capacitor on pbias instead made it worse (1.33 mV), because
+the recovery got longer.
+
+**Residue at ss_cold, gate settling.** When the 3.7 ns equaliser pulse ended,
+the held gates still carried 17 mV of differential error, and the outputs
+overshot to about 0.13 V and had not recovered by the strobe. Eight slow
+stages in the delay chain (a 7.5 ns pulse at tt, 9.0 ns at ss_cold) give
+0.18 mV, against 0.43 mV with six (preamp bench, ss_cold).
+
+**Equaliser at low common mode.** With the outputs near 0.3 V the PMOS
+equaliser did not conduct at ss_cold. Keeping the output common mode up
+avoids it, and an NMOS equaliser made no difference.
+
+**Gain collapse at ff_hot.** With 0.3 um loads the bleeders had 0.34 V across
+them and sat in triode, so the gain fell to 6.7 (noise bench, ff_hot). Loads of
+L = 0.6 um hold it at 7.1, and the bleeders are 7.5u/1.5u to stay saturated.
+
+**Gain tied to the bleed ratio.** The loads carry only the remainder of each
+side's current, so small changes of the bleeder mirror move the gain by 10 to
+40%. Going from three bleeder references to one dropped the tt gain from 8.5 to
+7.4, and a larger trim unit current lowered it from 8.67 to 8.32.
+
+**Noise at ff_hot.** At tt the noise splits into the bleeders 32%, the four
+input devices 35% (about a quarter of it induced gate noise), the loads 18%
+and the switches 6%. A tail of 40 units (40 uA) brought tt to 296 uV, but
+ff_hot stays at 370 uV after three recorded attempts: 372 uV with a bleeder
+diode of 1.53 um, 381 uV with 42 tail units and one bleeder reference, and
+370 uV with a diode of 1.5 um. Doubling the interchange switches changed
+nothing, and a drop resistor feeding the loads reached 315 to 322 uV but
+pulled the ss_cold outputs to 0.47 V and the latch decision to 12 ns. Meeting
+300 uV at ff_hot needs about 25% more input transconductance than the power
+room allows, or another load scheme.
+
+**Trim bench on a step change.** When a trial sizing moved the trim step to
+1.43 mV, the codes outside the bench's +-5 mV windows failed to measure and the
+range read 2.5e-7 mV. The row failed, but the message did not say why.
+
+**Third-cut preamplifier reverted.** The preamplifier above met its time
+constant and residue at ss_cold and the noise at tt, and the offset bench
+passed on samples 1 and 2. In the CI run of the whole offset row (16 samples,
+4 conditions) 7 of the 57 runs that finished before the run was stopped
+failed, all at 1.08 V and 5 of them at 85 C: the thresholds near +-0.45 V
+left the +-7 mV ramps (samples 6, 7, 10, 12 and 14; top thresholds down to
+-6.6 mV where they were measured), and the untrimmed ramp of sample 16 missed
+too. So the 40 uA tail
+gave up d, the main figure of the SNDR budget, at low supply, for the time
+constant and the noise. The comparator is back at the second cut (24 uA
+tail), and the time constant, residue and noise rows stand in
+signoff/pending with that design's figures. A next try must keep the tail's
+headroom at 1.08 V.
+
+## Third cut: the sampler and the CDAC at the corners
+
+**Tracking is set by the input node.** The sampler and the CDAC input
+sampling both hang behind the 500 ohm source, so tracking is roughly
+(500 + R/2) 2C. At ss_cold the mid-rail switches measured 222 ohm (input TG),
+461 ohm (hold switch) and 906 ohm (CDAC bit 6 input switch). Once a pair
+switch across HOLDP and HOLDN (and the same across the top plates) carried the
+differential tracking current, the CDAC path was as slow as the sampler's and
+had to be widened too. Three recorded steps at ss_cold: the pair switch at
+96u/16u gave 3.17 ns, doubled input switches 3.005 ns, and the pair switch at
+128u/24u 2.979 ns (sampling bench, schematic). The switches to VCM now only
+hold the common mode (4u and 24u).
+
+**Wider bit 6 drivers delayed C6.** They loaded the last slow delay stage and
+moved C6 1.3 ns later (DAC settling at ff_hot 6.48 to 6.93 ns). The chain now
+ends in two fast stages after six lightly loaded slow ones, and the plates
+start moving 0.4 to 0.6 ns after the crossbar gate crosses mid-supply at every
+corner, never earlier than before. DAC settling is 7.87 ns at ss_cold.
+
+**VCM pin current in power-down.** In power-down the top plates float, and
+each comparator input drew about 59 nA from them. The floating nodes drooped
+about 30 mV/us, and with the plates on VCM that droop was fed through Cs from
+the VCM pin (0.206 uA of the 0.525 uA, pd bench, ff_hot). The sampler plates
+and the CDAC bottom plates now float in power-down as well, which gives
+0.454 uA with the second-cut comparator. The floating nodes sit lower, so
+the CDAC draws more junction leakage from VDDA.
+
+**Off-state leakage grows with length.** A hand DC run at ff_hot and 1.32 V
+gave 1.9 nA for a 1 um wide NMOS at L = 0.13 um and 12 to 13 nA at 0.5 to 1 um
+(a 4u/0.4u device 63 nA). The second-cut note that leakage is almost
+independent of length was wrong for these models, so footers are minimum
+length.
+
+**Attenuation at ff_hot.** Each hold node carries about 0.70 pF at ff_hot, of
+which the comparator input gate stand-in is 466 fF (184 fF at tt). The switches
+above lowered a from 0.711 to 0.695. Reaching 0.74 needs about 2.2 pF for Cs,
+and the source alone would then give about 2.4 ns of the 3 ns tracking budget
+at ss_cold, so a and tracking cannot both be met with this input stage. The
+stand-in ties the input devices' source and drain to 0.45 V, while the tail
+sits at 0.26 to 0.35 V in the comparator, so the bench may misstate the gate
+load at ff_hot.
+
+## Third cut: the drawn comparator
+
+**Kickback on unequal outputs.** With outl at 32.4 fF and outr at 36.5 fF of
+wiring, the strobe's kickback pulled the outputs from 8.2 mV apart to 1.2 mV
+within 0.8 ns and decr fell first (latch bench, tt, extracted). A
+mirror-symmetric latch cluster with mirrored tracks and jumpers for every
+complementary pair fixed it. The latch now decides in 1.29 ns at tt and
+5.06 ns at ss_cold on the extracted comparator.
+
+**Wiring.** Rows by function, loads mirrored about the equaliser switch, input
+drains facing each other and local Metal4 jumpers instead of trunks cut the
+preamplifier outputs from 207 and 210 fF to 35 and 39 fF, the latch nets to
+7 to 14 fF, and the whole cell's wiring from 3845 to 1269 fF.
+
+**Preamplifier time constant on the extracted comparator.** It is 10.9 ns at
+tt and 11.6 ns at ss_cold (preamp bench, extracted, before the third-cut
+preamplifier), and the same devices without the wiring give 4.9 ns. The
+output node has only about 45 fF of its own, so every femtofarad of wiring
+adds 0.1 to 0.15 ns. Three placements gave 19.1, 10.4 and 10.9 ns, and the
+last is kept because the second fails the latch. The macro's transfer bench
+on that extraction read 2 LSB against 1, with the full-scale codes off in the
+way that a slow recovery gives. The preamplifier must be sized with about
+40 fF a side in its budget before the macro rows can run on the drawing.
+
+**Off-grid jumpers.** Halving odd jumper positions put Metal3, Via3 and
+Metal4 off the 5 nm grid (120 DRC errors). Positions are snapped to 10 nm.
+
 ## Sign-off time
+
+**Power run split again, on the decisions themselves.** The power bench is
+now a command bench (benches/power.py). The analog run co-simulates the logic
+and averages one conversion. The standard-cell run then drives sar_ctrl with
+the harness's own clock source and the analog run's decisions, replayed as a
+clean PWL with 100 ps edges, and averages the first conversion from its
+sampling edge. The bench refuses the result unless the standard-cell logic
+gives the same codes (161 at tt). The first try of the standard-cell run
+stopped with "timestep too small" in the clock receiver at 1.06 us (0.5 ns
+step, gear); the gmin and chgtol options that the old deck carried fixed it.
+The trapezoidal method ran but gave 14.3 uW for the logic against 8.9 uW with
+gear over the same half conversion, so gear stays. At tt the split gives
+51.8 uW (analog 38.9, front 1.2, control 10.2, references 0.25, bias 1.2)
+against 52.7 uW from one run with the logic as transistors, in about 190 s
+and 350 s on a loaded machine (hand runs of the bench's decks) instead of
+1558 s. The standard-cell logic alone costs about three times the analog part
+per microsecond, so it is still over the 360 s budget.
+
+**Offset bench time.** The trim, untrimmed and measurement decks took 56, 27
+and 51 s of one 134 s run. On the second-cut comparator the trapezoidal method
+gave the same thresholds within a microvolt (sample 1, 27 C, 1.2 V) and cut
+the three to 39, 23 and 45 s. On the third-cut comparator it failed in CI:
+20 of 64 runs stopped, mostly at 85 C, with decisions that chattered on a ramp
+(0000000001011111111) or never turned, so the decks are back on gear. The
+untrimmed thresholds are taken at the trim condition, so only the run at 0 C
+and 1.08 V of each sample measures them now. A looser reltol (1e-3) halved
+the measurement deck but made the zero ramp's decisions chatter too, and a
+2 ns output step saved nothing, so neither was kept.
+
+**Transfer time-out.** With the third-cut comparator and the wider sampler
+switches the transfer run did not finish within signoff's 30 minutes in CI
+(1489 s in the second cut). The bench now allows 60 minutes.
 
 **Standard-cell logic in its own power run.** To take the power bench under
 its time budget, the logic was split off: the analog part ran with the logic
