@@ -7,40 +7,43 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from runs import BenchError, printed, run_ngspice  # noqa: E402
+
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 PERIOD = 62.5e-9
 
-# measurement segments: (name, hold differential, physical DAC differential,
-# FLIP, ramp span). The two large-residue segments put each pair 0.45 V apart,
-# as the hold nodes and top plates are near a transition at +-0.5 V input
-# after the attenuation. Their span is wider, because d adds to the offset
-# there.
+# Measurement windows: (name, hold differential, physical DAC differential,
+# FLIP). The two large-residue windows put each pair 0.45 V apart, as the hold
+# nodes and top plates are near a transition at +-0.5 V input after the
+# attenuation.
 LARGE = 0.45
-SEGMENTS = [("zero", 0.0, 0.0, 0, 0.010), ("top", LARGE, LARGE, 0, 0.014),
-            ("bottom", -LARGE, LARGE, 1, 0.014)]
-START = 0.1e-6
-SETTLE = 0.05e-6
-RAMP_CYCLES = 20
+WINDOWS = [("zero", 0.0, 0.0, 0), ("top", LARGE, LARGE, 0), ("bottom", -LARGE, LARGE, 1)]
 
-# Tester timing for the bench: the production search (Votes decisions a bit)
-# with a shorter start and settling, compiled into the run folder. Both decks
-# start from the operating point rather than uic, so the bias has settled
-# before the first strobe.
+# Threshold search about each window's hold differential: 62.5 uV a code over
+# +-16 mV, so that d can add several millivolts to the offset. The first
+# window waits for the bias, and each window gives the preamplifier 1.5 clocks
+# after FLIP and the DAC inputs change.
+SEARCH_BITS = 9
+SEARCH_SPAN = 0.032
+SEARCH_START = 3
+SEARCH_SETTLE = 2
+SEARCH_CLOCKS = SEARCH_SETTLE + SEARCH_BITS
+
+# Tester timing for the bench: the production search with a shorter start and
+# settling, and three votes a bit where production takes seven, because the
+# decks carry no noise and every vote of a bit reads the same input. It is
+# compiled into the run folder. Both decks start from the operating point
+# rather than uic, so the bias has settled before the first strobe.
 TESTER_START = 2
 TESTER_SETTLE = 1
-TESTER_VOTES = 7
+TESTER_VOTES = 3
 TESTER_CYCLES = TESTER_START + 5 * (TESTER_SETTLE + TESTER_VOTES) + 2
 
-# untrimmed thresholds at codes 15 and 16, at the trim condition, each ramp
+# untrimmed thresholds at codes 15 and 16, at the trim condition, each window
 # centred on the threshold that the code found predicts
-UNTRIMMED_SPAN = 0.008
-UNTRIMMED_CYCLES = 16
 STEP_GUESS = 1.97e-3
-
-
-class BenchError(Exception):
-    pass
 
 
 # decks
@@ -85,19 +88,29 @@ rlatch latchs LATCH 100
 """
 
 
-def tester_build(folder, root):
-    """Compile the trim tester with the bench's timing into the run folder."""
-    target = os.path.join(folder, "trim_tester.vvp")
-    command = ["iverilog", "-g2012", "-s", "trim_tester",
-               f"-Ptrim_tester.StartWait={TESTER_START}", f"-Ptrim_tester.Settle={TESTER_SETTLE}",
-               f"-Ptrim_tester.Votes={TESTER_VOTES}", "-o", target, os.path.join(root, "tb/trim_tester.sv")]
+def build(folder, root, module, source, parameters):
+    """Compile one Verilog module with the bench's parameters into the run folder."""
+    target = os.path.join(folder, f"{module}.vvp")
+    command = ["iverilog", "-g2012", "-s", module]
+    command += [f"-P{module}.{name}={value}" for name, value in parameters.items()]
+    command += ["-o", target, os.path.join(root, source)]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=120)
     except OSError as error:
         raise BenchError(f"iverilog did not start: {error}") from None
     if result.returncode != 0 or not os.path.isfile(target):
-        raise BenchError(f"iverilog failed on the trim tester: {result.stderr.strip()}")
+        raise BenchError(f"iverilog failed on {module}: {result.stderr.strip()}")
     return target
+
+
+def tester_build(folder, root):
+    return build(folder, root, "trim_tester", "tb/trim_tester.sv",
+                 {"StartWait": TESTER_START, "Settle": TESTER_SETTLE, "Votes": TESTER_VOTES})
+
+
+def search_build(folder, root):
+    return build(folder, root, "threshold_search", "tb/threshold_search.sv",
+                 {"Bits": SEARCH_BITS, "StartWait": SEARCH_START, "Settle": SEARCH_SETTLE})
 
 
 def trim_deck(header, netlist, root, tester):
@@ -148,26 +161,11 @@ echo "tester_code = $&code"
 """
 
 
-def ramp_points(segments=SEGMENTS, cycles=RAMP_CYCLES):
-    """PWL points of the four input sources: each segment settles at the low end of
-    its ramp, then sweeps the hold differential up by its span."""
-    points = {"inp": [], "inn": [], "dacp": [], "dacn": [], "flip": []}
-    windows = []
-    start = 0.0
-    for name, hold, dac, flip, span in segments:
-        ramp_start = start + (START if not windows else SETTLE)
-        ramp_end = ramp_start + cycles * PERIOD
-        low, high = hold - span / 2, hold + span / 2
-        for when, value in ((start, low), (ramp_start, low), (ramp_end, high)):
-            points["inp"].append((when, value / 2))
-            points["inn"].append((when, -value / 2))
-        for when in (start, ramp_end):
-            points["dacp"].append((when, dac / 2))
-            points["dacn"].append((when, -dac / 2))
-            points["flip"].append((when, flip))
-        windows.append((name, ramp_start, ramp_end, hold, dac, flip, span))
-        start = ramp_end + 2e-9
-    return points, windows, start
+def window_times(count):
+    """Start and end of each search window, on rising clock edges."""
+    first = (SEARCH_START - 1) * PERIOD
+    return [(first + k * SEARCH_CLOCKS * PERIOD, first + (k + 1) * SEARCH_CLOCKS * PERIOD)
+            for k in range(count)]
 
 
 def pwl(pairs, scale=""):
@@ -175,45 +173,62 @@ def pwl(pairs, scale=""):
     return f"pwl({text})"
 
 
-def trim_sources(codes, windows):
-    """TRIM pin sources: each window of the ramps gets its own code."""
-    if len(codes) == 1:
+def stepped(levels, times, scale=""):
+    """A PWL source that holds each window's level, changing in 1 ns at the window's start."""
+    pairs = [(0.0, levels[0])]
+    for level, (start, _) in zip(levels[1:], times[1:]):
+        pairs += [(start, pairs[-1][1]), (start + 1e-9, level)]
+    return pwl(pairs, scale)
+
+
+def trim_sources(codes, times):
+    """TRIM pin sources: each window gets its own code."""
+    if len(set(codes)) == 1:
         bits = [(codes[0] >> bit) & 1 for bit in range(5)]
         return "\n".join(f"vtrim{bit} TRIM{bit} 0 {{{bits[bit]} * vdd}}" for bit in range(4, -1, -1))
     lines = []
     for bit in range(4, -1, -1):
-        pairs = []
-        for code, window in zip(codes, windows):
-            level = (code >> bit) & 1
-            begin = window[1] - SETTLE
-            pairs += [(max(begin, 0.0), level), (window[2], level)]
-        lines.append(f"vtrim{bit} TRIM{bit} 0 {pwl(pairs, 'vdd * ')}")
+        levels = [(code >> bit) & 1 for code in codes]
+        lines.append(f"vtrim{bit} TRIM{bit} 0 {stepped(levels, times, 'vdd * ')}")
     return "\n".join(lines)
 
 
-def untrimmed_segments(code):
-    """Zero-input ramps at codes 15 and 16, centred where the code found puts them."""
+def untrimmed_windows(code):
+    """Zero-input windows at codes 15 and 16, centred where the code found puts them."""
     guess = -(code - 15.5) * STEP_GUESS
-    return [("code15", guess - STEP_GUESS / 2, 0.0, 0, UNTRIMMED_SPAN),
-            ("code16", guess + STEP_GUESS / 2, 0.0, 0, UNTRIMMED_SPAN)]
+    return [("code15", guess - STEP_GUESS / 2, 0.0, 0), ("code16", guess + STEP_GUESS / 2, 0.0, 0)]
 
 
-def measure_deck(header, netlist, root, code, segments=SEGMENTS, codes=None,
-                 title="trimmed comparator at the corner", record="offset.txt", cycles=RAMP_CYCLES):
-    points, windows, stop = ramp_points(segments, cycles)
-    trims = trim_sources(codes or [code], windows)
+def measure_deck(header, netlist, root, code, search, windows=WINDOWS, codes=None,
+                 title="trimmed comparator at the corner", record="offset.txt"):
+    times = window_times(len(windows))
+    stop = times[-1][1] + PERIOD
+    centres = [window[1] for window in windows]
+    bits = [f"s{bit}" for bit in range(SEARCH_BITS - 1, -1, -1)]
+    weights = " + ".join(f"v({bit}) * {1 << int(bit[1:])}" for bit in bits)
+    trims = trim_sources(codes or [code] * len(windows), times)
     return f"""offset bench: {title}
 {header}
 .include {netlist}
 .options reltol=1e-4
 {fixture(root)}
-* ramps about the common mode
-vinp srcinp VCM {pwl(points["inp"])}
-vinn srcinn VCM {pwl(points["inn"])}
-vdacp srcdacp VCM {pwl(points["dacp"])}
-vdacn srcdacn VCM {pwl(points["dacn"])}
-vflip FLIP 0 {pwl(points["flip"], "vdd * ")}
+* hold differential: each window's centre plus the search's code
+vcentre centre 0 {stepped(centres, times)}
+bsearch searched 0 v=({weights}) / {{vdd}} * {SEARCH_SPAN / (1 << SEARCH_BITS):.6e} - {SEARCH_SPAN / 2:.6e}
+binp srcinp VCM v=(v(centre) + v(searched)) / 2
+binn srcinn VCM v=-(v(centre) + v(searched)) / 2
+vdacp srcdacp VCM {stepped([window[2] / 2 for window in windows], times)}
+vdacn srcdacn VCM {stepped([-window[2] / 2 for window in windows], times)}
+vflip FLIP 0 {stepped([window[3] for window in windows], times, "vdd * ")}
 {trims}
+
+* threshold search
+ain [clks cmp_r] [clk_d decision_d] to_logic
+.model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+asearch [clk_d decision_d] [{" ".join(bit + "_d" for bit in bits)}] searcher
+.model searcher d_cosim simulation="ivlng" sim_args=["{os.path.basename(search)}"] delay=10p
+aout [{" ".join(bit + "_d" for bit in bits)}] [{" ".join(bits)}] to_pins
+.model to_pins dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=100p t_fall=100p
 
 .control
 set num_threads=1
@@ -249,26 +264,32 @@ def interpolate(time, values, when):
     raise BenchError(f"time {when:.4g} s lies beyond the record")
 
 
-def trip(time, hold, cmp, latch, vdd, start, end, name=""):
-    """Hold differential at which the decisions turn from 0 to 1 in a window.
+def threshold(time, hold, cmp, latch, vdd, start, end, name=""):
+    """Hold differential at which the decisions of a window turn from 0 to 1.
 
-    Each decision is read just before the next strobe, where the set-reset latch
-    still holds it. The ramp must show exactly one change, from 0 to 1.
+    The window's strobes from its first search decision on count. Each decision
+    is read just before the next strobe, where the set-reset latch still holds
+    it. Every strobe that read 0 must lie below every strobe that read 1, and
+    the threshold is the middle of the gap between the two sets.
     """
-    instants = [t for t in strobes(time, latch, vdd) if start <= t and t + PERIOD <= end]
-    if len(instants) < 8:
-        raise BenchError(f"{len(instants)} strobes in the window {start:.3g} to {end:.3g} s")
-    decisions = []
+    first = start + (SEARCH_SETTLE - 1) * PERIOD
+    instants = [t for t in strobes(time, latch, vdd) if first <= t < end]
+    if len(instants) < SEARCH_BITS:
+        raise BenchError(f"{name}: {len(instants)} strobes in the window {start:.4g} to {end:.4g} s")
+    below, above = [], []
     for t in instants:
         level = interpolate(time, cmp, t + PERIOD - 2e-9)
         if 0.1 * vdd < level < 0.9 * vdd:
             raise BenchError(f"CMP at {level:.3f} V before the strobe after {t:.4g} s")
-        decisions.append(1 if level > vdd / 2 else 0)
-    changes = [i for i in range(1, len(decisions)) if decisions[i] != decisions[i - 1]]
-    if decisions[0] != 0 or decisions[-1] != 1 or len(changes) != 1:
-        raise BenchError(f"{name} ramp: decisions {''.join(map(str, decisions))} do not turn once from 0 to 1")
-    i = changes[0]
-    return 0.5 * (interpolate(time, hold, instants[i - 1]) + interpolate(time, hold, instants[i]))
+        (above if level > vdd / 2 else below).append(interpolate(time, hold, t))
+    if not below or not above:
+        raise BenchError(f"{name}: every decision read {0 if below else 1}, so the threshold lies outside the search")
+    low, high = max(below), min(above)
+    if low >= high:
+        raise BenchError(f"{name}: a decision of 0 at {low * 1e3:.4f} mV lies above one of 1 at {high * 1e3:.4f} mV")
+    if high - low > 2 * SEARCH_SPAN / (1 << SEARCH_BITS):
+        raise BenchError(f"{name}: the search ended {(high - low) * 1e3:.4f} mV wide")
+    return 0.5 * (low + high)
 
 
 def read_columns(path, names):
@@ -291,13 +312,12 @@ def read_columns(path, names):
     return columns
 
 
-def offsets(path, vdd, segments=SEGMENTS, cycles=RAMP_CYCLES):
-    """Trip offsets of the segments, and d where both large residues are there, in volts."""
+def offsets(path, vdd, windows=WINDOWS):
+    """Offsets of the windows, and d where both large residues are there, in volts."""
     table = read_columns(path, ["time", "hold", "latch", "cmp_r"])
-    _, windows, _ = ramp_points(segments, cycles)
     found = {}
-    for name, start, end, hold, dac, flip, _ in windows:
-        level = trip(table["time"], table["hold"], table["cmp_r"], table["latch"], vdd, start, end, name)
+    for (name, _, dac, flip), (start, end) in zip(windows, window_times(len(windows))):
+        level = threshold(table["time"], table["hold"], table["cmp_r"], table["latch"], vdd, start, end, name)
         # FLIP crosses the DAC inputs, so the threshold then sits at minus the physical DAC
         found[name] = level - (-dac if flip else dac)
     if "top" in found and "bottom" in found:
@@ -307,31 +327,11 @@ def offsets(path, vdd, segments=SEGMENTS, cycles=RAMP_CYCLES):
 
 def untrimmed(path, vdd, code):
     """Untrimmed offset: the mean of the thresholds at codes 15 and 16."""
-    found = offsets(path, vdd, untrimmed_segments(code), UNTRIMMED_CYCLES)
+    found = offsets(path, vdd, untrimmed_windows(code))
     return 0.5 * (found["code15"] + found["code16"])
 
 
 # runs
-
-def run_ngspice(deck, folder, name):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1500)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
-        raise BenchError(f"ngspice failed on {name}.sp, see {name}.log")
-    return log
-
-
-def printed(log, name):
-    values = re.findall(rf"(?m)^{name} = (\S+)", log)
-    if len(values) != 1:
-        raise BenchError(f"the run printed {len(values)} values of {name}")
-    return float(values[0])
-
 
 def condition(text):
     """--untrimmed-at TEMP,VDD: the one run of a sample that measures the untrimmed offset."""
@@ -365,6 +365,7 @@ def main(argv=None):
         with open(header_path) as handle:
             header = handle.read()
         tester = tester_build(folder, root)
+        search = search_build(folder, root)
         trim_condition = trim_header(header)
         log = run_ngspice(trim_deck(trim_condition, netlist, root, tester), folder, "trim")
         if printed(log, "tester_done") < TRIM_VDD / 2:
@@ -377,13 +378,12 @@ def main(argv=None):
         # of a sample would repeat the same simulation.
         start = None
         if (temp, vdd) == untrimmed_at:
-            run_ngspice(measure_deck(trim_condition, netlist, root, code, untrimmed_segments(code), [15, 16],
-                                     "untrimmed thresholds at the trim condition", "untrimmed.txt",
-                                     UNTRIMMED_CYCLES),
+            run_ngspice(measure_deck(trim_condition, netlist, root, code, search, untrimmed_windows(code), [15, 16],
+                                     "untrimmed thresholds at the trim condition", "untrimmed.txt"),
                         folder, "untrimmed")
             start = untrimmed(os.path.join(folder, "untrimmed.txt"), TRIM_VDD, code)
 
-        run_ngspice(measure_deck(header, netlist, root, code), folder, "measure")
+        run_ngspice(measure_deck(header, netlist, root, code, search), folder, "measure")
         found = offsets(os.path.join(folder, "offset.txt"), vdd)
     except BenchError as error:
         print(f"offset: {error}", file=sys.stderr)

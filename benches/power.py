@@ -5,11 +5,11 @@ on the same stimulus, their powers added."""
 import os
 import re
 import shutil
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, crossings, logic_level, read_table, value_at  # noqa: E402
+from runs import BenchError, printed, run_ngspice  # noqa: E402
 
 TEN = 100e-9
 TFIRST = TEN + 0.9e-6
@@ -32,10 +32,6 @@ LOGIC_STOP = TFIRST + WINDOW + 20e-9
 DRIVERS = [("sample", "buf_2"), ("dacrst", "buf_2"), ("flip", "buf_2"), ("latch", "buf_2")]
 DRIVERS += [(f"rh{bit}", "buf_1") for bit in range(6, -1, -1)]
 DRIVERS += [(f"rl{bit}", "buf_1") for bit in range(6, -1, -1)]
-
-
-class BenchError(Exception):
-    pass
 
 
 # decks
@@ -222,29 +218,6 @@ def compare_codes(analog, logic):
 
 
 # runs
-
-def run_ngspice(deck, folder, name):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1500)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", log):
-        raise BenchError(f"ngspice failed on {name}.sp, see {name}.log")
-    return log
-
-
-def printed(log, name):
-    values = re.findall(rf"(?m)^{name} = (\S+)", log)
-    if len(values) != 1:
-        raise BenchError(f"the run printed {len(values)} values of {name}")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise BenchError(f"{name} = {values[0]} is not a number") from None
-
 
 def main():
     try:

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# sar_ctrl and trim_tester: benches, d_cosim decks and the standard-cell netlist
+# sar_ctrl, trim_tester and the offset bench's search: benches, d_cosim decks and the standard-cell netlist
 set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -65,6 +65,12 @@ if iverilog -g2012 -s tb_trim_tester -o build/tb/tb_trim_tester.vvp tb/tb_trim_t
   vvp -n build/tb/tb_trim_tester.vvp >> "$run_dir/tb_trim_tester.log" 2>&1
 fi
 bench tb_trim_tester "$run_dir/tb_trim_tester.log"
+
+if iverilog -g2012 -s tb_threshold_search -o build/tb/tb_threshold_search.vvp tb/tb_threshold_search.sv \
+     tb/threshold_search.sv > "$run_dir/tb_threshold_search.log" 2>&1; then
+  vvp -n build/tb/tb_threshold_search.vvp >> "$run_dir/tb_threshold_search.log" 2>&1
+fi
+bench tb_threshold_search "$run_dir/tb_threshold_search.log"
 
 # Verilator benches
 for top in tb_sar_ctrl tb_trim_tester; do

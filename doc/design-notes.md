@@ -402,6 +402,23 @@ and 1.08 V of each sample measures them now. A looser reltol (1e-3) halved
 the measurement deck but made the zero ramp's decisions chatter too, and a
 2 ns output step saved nothing, so neither was kept.
 
+**Offset bench ramps replaced by a threshold search.** The ramps read each
+threshold to 0.5 mV at zero residue and 0.7 mV at the large residues, and a
+ramp that moves during the preamplifier's settling reads about 0.05 mV high.
+A successive-approximation search (tb/threshold_search.sv through d_cosim,
+9 bits over +-16 mV) now steps the hold differential at each rising clock
+edge, 31 ns before the strobe, and the bench takes the middle of the gap
+between the strobes that read 0 and those that read 1, so the resolution is
+62.5 uV and a large d no longer runs off a narrow ramp. Near the threshold the
+latch regenerates from a small input at every strobe, which costs about
+2.5 times as many timepoints per strobe as a ramp, so the measurement deck
+takes as long as before for half the simulated time. Sample 1 and 2 at 0 C
+and 1.08 V gave the same trim codes as the ramps and thresholds within their
+resolution (d -0.07 and -0.77 mV by ramp, +0.03 and -0.91 mV by search;
+schematic, hand runs). The trim deck takes three votes a bit instead of seven,
+as the decks carry no noise, which cut its Newton iterations from 58870 to
+32552 (sample 1, 0 C and 1.08 V, same code).
+
 **Transfer time-out.** With the third-cut comparator and the wider sampler
 switches the transfer run did not finish within signoff's 30 minutes in CI
 (1489 s in the second cut). The bench now allows 60 minutes.
