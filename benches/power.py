@@ -3,13 +3,11 @@
 on the same stimulus, their powers added."""
 
 import os
-import re
-import shutil
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, crossings, logic_level, read_table, value_at  # noqa: E402
-from runs import BenchError, printed, run_ngspice  # noqa: E402
+from runs import BenchError, local_macro, printed, run_ngspice, standard_cells  # noqa: E402
 
 TEN = 100e-9
 TFIRST = TEN + 0.9e-6
@@ -35,33 +33,6 @@ DRIVERS += [(f"rl{bit}", "buf_1") for bit in range(6, -1, -1)]
 
 
 # decks
-
-def local_macro(folder, root):
-    """The macro and dut includes, copied into the run folder with the logic there.
-
-    ngspice lowercases d_cosim's sim_args, so the controller is reached by a
-    relative path from the run folder rather than through the project's root.
-    """
-    logic = os.path.join(root, "build/rtl/sar_ctrl.vvp")
-    if not os.path.isfile(logic):
-        raise BenchError(f"no controller build {logic}: run make first")
-    shutil.copy(logic, os.path.join(folder, "sar_ctrl.vvp"))
-    with open(os.path.join(root, "benches/macro.inc")) as handle:
-        macro = handle.read()
-    macro, cores = re.subn(r"(?m)^\.include \.\./analog/sar_core\.spice$",
-                           f".include {root}/analog/sar_core.spice", macro)
-    macro, logics = re.subn(r"\$ROOT/build/rtl/sar_ctrl\.vvp", "sar_ctrl.vvp", macro)
-    if cores != 1 or logics != 1:
-        raise BenchError("benches/macro.inc no longer holds one sar_core include and one controller path")
-    with open(os.path.join(folder, "macro.inc"), "w") as handle:
-        handle.write(macro)
-    shutil.copy(os.path.join(root, "benches/dut.inc"), os.path.join(folder, "dut.inc"))
-
-
-def standard_cells():
-    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-
 
 def analog_deck(header, netlist, root):
     dout = " ".join(BITS)

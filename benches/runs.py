@@ -2,7 +2,9 @@
 
 import os
 import re
+import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 
 class BenchError(Exception):
@@ -38,3 +40,37 @@ def printed(log, name):
         return float(values[0])
     except ValueError:
         raise BenchError(f"{name} = {values[0]} is not a number") from None
+
+
+def run_parallel(runs, timeout=1500):
+    """run_ngspice on (deck, folder, name) triples at once, one process each; the logs in order."""
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = [pool.submit(run_ngspice, deck, folder, name, timeout) for deck, folder, name in runs]
+        return [future.result() for future in futures]
+
+
+def local_macro(folder, root):
+    """The macro and dut includes, copied into the run folder with the logic there.
+
+    ngspice lowercases d_cosim's sim_args, so the controller is reached by a
+    relative path from the run folder rather than through the project's root.
+    """
+    logic = os.path.join(root, "build/rtl/sar_ctrl.vvp")
+    if not os.path.isfile(logic):
+        raise BenchError(f"no controller build {logic}: run make first")
+    shutil.copy(logic, os.path.join(folder, "sar_ctrl.vvp"))
+    with open(os.path.join(root, "benches/macro.inc")) as handle:
+        macro = handle.read()
+    macro, cores = re.subn(r"(?m)^\.include \.\./analog/sar_core\.spice$",
+                           f".include {root}/analog/sar_core.spice", macro)
+    macro, logics = re.subn(r"\$ROOT/build/rtl/sar_ctrl\.vvp", "sar_ctrl.vvp", macro)
+    if cores != 1 or logics != 1:
+        raise BenchError("benches/macro.inc no longer holds one sar_core include and one controller path")
+    with open(os.path.join(folder, "macro.inc"), "w") as handle:
+        handle.write(macro)
+    shutil.copy(os.path.join(root, "benches/dut.inc"), os.path.join(folder, "dut.inc"))
+
+
+def standard_cells():
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
