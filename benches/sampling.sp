@@ -2,27 +2,14 @@ sampling: sampler and CDAC, aperture, tracking, hold-to-DAC match and DAC settli
 
 .include ../analog/sampler.spice
 .include ../analog/cdac.spice
+.include ../analog/comparator.spice
+.include ../analog/bias.spice
+.include ../analog/sar_core.spice
 .include sources.inc
-
-* One preamplifier input pair: the comparator's interchange set straight
-* (12u/24u TGs as in the comparator, so each pin sees one conducting and one
-* open switch), then the two input device gates.
-.subckt preamp_pair_load INA INB VDD VSS SRC
-xsan INA VDD gatea VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xsap INA VSS gatea VDD sg13_lv_pmos w=24u l=0.13u ng=12
-xsbn INB VDD gateb VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xsbp INB VSS gateb VDD sg13_lv_pmos w=24u l=0.13u ng=12
-xcan INA VSS gateb VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xcap INA VDD gateb VDD sg13_lv_pmos w=24u l=0.13u ng=12
-xcbn INB VSS gatea VSS sg13_lv_nmos w=12u l=0.13u ng=6
-xcbp INB VDD gatea VDD sg13_lv_pmos w=24u l=0.13u ng=12
-xina SRC gatea SRC VSS sg13_lv_nmos w=16u l=6u ng=2
-xinb SRC gateb SRC VSS sg13_lv_nmos w=16u l=6u ng=2
-.ends preamp_pair_load
 
 * supplies and references
 vdda vdda 0 {vdd}
-vsrc45 src45 0 0.45
+xibias vdda ibias bench_ibias
 xrefp refp bench_ref value={vrefp}
 xrefm refm bench_ref value={vrefm}
 xvcm vcm bench_ref value={vcm}
@@ -66,24 +53,37 @@ rsel_rl2 0 sel_rl2 100
 rsel_rl1 0 sel_rl1 100
 rsel_rl0 0 sel_rl0 100
 
-* blocks
-xsamp vdda 0 vinp vinn vcm sample vdda holdp holdn sampler
-xdac vdda 0 refp refm vcm vinp vinn vdda flip dacrst sel_rh6 sel_rh5 sel_rh4 sel_rh3 sel_rh2 sel_rh1 sel_rh0
-+ sel_rl6 sel_rl5 sel_rl4 sel_rl3 sel_rl2 sel_rl1 sel_rl0 dacp dacn cdac
+* comparator controls, trim code 16
+* The hold and DAC pairs see the comparator's own input gates, with the tail
+* and outputs at their operating point. One strobe settles the set-reset
+* latch, which the operating point leaves metastable. The latch then idles
+* in reset.
+vlatch_src latch_src 0 pwl(0 0 10n 0 10.5n {vdd} 20n {vdd} 20.5n 0)
+rlatch latch_src latch 100
+ven en 0 {vdd}
+vtest test 0 0
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
-* preamplifier stand-ins
-xload_hold holdn holdp vdda 0 src45 preamp_pair_load
-xload_dac dacn dacp vdda 0 src45 preamp_pair_load
+* analog core
+xcore vdda 0 vinp vinn refp refm vcm ibias en test sample dacrst flip latch
++ sel_rh6 sel_rh5 sel_rh4 sel_rh3 sel_rh2 sel_rh1 sel_rh0
++ sel_rl6 sel_rl5 sel_rl4 sel_rl3 sel_rl2 sel_rl1 sel_rl0
++ trim4 trim3 trim2 trim1 trim0 cmp sar_core
 
 .control
 set num_threads=1
-save v(sample) v(vcm) v(vinp) v(vinn) v(holdp) v(holdn) v(dacp) v(dacn) v(xsamp.platep) v(cm_shift)
+save v(sample) v(vcm) v(vinp) v(vinn) v(xcore.xsampler.platep) v(cm_shift)
+save v(xcore.holdp) v(xcore.holdn) v(xcore.dacp) v(xcore.dacn)
 tran 20p 1560n 0 100p
 
 * tracking: 0.1 LSB (0.234 mV a side) settling of the input plate after a
 * 10 mV step at each level, divided by ln(10/0.234) = 3.75
 meas tran shift find v(cm_shift) at=1n
-let plate = v(xsamp.platep) - shift
+let plate = v(xcore.xsampler.platep) - shift
 let late_low = (abs(plate - 0.31) gt 0.234m) and (time gt 50.05n) and (time lt 150n)
 let late_mid = (abs(plate - 0.61) gt 0.234m) and (time gt 200.05n) and (time lt 300n)
 let late_high = (abs(plate - 0.89) gt 0.234m) and (time gt 350.05n) and (time lt 400n)
@@ -103,10 +103,10 @@ let tau_mid_ns = tau_mid*1e9
 let tau_high_ns = tau_high*1e9
 
 * zero sample
-meas tran holdp0 find v(holdp) at=540n
-meas tran holdn0 find v(holdn) at=540n
-meas tran dacp0 find v(dacp) at=540n
-meas tran dacn0 find v(dacn) at=540n
+meas tran holdp0 find v(xcore.holdp) at=540n
+meas tran holdn0 find v(xcore.holdn) at=540n
+meas tran dacp0 find v(xcore.dacp) at=540n
+meas tran dacn0 find v(xcore.dacn) at=540n
 let cm_diff_mv = ((holdp0 + holdn0)/2 - (dacp0 + dacn0)/2)*1e3
 let cm_match_mv = abs(cm_diff_mv)
 meas tran vcm0 find v(vcm) at=540n
@@ -116,29 +116,29 @@ let hold_zero = holdp0 - holdn0
 let dac_zero = dacp0 - dacn0
 
 * DAC step, SEL_RH6 with FLIP low
-meas tran dac_rh6_p find v(dacp) at=600n
-meas tran dac_rh6_n find v(dacn) at=600n
+meas tran dac_rh6_p find v(xcore.dacp) at=600n
+meas tran dac_rh6_n find v(xcore.dacn) at=600n
 let dac_rh6 = dac_rh6_p - dac_rh6_n
 let dac_step = dac_rh6 - dac_zero
-let dac_diff = v(dacp) - v(dacn)
+let dac_diff = v(xcore.dacp) - v(xcore.dacn)
 let outside = abs(dac_diff - dac_rh6) gt 0.47m
 let window = (time gt 560.5n) and (time lt 600n)
 let settle_ns = (vecmax(time*outside*window) - 560.5n)*1e9
 
 * DAC step, SEL_RL6 with FLIP high
-meas tran dac_flip0_p find v(dacp) at=675n
-meas tran dac_flip0_n find v(dacn) at=675n
+meas tran dac_flip0_p find v(xcore.dacp) at=675n
+meas tran dac_flip0_n find v(xcore.dacn) at=675n
 let dac_flip0 = dac_flip0_p - dac_flip0_n
-meas tran dac_rl6_p find v(dacp) at=720n
-meas tran dac_rl6_n find v(dacn) at=720n
+meas tran dac_rl6_p find v(xcore.dacp) at=720n
+meas tran dac_rl6_n find v(xcore.dacn) at=720n
 let dac_rl6 = dac_rl6_p - dac_rl6_n
 let flip_step = dac_rl6 - dac_flip0
 let flip_gain_ratio = flip_step/dac_step
 let flip_rail_mv = (dac_flip0 - dac_zero)*1e3
 
 * held gain against the DAC gain
-meas tran hold_diff_p find v(holdp) at=1140n
-meas tran hold_diff_n find v(holdn) at=1140n
+meas tran hold_diff_p find v(xcore.holdp) at=1140n
+meas tran hold_diff_n find v(xcore.holdn) at=1140n
 let hold_diff = hold_diff_p - hold_diff_n
 let hold_gain = -(hold_diff - hold_zero)/0.3
 let dac_gain = dac_step/0.3
@@ -148,8 +148,8 @@ let gain_ratio = hold_gain/dac_gain
 meas tran sample_high find v(sample) at=1490n
 let sample_half = sample_high/2
 meas tran t_sample when v(sample)=$&sample_half fall=1 from=1490n to=1510n
-meas tran hold_ramp_p find v(holdp) at=1550n
-meas tran hold_ramp_n find v(holdn) at=1550n
+meas tran hold_ramp_p find v(xcore.holdp) at=1550n
+meas tran hold_ramp_n find v(xcore.holdn) at=1550n
 let hold_ramp = hold_ramp_p - hold_ramp_n
 let vin_sampled = -(hold_ramp - hold_zero)/hold_gain
 let t_effective = 1500n + vin_sampled/4e6
