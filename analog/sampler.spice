@@ -4,7 +4,7 @@
 
 * Cs is built from the same eight cap_cmim shapes as one CDAC half, so it
 * equals the CDAC total at every capacitor corner and not only at typical.
-.param unit_side=3.6
+.param unit_side=3.1
 .param unit_cap={(1.5*unit_side*unit_side+0.16*unit_side)*1e-15}
 .param side0={unit_side*1u}
 .param side1={(-0.16+sqrt(0.0256+6*2*unit_cap*1e15))/3*1u}
@@ -84,10 +84,10 @@ xtif track_foot EN VSSA VSSA sg13_lv_nmos w=0.5u l=1u ng=1
 * The PMOS well follows the input, which cuts its threshold near mid-rail
 * at ss and 1.08 V. The well-to-plate junction can only forward-bias while
 * the plate is driven to VCM, so no held charge is lost through it.
-xinp_n VINP track platep VSSA sg13_lv_nmos w=108u l=0.13u ng=27
-xinp_p VINP track_b platep VINP sg13_lv_pmos w=216u l=0.13u ng=54
-xinn_n VINN track platen VSSA sg13_lv_nmos w=108u l=0.13u ng=27
-xinn_p VINN track_b platen VINN sg13_lv_pmos w=216u l=0.13u ng=54
+xinp_n VINP track platep VSSA sg13_lv_nmos w=80u l=0.13u ng=20
+xinp_p VINP track_b platep VINP sg13_lv_pmos w=160u l=0.13u ng=40
+xinn_n VINN track platen VSSA sg13_lv_nmos w=80u l=0.13u ng=20
+xinn_p VINN track_b platen VINN sg13_lv_pmos w=160u l=0.13u ng=40
 
 * plate-to-VCM switches
 xplp_n platep plate VCM VSSA sg13_lv_nmos w=6u l=0.13u ng=2
