@@ -61,12 +61,12 @@ xmin_p BOTM TRACK_B INPUTM VDDA sg13_lv_pmos w={wtp} l=0.13u ng={2*ngt}
 .subckt cdac_term VSSA VDDA VCM INPUTP INPUTM TRACK TRACK_B PARK PARK_B BOTP BOTM
 xpvc_n BOTP PARK VCM VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpvc_p BOTP PARK_B VCM VCM sg13_lv_pmos w=0.45u l=0.13u ng=1
-xpin_n BOTP TRACK INPUTP VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1
-xpin_p BOTP TRACK_B INPUTP VDDA sg13_lv_pmos w=3.2u l=0.13u ng=1
+xpin_n BOTP TRACK INPUTP VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
+xpin_p BOTP TRACK_B INPUTP VDDA sg13_lv_pmos w=1.6u l=0.13u ng=1
 xmvc_n BOTM PARK VCM VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmvc_p BOTM PARK_B VCM VCM sg13_lv_pmos w=0.45u l=0.13u ng=1
-xmin_n BOTM TRACK INPUTM VSSA sg13_lv_nmos w=1.2u l=0.13u ng=1
-xmin_p BOTM TRACK_B INPUTM VDDA sg13_lv_pmos w=3.2u l=0.13u ng=1
+xmin_n BOTM TRACK INPUTM VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmin_p BOTM TRACK_B INPUTM VDDA sg13_lv_pmos w=1.6u l=0.13u ng=1
 .ends cdac_term
 
 
@@ -89,7 +89,7 @@ xmn Y A VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 * instances a half instead of 128 keep the converter benches fast. The
 * perimeter share of the unit is 3.4%, so off typical the MSB drifts by about
 * 0.2 unit against its lower bits.
-.param unit_side=3.35
+.param unit_side=3.1
 .param unit_cap={(1.5*unit_side*unit_side+0.16*unit_side)*1e-15}
 .param side0={unit_side*1u}
 .param side1={(-0.16+sqrt(0.0256+6*2*unit_cap*1e15))/3*1u}
@@ -119,8 +119,8 @@ xrdp2 reset reset_b reset_head VDDA sg13_lv_pmos w=3u l=0.13u ng=1
 xrdn2 reset reset_b VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * top-plate reset switches, identical to the sampler hold switches
-xrsd_n DACP reset DACN VSSA sg13_lv_nmos w=36u l=0.13u ng=9
-xrsd_p DACP reset_b DACN VDDA sg13_lv_pmos w=192u l=0.13u ng=24
+xrsd_n DACP reset DACN VSSA sg13_lv_nmos w=24u l=0.13u ng=6
+xrsd_p DACP reset_b DACN VDDA sg13_lv_pmos w=128u l=0.13u ng=16
 xrsp_n DACP reset VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1
 xrsp_p DACP reset_b VCM VDDA sg13_lv_pmos w=24u l=0.13u ng=4
 xrsn_n DACN reset VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1
@@ -217,19 +217,19 @@ xd6l8 sel_rl6_7 sel_rl6_late VDDA VSSA cdac_fast_inv
 * faster from the top-plate switch charge than the sampler plates did, and
 * the top plates ended 0.45 mV above the hold nodes at ff_hot.
 xbit6 VDDA VSSA vdd_on vss_on VCM RH RL VINP VINN track track_b park_b sel_rh6_late sel_rl6_late botp6 botm6 cdac_slice
-+ wr=8u ngr=2 skew=2 wvp=15u wvn=7.5u ngv=3 wd=2u wtn=64u wtp=192u ngt=16
++ wr=8u ngr=2 skew=2 wvp=15u wvn=7.5u ngv=3 wd=2u wtn=32u wtp=96u ngt=8
 xbit5 VDDA VSSA vdd_on vss_on VCM RH RL VINN VINP track track_b park_b SEL_RH5 SEL_RL5 botp5 botm5 cdac_slice
-+ wr=3u ngr=1 wvp=15u wvn=7.5u ngv=3 wd=1u wtn=32u wtp=96u ngt=8
++ wr=3u ngr=1 wvp=15u wvn=7.5u ngv=3 wd=1u wtn=16u wtp=48u ngt=4
 xbit4 VDDA VSSA vdd_on vss_on VCM RH RL VINN VINP track track_b park_b SEL_RH4 SEL_RL4 botp4 botm4 cdac_slice
-+ wr=1.5u ngr=1 wvp=7.5u wvn=3.8u ngv=2 wd=0.5u wtn=16u wtp=48u ngt=4
++ wr=1.5u ngr=1 wvp=7.5u wvn=3.8u ngv=2 wd=0.5u wtn=8u wtp=24u ngt=2
 xbit3 VDDA VSSA vdd_on vss_on VCM RH RL VINN VINP track track_b park_b SEL_RH3 SEL_RL3 botp3 botm3 cdac_slice
-+ wr=0.8u ngr=1 wvp=3.8u wvn=1.8u ngv=1 wd=0.3u wtn=8u wtp=24u ngt=2
++ wr=0.8u ngr=1 wvp=3.8u wvn=1.8u ngv=1 wd=0.3u wtn=4u wtp=12u ngt=2
 xbit2 VDDA VSSA vdd_on vss_on VCM RH RL VINN VINP track track_b park_b SEL_RH2 SEL_RL2 botp2 botm2 cdac_slice
-+ wr=0.45u ngr=1 wvp=1.8u wvn=0.9u ngv=1 wd=0.3u wtn=4u wtp=12u ngt=2
++ wr=0.45u ngr=1 wvp=1.8u wvn=0.9u ngv=1 wd=0.3u wtn=2u wtp=6u ngt=2
 xbit1 VDDA VSSA vdd_on vss_on VCM RH RL VINN VINP track track_b park_b SEL_RH1 SEL_RL1 botp1 botm1 cdac_slice
-+ wr=0.3u ngr=1 wvp=0.9u wvn=0.45u ngv=1 wd=0.3u wtn=2u wtp=6u ngt=2
++ wr=0.3u ngr=1 wvp=0.9u wvn=0.45u ngv=1 wd=0.3u wtn=1u wtp=3u ngt=2
 xbit0 VDDA VSSA vdd_on vss_on VCM RH RL VINN VINP track track_b park_b SEL_RH0 SEL_RL0 botp0 botm0 cdac_slice
-+ wr=0.3u ngr=1 wvp=0.45u wvn=0.3u ngv=1 wd=0.3u wtn=1.2u wtp=3.2u ngt=2
++ wr=0.3u ngr=1 wvp=0.45u wvn=0.3u ngv=1 wd=0.3u wtn=0.6u wtp=1.6u ngt=2
 xterm VSSA VDDA VCM VINN VINP track track_b park park_b botpt botmt cdac_term
 
 * P half

@@ -4,7 +4,7 @@
 
 * Cs is built from the same eight cap_cmim shapes as one CDAC half, so it
 * equals the CDAC total at every capacitor corner and not only at typical.
-.param unit_side=3.35
+.param unit_side=3.1
 .param unit_cap={(1.5*unit_side*unit_side+0.16*unit_side)*1e-15}
 .param side0={unit_side*1u}
 .param side1={(-0.16+sqrt(0.0256+6*2*unit_cap*1e15))/3*1u}
@@ -84,10 +84,10 @@ xtif track_foot EN VSSA VSSA sg13_lv_nmos w=0.5u l=1u ng=1
 * The PMOS well follows the input, which cuts its threshold near mid-rail
 * at ss and 1.08 V. The well-to-plate junction can only forward-bias while
 * the plate is driven to VCM, so no held charge is lost through it.
-xinp_n VINP track platep VSSA sg13_lv_nmos w=160u l=0.13u ng=40
-xinp_p VINP track_b platep VINP sg13_lv_pmos w=320u l=0.13u ng=80
-xinn_n VINN track platen VSSA sg13_lv_nmos w=160u l=0.13u ng=40
-xinn_p VINN track_b platen VINN sg13_lv_pmos w=320u l=0.13u ng=80
+xinp_n VINP track platep VSSA sg13_lv_nmos w=80u l=0.13u ng=20
+xinp_p VINP track_b platep VINP sg13_lv_pmos w=160u l=0.13u ng=40
+xinn_n VINN track platen VSSA sg13_lv_nmos w=80u l=0.13u ng=20
+xinn_p VINN track_b platen VINN sg13_lv_pmos w=160u l=0.13u ng=40
 
 * plate-to-VCM switches
 xplp_n platep plate VCM VSSA sg13_lv_nmos w=6u l=0.13u ng=2
@@ -101,8 +101,8 @@ xpln_p platen plate_b VCM VDDA sg13_lv_pmos w=12u l=0.13u ng=3
 * switch. The small switches to VCM only hold the common mode. The PMOS wells
 * stay on VDDA. Tied to VCM they cut the threshold, but the well junction
 * then leaked 1.3 mV/us off a hold node at 0.83 V at ff_hot.
-xhsd_n HOLDP hold HOLDN VSSA sg13_lv_nmos w=36u l=0.13u ng=9
-xhsd_p HOLDP hold_b HOLDN VDDA sg13_lv_pmos w=192u l=0.13u ng=24
+xhsd_n HOLDP hold HOLDN VSSA sg13_lv_nmos w=24u l=0.13u ng=6
+xhsd_p HOLDP hold_b HOLDN VDDA sg13_lv_pmos w=128u l=0.13u ng=16
 xhsp_n HOLDP hold VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1
 xhsp_p HOLDP hold_b VCM VDDA sg13_lv_pmos w=24u l=0.13u ng=4
 xhsn_n HOLDN hold VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1
