@@ -119,8 +119,8 @@ xrdp2 reset reset_b reset_head VDDA sg13_lv_pmos w=3u l=0.13u ng=1
 xrdn2 reset reset_b VSSA VSSA sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * top-plate reset switches, identical to the sampler hold switches
-xrsd_n DACP reset DACN VSSA sg13_lv_nmos w=12u l=0.13u ng=3
-xrsd_p DACP reset_b DACN VDDA sg13_lv_pmos w=64u l=0.13u ng=8
+xrsd_n DACP reset DACN VSSA sg13_lv_nmos w=24u l=0.13u ng=6
+xrsd_p DACP reset_b DACN VDDA sg13_lv_pmos w=128u l=0.13u ng=16
 xrsp_n DACP reset VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1
 xrsp_p DACP reset_b VCM VDDA sg13_lv_pmos w=24u l=0.13u ng=4
 xrsn_n DACN reset VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1

@@ -101,8 +101,8 @@ xpln_p platen plate_b VCM VDDA sg13_lv_pmos w=12u l=0.13u ng=3
 * switch. The small switches to VCM only hold the common mode. The PMOS wells
 * stay on VDDA. Tied to VCM they cut the threshold, but the well junction
 * then leaked 1.3 mV/us off a hold node at 0.83 V at ff_hot.
-xhsd_n HOLDP hold HOLDN VSSA sg13_lv_nmos w=12u l=0.13u ng=3
-xhsd_p HOLDP hold_b HOLDN VDDA sg13_lv_pmos w=64u l=0.13u ng=8
+xhsd_n HOLDP hold HOLDN VSSA sg13_lv_nmos w=24u l=0.13u ng=6
+xhsd_p HOLDP hold_b HOLDN VDDA sg13_lv_pmos w=128u l=0.13u ng=16
 xhsp_n HOLDP hold VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1
 xhsp_p HOLDP hold_b VCM VDDA sg13_lv_pmos w=24u l=0.13u ng=4
 xhsn_n HOLDN hold VCM VSSA sg13_lv_nmos w=4u l=0.13u ng=1
