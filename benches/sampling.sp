@@ -55,9 +55,9 @@ rsel_rl0 0 sel_rl0 100
 
 * comparator controls, trim code 16
 * The hold and DAC pairs see the comparator's own input gates, with the tail
-* and outputs at their operating point. One strobe settles the set-reset
-* latch, which the operating point leaves metastable. The latch then idles
-* in reset.
+* and outputs at their operating point, and FLIP swaps its DAC crossbar as in
+* a conversion. One strobe settles the set-reset latch, which the operating
+* point leaves metastable. The latch then idles in reset.
 vlatch_src latch_src 0 pwl(0 0 10n 0 10.5n {vdd} 20n {vdd} 20.5n 0)
 rlatch latch_src latch 100
 ven en 0 {vdd}
@@ -116,6 +116,9 @@ let hold_zero = holdp0 - holdn0
 let dac_zero = dacp0 - dacn0
 
 * DAC step, SEL_RH6 with FLIP low
+* The step saturates the preamplifier, and the slow recovery of its tail and
+* bleeder bias reaches the top plates through the input gates for tens of
+* nanoseconds at ss_cold. The settling time includes it.
 meas tran dac_rh6_p find v(xcore.dacp) at=600n
 meas tran dac_rh6_n find v(xcore.dacn) at=600n
 let dac_rh6 = dac_rh6_p - dac_rh6_n
