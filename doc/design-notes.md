@@ -345,6 +345,34 @@ stand-in ties the input devices' source and drain to 0.45 V, while the tail
 sits at 0.26 to 0.35 V in the comparator, so the bench may misstate the gate
 load at ff_hot.
 
+## The sampling bench on the comparator itself
+
+**Attenuation with the comparator as the load.** The sampling bench loaded
+the hold and DAC pairs with a stand-in whose input devices had source and
+drain tied to 0.45 V, so they sat at Vgs = 0.15 V. In the comparator the tail
+sits at 0.26 to 0.35 V, the devices run near Vgs = 0.3 V and carry more gate
+charge. With the real comparator and bias behind the analog core as the load,
+a drops to 0.711 at tt (from 0.783), 0.731 at ss_cold (from 0.83) and 0.677
+at ff_hot (from 0.695), sampling bench, schematic, b8d9f34. A 10 mV input
+gives 0.678 at tt and 0.655 at ff_hot (hand runs), so near a decision the
+attenuation is lower still. Three recorded attempts (doc/attempts) show that
+a Cs large enough for 0.74 (about 2.6 pF) costs about 2.8 ns of the 3 ns
+tracking budget at ss_cold from the 500 ohm source alone, and wider switches
+bought nothing. The budget or the input stage has to change at the level of
+the architecture.
+
+**DAC settling with the comparator as the load.** The MSB-1 step saturates
+the preamplifier while the hold pair sits at zero. Its tail, outputs and
+bleeder bias then recover slowly (pbias is kicked by 28 mV at ss_cold and
+takes about 50 ns to return), and that recovery reaches the floating top
+plates through the input gates' Cgs and Cgd, moving them by 0.5 to 1 mV after
+the array itself has settled. dac_settling reads 9.54 ns at tt, 22.7 ns at
+ss_cold and 8.02 ns at ff_hot against 8 ns. The stand-in hid it because its
+sources and drains were fixed. On the comparator's effective input (DAC
+difference minus hold difference) the settling is 7.1 ns at tt and 11.6 ns at
+ss_cold (waveforms of the same runs). The row stays on the top plates and is
+listed; the fix belongs in the comparator, for example a stiffer pbias.
+
 ## Third cut: the drawn comparator
 
 **Kickback on unequal outputs.** With outl at 32.4 fF and outr at 36.5 fF of
