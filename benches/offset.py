@@ -269,8 +269,9 @@ def threshold(time, hold, cmp, latch, vdd, start, end, name=""):
 
     The window's strobes from its first search decision on count. Each decision
     is read just before the next strobe, where the set-reset latch still holds
-    it. Every strobe that read 0 must lie below every strobe that read 1, and
-    the threshold is the middle of the gap between the two sets.
+    it. Every strobe that read 0 must lie below every strobe that read 1, to
+    within one code, and the threshold is the middle between the highest 0 and
+    the lowest 1.
     """
     first = start + (SEARCH_SETTLE - 1) * PERIOD
     instants = [t for t in strobes(time, latch, vdd) if first <= t < end]
@@ -284,8 +285,10 @@ def threshold(time, hold, cmp, latch, vdd, start, end, name=""):
         (above if level > vdd / 2 else below).append(interpolate(time, hold, t))
     if not below or not above:
         raise BenchError(f"{name}: every decision read {0 if below else 1}, so the threshold lies outside the search")
+    # Decisions within one code of each other may disagree, because reltol
+    # leaves tens of microvolts on nodes at 0.45 V.
     low, high = max(below), min(above)
-    if low >= high:
+    if low - high > SEARCH_SPAN / (1 << SEARCH_BITS):
         raise BenchError(f"{name}: a decision of 0 at {low * 1e3:.4f} mV lies above one of 1 at {high * 1e3:.4f} mV")
     if high - low > 2 * SEARCH_SPAN / (1 << SEARCH_BITS):
         raise BenchError(f"{name}: the search ended {(high - low) * 1e3:.4f} mV wide")

@@ -132,6 +132,18 @@ def test_decision_out_of_order_fails(tmp_path):
         offset.offsets(path, VDD)
 
 
+def test_decisions_one_code_apart_that_disagree_are_accepted(tmp_path):
+    # the zero window's last strobe repeats the final code, just below the
+    # threshold, and reads 1 as simulator noise could make it
+    time, hold, latch, cmp = search_record(thresholds(1.23e-3, 0.0, 0.0))
+    end = offset.window_times(3)[0][1]
+    strobe = end - PERIOD / 2
+    cmp = [VDD if strobe <= t < strobe + PERIOD - 1e-9 else value for t, value in zip(time, cmp)]
+    path = str(tmp_path / "noise.txt")
+    write(path, (time, hold, latch, cmp))
+    assert offset.offsets(path, VDD)["zero"] == pytest.approx(1.23e-3, abs=CODE)
+
+
 def test_missing_and_garbled_records_fail(tmp_path):
     with pytest.raises(offset.BenchError):
         offset.offsets(str(tmp_path / "absent.txt"), VDD)
