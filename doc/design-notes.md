@@ -447,6 +447,16 @@ schematic, hand runs). The trim deck takes three votes a bit instead of seven,
 as the decks carry no noise, which cut its Newton iterations from 58870 to
 32552 (sample 1, 0 C and 1.08 V, same code).
 
+**Search decisions that disagree by microvolts.** In the first CI run with
+the search, 2 of 64 offset runs stopped on the top window, where a strobe
+read 0 about 19 and 16 uV above one that read 1 (sample 8 at 0 C and 1.32 V,
+sample 2 at 85 C and 1.32 V). At reltol 1e-4 a node at 0.45 V carries tens of
+microvolts of numerical error, so the search's 62.5 uV codes reach the
+simulator's own resolution there. Decisions that disagree within one code are
+now accepted and the threshold is the middle of the highest 0 and the lowest
+1; a larger disagreement still stops the run. The two runs then give d of
+0.19 and -0.91 mV from their records.
+
 **Transfer time-out.** With the third-cut comparator and the wider sampler
 switches the transfer run did not finish within signoff's 30 minutes in CI
 (1489 s in the second cut). The bench now allows 60 minutes.
