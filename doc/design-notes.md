@@ -371,7 +371,19 @@ ss_cold and 8.02 ns at ff_hot against 8 ns. The stand-in hid it because its
 sources and drains were fixed. On the comparator's effective input (DAC
 difference minus hold difference) the settling is 7.1 ns at tt and 11.6 ns at
 ss_cold (waveforms of the same runs). The row stays on the top plates and is
-listed; the fix belongs in the comparator, for example a stiffer pbias.
+listed.
+
+Three attempts followed at ss_cold (doc/attempts/dac_settling_1.md to _3.md).
+Three bleeder references made pbias return about three times faster but
+left the settling at 22.2 ns: the low-side output and the tail node still
+crept, and the on input device, near triode, carries both to its plate.
+Each bleeder gate behind its own 200 kohm kept the kick off the low side and
+met the row (5.76 ns), but the kicked gate then took tens of nanoseconds to
+return, and the residue after a full-scale step grew from 0.83 to 29.6 mV.
+Diode clamps from the outputs to the tail lowered the high output only to
+0.97 V and pushed their current into the tail node (22.0 ns). All three were
+dropped; a cascode over the bleeders or over the input devices is what is
+left, and it needs a new drawing of the comparator.
 
 ## Third cut: the drawn comparator
 
