@@ -125,11 +125,14 @@ xmcrossl outl outr vddp VDDA sg13_lv_pmos w=1.2u l=0.3u ng=4
 xmcrossr outr outl vddp VDDA sg13_lv_pmos w=1.2u l=0.3u ng=4
 
 * Bleeders carry about 90% of each side's current so that the loads run at
-* 0.8 uA. That sets the gain near 10 with small load devices. In power-down
+* 0.8 uA. That sets the gain near 9 with small load devices. The diode is
+* 0.53 um rather than 0.5 so that the bleeders mirror about 6% less: the gain
+* at ss_cold falls from 9.7 to 8.8 and the time constant there from 5.26 to
+* 4.88 ns, while ff_hot keeps its gain of 6.7 (preamp bench). In power-down
 * pbias is tied to vddp, the bleeders' own source, because it would otherwise
 * float to VDDA - |Vt| and leave them leaking.
 xmbleedref pbias NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
-xmbleeddiode pbias pbias vddp VDDA sg13_lv_pmos w=0.5u l=2u ng=1
+xmbleeddiode pbias pbias vddp VDDA sg13_lv_pmos w=0.53u l=2u ng=1
 xmbleedoff pbias EN vddp VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmbleedl outl pbias vddp VDDA sg13_lv_pmos w=5.4u l=2u ng=5
 xmbleedr outr pbias vddp VDDA sg13_lv_pmos w=5.4u l=2u ng=5
@@ -198,7 +201,10 @@ xsteerhalfoff VDDA testb unithalf VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
 xuhalf unithalf NBIAS VSSA comparator_trim_unit
 
 * output equaliser
-* A pulse of about 3.7 ns after LATCH falls shorts outl to outr. The DAC
+* A pulse after LATCH falls, ten slow stages long (9.5 ns at tt, 11.3 ns at
+* ss_cold), shorts outl to outr while the DAC steps. Four stages (3.7 ns at
+* tt) left 0.83 mV of residue at ss_cold after a full-scale step; ten leave
+* 0.25 mV. The DAC
 * gates then change plates with equal charge on their Cgd. Without it, FLIP
 * carried the charge that the saturated outputs had left on the DAC gates
 * over to the other top plate (2.4 mV), and codes below mid-scale read one
@@ -208,7 +214,13 @@ xeqd1 LATCH eqd1 VDDA VSSA comparator_slow_inv
 xeqd2 eqd1 eqd2 VDDA VSSA comparator_slow_inv
 xeqd3 eqd2 eqd3 VDDA VSSA comparator_slow_inv
 xeqd4 eqd3 eqd4 VDDA VSSA comparator_slow_inv
-xeqnand latch_b eqd4 eq_b VDDA VSSA comparator_nand2
+xeqd5 eqd4 eqd5 VDDA VSSA comparator_slow_inv
+xeqd6 eqd5 eqd6 VDDA VSSA comparator_slow_inv
+xeqd7 eqd6 eqd7 VDDA VSSA comparator_slow_inv
+xeqd8 eqd7 eqd8 VDDA VSSA comparator_slow_inv
+xeqd9 eqd8 eqd9 VDDA VSSA comparator_slow_inv
+xeqd10 eqd9 eqd10 VDDA VSSA comparator_slow_inv
+xeqnand latch_b eqd10 eq_b VDDA VSSA comparator_nand2
 xmeq outl eq_b outr VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 
 * StrongARM latch

@@ -328,7 +328,7 @@ def logic_key(device):
 # Each half of the StrongARM has its own set-reset gate and output stage on
 # its own side, mirrored about the tail.
 LATCH_ORDER = ["xout", "xnorq", "xresetinv", "strongarm", "xsetinv", "xnorqb", "xoutdummy"]
-LOGIC_ORDER = ["xenb", "xeqlb", "xeqd1", "xeqd2", "xeqd3", "xeqd4", "xeqnand"]
+LOGIC_ORDER = ["xenb", "xeqlb"] + ["xeqd%d" % stage for stage in range(1, 11)] + ["xeqnand"]
 
 
 GROUPS = [

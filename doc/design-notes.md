@@ -385,6 +385,31 @@ Diode clamps from the outputs to the tail lowered the high output only to
 dropped; a cascode over the bleeders or over the input devices is what is
 left, and it needs a new drawing of the comparator.
 
+## The second-cut preamplifier retuned for its time constant and residue
+
+**Time constant against gain.** On the second-cut preamplifier the time
+constant tracks the gain: about 0.54 ns per unit of gain at ss_cold over every
+sizing tried (preamp bench, ss_cold, hand runs). Meeting 5 ns there needs a
+gain of at most about 9.3, against 9.7. Three bleeder references with a
+1.5 um diode made the bleeders mirror more (gain 12.3, 6.4 ns), and a cross
+load ratio of 0.6 to 0.73 met the time constant but pulled the ff_hot gain
+down to 4.6 to 5.7 and the ff_hot noise up to 468 to 525 uV. With one
+reference, a bleeder diode of 0.53 um instead of 0.5 lowers the bleed by about
+6%: the gain at ss_cold falls to 8.8 and the time constant to 4.88 ns, and the
+ff_hot gain stays at 6.7. The noise, which follows the gain, rises from 444 to
+453 uV at ff_hot and from 328 to 347 uV at tt; comparator_noise was already out
+of reach.
+
+**Residue after the equaliser.** The residue 23 ns after a full-scale step
+follows the gain the other way: with less bleed it rose to 1.25 mV at
+ss_cold. Lengthening the output equaliser's delay chain from four slow stages
+to eight took it to 0.40 mV (0.52 um diode), and ten to 0.25 mV (0.53 um
+diode, ss_cold): the outputs are held together while the DAC steps and the
+gates settle behind the interchange. The pulse is now 9.5 ns at tt and
+11.3 ns at ss_cold (hand runs of the preamp deck), so the preamplifier still
+has about 20 ns to amplify before the next strobe. On the drawn comparator's extraction the time constant is
+still 10.3 ns at tt, so the macro rows stay on the schematic.
+
 ## Third cut: the drawn comparator
 
 **Kickback on unequal outputs.** With outl at 32.4 fF and outr at 36.5 fF of
