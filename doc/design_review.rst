@@ -33,10 +33,13 @@ cover yet are listed in ``signoff/pending``.
        192, and codes 64 and 191 nearly vanish.
      - serious
      - The DAC settles within 8 ns and the preamplifier's output time
-       constant is at most 5 ns.
+       constant is at most 5 ns. The outputs are also equalised for about
+       10 ns after each strobe, while the DAC steps. The DAC settling on the
+       top plates is still missed (22.4 ns at ss_cold): they follow the
+       preamplifier's recovery from saturation (signoff/pending).
      - transfer_typical has levels 0.3 LSB either side of the 63/64 and
-       191/192 transitions. The preamp bench prints the residue left at the
-       strobe after a full-scale step.
+       191/192 transitions (1 LSB, met). The preamp bench prints the residue
+       left at the strobe after a full-scale step (0.25 mV at ss_cold, met).
    * - R3
      - The trim follows 4nUT atanh(dI/I0), so its steps grow toward the end
        codes, and no code gives zero correction. A 1.96 mV centre step gives
@@ -143,8 +146,8 @@ done the same way, by reading and calculating against the measured figures.
      - Input devices of 96 um^2 (16u/6u, same W/L), Cs and the CDAC unit
        raised so that a stays at least 0.74.
      - The offset bench prints |d| for every sample and condition, held to
-       2.1 mV by the project's row offset_d (1.46 mV worst). The model's sndr row follows
-       with the model.
+       2.1 mV by the project's row offset_d (1.40 mV worst in CI run
+       84db1fc). The model's sndr row follows with the model.
    * - Q2
      - A common-mode difference c between the hold and DAC pairs adds 2c to
        d, not c, and a reference midpoint m off VCM adds 2 a m f_j.
@@ -176,11 +179,13 @@ done the same way, by reading and calculating against the measured figures.
      - 96 um^2 gates of about 0.5 pF with Cs near 1.6 pF give a = 0.74, not
        0.78.
      - moderate
-     - The budget is written at a = 0.74. The third cut reaches 0.78 at tt
-       and 0.83 at ss_cold but 0.695 at ff_hot, where the input gates are
-       largest, and a larger Cs would break the tracking budget at ss_cold.
-     - The sampling bench prints the attenuation (hold_gain). The ff_hot
-       shortfall is listed in signoff/pending.
+     - The budget is written at a = 0.74. With the comparator itself as the
+       sampling load, a is 0.711 at tt, 0.730 at ss_cold and 0.677 at ff_hot
+       (CI run 84db1fc). Three recorded attempts showed that a larger Cs or
+       wider switches break the tracking budget at ss_cold before a reaches
+       0.74, so the budget or the input stage must change.
+     - The sampling bench prints the attenuation (hold_gain). The shortfall
+       is listed in signoff/pending (attenuation).
    * - Q6
      - Interchange switches on the DAC side only would add about 40 fF to
        the DAC nodes, 2.2 LSB at the sine peak.

@@ -35,6 +35,11 @@ extracted netlist yet (see Layout), and nothing comes from a model yet.
 | 12 | DOUT takes d7..d0, DVALID is high |
 | 13-15 | idle |
 
+After each strobe the comparator shorts its preamplifier outputs for about
+10 ns (9.5 ns at tt, 11.3 ns at ss_cold) while FLIP and the next DAC step
+arrive, and the preamplifier then has about 20 ns to amplify before the next
+strobe.
+
 After EN rises, a 2-clock synchroniser and an 8-clock wake delay come
 first, so the first DVALID is high in the 23rd clock cycle after EN.
 
@@ -50,8 +55,9 @@ instead of up to one step below it. With TEST low the end codes stay at
 
 The CDAC samples the input common mode with the input, so the hold nodes and
 the DAC top plates move together. Over VCM +- 25 mV of input common mode the
-difference c between them stays under 0.14 mV at every corner (sampling
-bench), against the 0.2 mV that the SNDR budget allows. VCM itself is not
+difference c between them stays at or under 0.042 mV at every corner
+(sampling bench, CI run 84db1fc), against the 0.2 mV that the SNDR budget
+allows. VCM itself is not
 derived inside the macro, and a difference m between VCM and (REFP + REFM)/2
 adds to the comparator's large-signal error d as 2 a m f, about 0.4 LSB a
 millivolt at the last decisions. The budget leaves about +-0.2 mV for m, so
@@ -61,15 +67,11 @@ VCM should come from the same ladder as the references.
 
 Corners are tt (27 C, 1.2 V), ss_cold (0 C, 1.08 V) and ff_hot (85 C,
 1.32 V), with REFP, REFM and VCM at 0.9, 0.3 and 0.6 V from 200 ohm sources and
-the input from 500 ohm. All figures are schematic. The sampler and CDAC rows
-come from `.ci/run` in a clean clone of commit 3535546 (run A), which holds
-this commit's sampler and CDAC. The comparator rows come from `.ci/run` in a
-clean clone of commit 90931c8 (run B), which holds this commit's comparator.
-The whole-macro rows come from single `signoff sim` runs on commit c9ce703 at
-the corners filled in; the empty cells of those rows were not run on this
-combination. Power, trim and transfer are specified at tt, and power-down
-current at ff_hot. The range crossings and the run at +25 mV input common
-mode are in doc/crossings.md.
+the input from 500 ohm. All figures are schematic, from one run: `.ci/run` in
+a clean clone of commit 84db1fc (CI run 84db1fc). Power, trim and transfer are
+specified at tt, and power-down current at ff_hot; an empty cell was not run.
+The range crossings and the run at +25 mV input common mode are in
+doc/crossings.md.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
@@ -77,37 +79,45 @@ mode are in doc/crossings.md.
 | full scale | differential | +-0.6 V | | | |
 | conversion rate | 16 MHz clock | 1 MS/s | | | |
 | largest code error, 32 DC levels | | 1 LSB | | | at most 1 LSB |
-| largest code error, 5/12 fs sine | twelve conversions | 2 LSB | 2 LSB | | at most 2 LSB |
-| first valid conversion after EN | DC input | | 1.375 us | | at most 2 us |
-| first code after EN against steady state | | | 0 LSB | | at most 1 LSB |
-| power at 1 MS/s | logic as standard cells | 52.5 uW | | | at most 80 uW |
+| largest code error, 5/12 fs sine | twelve conversions | 2 LSB | 2 LSB | 1 LSB | at most 2 LSB |
+| first valid conversion after EN | DC input | 1.375 us | 1.375 us | 1.375 us | at most 2 us |
+| first code after EN against steady state | | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB |
+| power at 1 MS/s | logic as standard cells | 53.3 uW | | | at most 80 uW |
 | production trim on the macro, TEST entered mid-conversion | distance of the code from 15.5 | 0.5 | | | budget 2.5 |
-| power-down current, VDDA and references | EN low | | | 0.454 uA | at most 0.5 uA |
-| trim range from untrimmed | | 30.36 mV | | | at least 30 mV |
-| trim step, largest (smallest) | | 1.976 (1.943) mV | | | at most 2 mV |
-| test-mode half step | over half the 15 to 16 step | 0.997 | | | 0.95 to 1.05 |
+| power-down current, VDDA and references | EN low | | | 0.477 uA | at most 0.5 uA |
+| trim range from untrimmed | | 30.35 mV | | | at least 30 mV |
+| trim step, largest (smallest) | | 1.975 (1.943) mV | | | at most 2 mV |
+| test-mode half step | over half the 15 to 16 step | 0.998 | | | 0.95 to 1.05 |
 | preamplifier hysteresis | slow sweep | 0.008 mV | 0.009 mV | 0.007 mV | at most 0.5 mV |
-| preamplifier gain | | 9.30 | 9.70 | 6.75 | |
-| preamplifier time constant | 2 mV step | 4.59 ns | 5.26 ns | 3.82 ns | budget 5 ns (missed at ss_cold) |
-| residue at the strobe | after a full-scale step | 0.06 mV | 0.83 mV | 0.11 mV | budget 0.47 mV (missed at ss_cold) |
-| preamplifier noise, input-referred | .noise estimate | 328 uV | 297 uV | 444 uV | budget 300 uV (missed at tt and ff_hot) |
-| latch decision, 0.25 LSB | | 0.54 ns | 1.96 ns | 0.32 ns | budget 15 ns |
-| attenuation a | hold gain, input common mode VCM (VCM +- 25 mV) | 0.78 (0.77 to 0.80) | 0.83 (0.82 to 0.84) | 0.69 (0.68 to 0.71) | budget 0.74 (missed at ff_hot) |
-| hold-to-DAC gain ratio | VCM (VCM +- 25 mV) | 1.00071 (1.00064 to 1.00076) | 0.99955 (0.99931 to 0.99979) | 1.00078 (1.00062 to 1.00091) | 0.998 to 1.002 |
-| hold-to-DAC common mode c | input common mode VCM, VCM +- 25 mV | 0.04 to 0.05 mV | 0.04 to 0.06 mV | 0.02 to 0.03 mV | at most 0.2 mV |
+| preamplifier gain | | 8.57 | 8.81 | 6.70 | |
+| preamplifier time constant | 2 mV step | 4.27 ns | 4.88 ns | 3.76 ns | budget 5 ns |
+| residue at the strobe | after a full-scale step | 0.016 mV | 0.25 mV | 0.033 mV | budget 0.47 mV |
+| preamplifier noise, input-referred | .noise estimate | 347 uV | 316 uV | 453 uV | budget 300 uV (missed) |
+| latch decision, 0.25 LSB | | 0.55 ns | 2.19 ns | 0.32 ns | budget 15 ns |
+| attenuation a | hold gain, input common mode VCM (VCM +- 25 mV) | 0.711 (0.710 to 0.712) | 0.730 (0.724 to 0.735) | 0.677 (0.676 to 0.678) | budget 0.74 (missed) |
+| hold-to-DAC gain ratio | VCM (VCM +- 25 mV) | 1.00031 (1.00018 to 1.00043) | 0.99988 (0.99971 to 0.99994) | 1.00019 (0.99991 to 1.00046) | 0.998 to 1.002 |
+| hold-to-DAC common mode c | input common mode VCM, VCM +- 25 mV | 0.020 to 0.029 mV | 0.027 to 0.042 mV | 0.001 to 0.006 mV | at most 0.2 mV |
 | sampler tracking time constant | 0.3 to 0.9 V | 2.50 ns | 2.98 ns (3.09 at VCM - 25 mV) | 2.26 ns | budget 3 ns |
-| DAC settling to 0.1 LSB | MSB-1 step, 200 ohm reference | 6.61 ns | 7.87 ns | 6.00 ns | budget 8 ns |
-| sampling aperture delay | against the falling edge of SAMPLE | -2.52 ns | -3.18 ns | -2.21 ns | |
+| DAC settling to 0.1 LSB | MSB-1 step, 200 ohm reference, comparator as the load | 9.56 ns | 22.4 ns | 8.12 ns | budget 8 ns (missed) |
+| sampling aperture delay | against the falling edge of SAMPLE | -2.39 ns | -3.10 ns | -2.18 ns | |
 
-The power run is two runs on one stimulus (hand run on commit c9ce703). The
-analog run, with the logic co-simulated, gives 39.7 uW from VDDA (the
-comparator's 24 uA tail is most of it), 1.2 uW for the front's standard-cell
-receivers and drivers on VDDD, 0.21 uW of reference charge, and 1.2 uW
-counted for the 1 uA of IBIAS at the supply. The conversion control, as
-standard-cell transistors driven by the same clock and by the analog run's
-decisions, adds 10.2 uW, so the logic is 11.4 uW in all and the total
-52.5 uW. The 40 uW stretch figure is missed because the preamplifier's current
-was doubled in the second cut to meet its time constant and noise.
+The DAC settling figure is read on the top plates, which the comparator's
+input gates load. The array itself settles within the budget; what the row
+sees is the preamplifier's recovery from saturation after the MSB-1 step,
+which moves the floating plates by 0.5 to 1 mV for tens of nanoseconds at
+ss_cold (doc/design-notes.md; three attempts in doc/attempts/). The tracking
+time constant at ss_cold with the input common mode 25 mV below VCM is
+3.09 ns, over the 3 ns budget; the row is judged at VCM.
+
+The power run is two runs on one stimulus. The analog run, with the logic
+co-simulated, gives 40.5 uW from VDDA (the comparator's 24 uA tail is most of
+it), 1.19 uW for the front's standard-cell receivers and drivers on VDDD,
+0.21 uW of reference charge, and 1.2 uW counted for the 1 uA of IBIAS at the
+supply. The conversion control, as standard-cell transistors driven by the
+same clock and by the analog run's decisions, adds 10.2 uW, so the logic is
+11.4 uW in all and the total 53.3 uW. The 40 uW stretch figure is missed
+because the preamplifier's current was doubled in the second cut to meet its
+time constant and noise.
 
 ## Offset before and after trim
 
@@ -115,43 +125,42 @@ The offset bench simulates the comparator and bias alone over 16 fixed-seed
 mismatch samples. For each sample the production trim runs through d_cosim
 at 27 C and 1.2 V, and the untrimmed offset is measured there directly as the
 mean of the thresholds at codes 15 and 16 (TEST low), once a sample, in the
-run of the 0 C and 1.08 V condition. The trimmed comparator
-is then measured at 0 and 85 C and 1.08 and 1.32 V, at zero residue and near
-+0.45 V (FLIP low) and -0.45 V (FLIP high) as a conversion sees them. d is
+run of the 0 C and 1.08 V condition. The trimmed comparator is then measured
+at 0 and 85 C and 1.08 and 1.32 V, at zero residue and near +0.45 V (FLIP low)
+and -0.45 V (FLIP high) as a conversion sees them. Each threshold is found by
+a successive-approximation search of 9 bits over +-16 mV, 62.5 uV a code. d is
 half the difference of the two large-residue thresholds. The table is printed
-by doc/plots.py from the run folders of run B (commit 90931c8, the same
-comparator and offset ramps; the untrimmed offset was then measured in every
-run of a sample, and the table takes the first).
+by doc/plots.py from the run folders of CI run 84db1fc.
 
 | | over 16 samples |
 |---|---|
-| untrimmed offset, 27 C, 1.2 V | -3.74 to +4.39 mV (2.49 mV rms) |
-| trimmed offset, 0 to 85 C, 1.08 to 1.32 V | -1.83 to +1.68 mV (offset_trimmed, limit 5 mV) |
-| d, 0 to 85 C, 1.08 to 1.32 V | largest magnitude 1.46 mV (offset_d, limit 2.1 mV) |
+| untrimmed offset, 27 C, 1.2 V | -7.61 to +5.08 mV (3.10 mV rms) |
+| trimmed offset, 0 to 85 C, 1.08 to 1.32 V | -1.97 to +1.41 mV (offset_trimmed, limit 5 mV) |
+| d, 0 to 85 C, 1.08 to 1.32 V | largest magnitude 1.40 mV (offset_d, limit 2.1 mV) |
 
 | sample | trim code | untrimmed (mV) | trimmed, 4 conditions (mV) | d, 4 conditions (mV) |
 |---|---|---|---|---|
-| 1 | 16 | -0.02 | +0.18 to +1.18 | -0.12 to -0.05 |
-| 2 | 17 | -1.99 | +0.18 to +1.18 | -0.82 to -0.75 |
-| 3 | 13 | +4.14 | -1.83 to +0.18 | -0.81 to -0.75 |
-| 4 | 13 | +3.89 | -1.83 to -0.32 | -0.81 to -0.40 |
-| 5 | 16 | -1.27 | -0.33 to +0.18 | -1.12 to -0.75 |
-| 6 | 16 | -1.27 | -0.82 to +0.18 | -1.12 to -0.75 |
-| 7 | 13 | +4.39 | -0.82 to +1.18 | +0.94 to +1.00 |
-| 8 | 16 | -1.02 | -0.82 to +1.68 | -0.07 to +0.30 |
-| 9 | 15 | +1.45 | +0.18 to +0.68 | -0.12 to -0.05 |
-| 10 | 17 | -2.49 | -0.82 to +0.68 | +0.58 to +0.65 |
-| 11 | 17 | -3.74 | -1.32 to +0.68 | -0.76 to -0.42 |
-| 12 | 15 | +2.45 | +0.68 to +1.18 | -0.82 to -0.75 |
-| 13 | 16 | -0.52 | +0.68 to +1.18 | -0.12 to -0.05 |
-| 14 | 16 | -1.52 | -1.32 to -0.32 | +0.94 to +1.00 |
-| 15 | 15 | +1.20 | +0.18 to +1.18 | +0.61 to +1.00 |
-| 16 | 17 | -2.74 | +0.18 to +1.67 | -1.46 to -1.11 |
+| 1 | 13 | +3.92 | -1.91 to +0.03 | -0.15 to -0.04 |
+| 2 | 17 | -2.33 | +0.34 to +0.91 | -0.93 to -0.91 |
+| 3 | 15 | +0.86 | -0.66 to -0.22 | -0.91 to -0.87 |
+| 4 | 15 | +1.64 | +0.34 to +0.97 | -0.67 to -0.56 |
+| 5 | 15 | +1.61 | +0.40 to +0.72 | -0.90 to -0.87 |
+| 6 | 17 | -1.70 | +0.59 to +1.41 | -0.90 to -0.87 |
+| 7 | 13 | +4.64 | -0.91 to +1.41 | +1.19 to +1.22 |
+| 8 | 17 | -3.39 | -0.91 to +0.34 | +0.14 to +0.19 |
+| 9 | 13 | +5.08 | -0.41 to +0.90 | -0.06 to +0.03 |
+| 10 | 14 | +1.70 | -1.16 to +0.09 | +0.50 to +0.53 |
+| 11 | 19 | -7.61 | -1.90 to +0.88 | -0.72 to -0.21 |
+| 12 | 15 | -0.05 | -1.97 to -1.53 | -0.74 to -0.62 |
+| 13 | 16 | -0.67 | +0.47 to +1.09 | -0.28 to -0.23 |
+| 14 | 15 | +0.83 | -0.41 to +0.59 | +0.82 to +0.90 |
+| 15 | 15 | +1.55 | +0.47 to +1.03 | +0.76 to +0.83 |
+| 16 | 16 | -1.05 | +0.53 to +1.21 | -1.40 to -1.34 |
 
-The trimmed offsets now straddle zero, because of the half step in test mode.
-The trimmed figures step by about 0.5 mV, the resolution of the bench's ramp
-at zero residue. The large-residue ramps step by 0.7 mV, so each d is known to
-about +-0.35 mV, and the worst d of 1.46 mV may be as high as 1.8 mV.
+The trimmed offsets straddle zero, because of the half step in test mode, and
+stay within about one trim step (1.98 mV) of it over temperature and supply.
+Each threshold is known to one search code (62.5 uV), so each d to about
++-0.06 mV.
 
 ## Layout
 
@@ -167,22 +176,23 @@ mirror-symmetric StrongARM latch, and the equaliser delay chain with the rest
 of the logic. Every row sits inside its own tie ring, nets that span rows are
 joined by short Metal4 jumpers near their terminals, complementary nets take
 mirrored tracks, and every port is labelled on Metal4. The cell is
-68.5 x 321.2 um (22,016 um^2).
+68.5 x 335.6 um (23,003 um^2).
 
-`signoff run signoff/comparator.toml` on this netlist (a hand run on commit
-c9ce703) passes DRC (the kit's KLayout deck), LVS (Magic and netgen, 164
-devices and 17 ports), extraction (1269 fF of wiring in all) and the
-preamplifier hysteresis row on the extracted netlist at all three corners (at
-most 0.016 mV), and catches the planted missing n-well via. The project's own LU.b and wide-metal spacing
+In CI run 84db1fc, `signoff run signoff/comparator.toml` passes DRC (the kit's
+KLayout deck), LVS (Magic and netgen, 176 devices and 17 ports), extraction
+(1324 fF of wiring in all) and the preamplifier hysteresis row on the
+extracted netlist at all three corners (at most 0.015 mV), and catches the
+planted missing n-well via. The project's own LU.b and wide-metal spacing
 script finds no violation.
 
-The extracted comparator is not yet used in the macro rows. Its latch
-decides correctly (1.29 ns at tt, 5.06 ns at ss_cold, latch bench on the
-extraction), but each preamplifier output carries
-35 to 39 fF of wiring against an own node capacitance of about 45 fF, and on
-that extraction the time constant read 10.9 ns and the macro's transfer bench
-2 LSB. The macro rows therefore run on the comparator schematic, and the item
-is listed in signoff/pending.
+The extracted comparator is not yet used in the macro rows. Each
+preamplifier output carries 35 and 38 fF of wiring against an own node
+capacitance of about 45 fF, and on the extraction the preamp bench reads a time
+constant of 10.3 ns at tt and 11.0 ns at ss_cold, and a residue of 1.14 mV at
+ss_cold (same run). On an earlier drawing (commit c9ce703) the extracted latch
+decided correctly (1.29 ns at tt, 5.06 ns at ss_cold) and the macro's transfer
+bench read 2 LSB on the extraction. The macro rows therefore run on the
+comparator schematic, and the item is listed in signoff/pending.
 
 ## Plots
 
@@ -194,6 +204,5 @@ is listed in signoff/pending.
 
 ![Offsets over the mismatch samples](offsets.png)
 
-The plots are drawn by doc/plots.py from the run folders of run B (commit
-90931c8). The transfer and twelve-code plots therefore show the second-cut
-sampler and CDAC, and they have not been redrawn for this commit's.
+The plots are drawn by doc/plots.py from the run folders of CI run 84db1fc
+(schematic).
