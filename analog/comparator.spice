@@ -204,11 +204,10 @@ xuhalf unithalf NBIAS VSSA comparator_trim_unit
 * A pulse after LATCH falls, ten slow stages long (9.5 ns at tt, 11.3 ns at
 * ss_cold), shorts outl to outr while the DAC steps. Four stages (3.7 ns at
 * tt) left 0.83 mV of residue at ss_cold after a full-scale step; ten leave
-* 0.25 mV. The DAC
-* gates then change plates with equal charge on their Cgd. Without it, FLIP
-* carried the charge that the saturated outputs had left on the DAC gates
-* over to the other top plate (2.4 mV), and codes below mid-scale read one
-* low.
+* 0.25 mV. The DAC gates then change plates with equal charge on their Cgd.
+* Without it, FLIP carried the charge that the saturated outputs had left on
+* the DAC gates over to the other top plate (2.4 mV), and codes below
+* mid-scale read one low.
 xeqlb LATCH latch_b VDDA VSSA comparator_inv
 xeqd1 LATCH eqd1 VDDA VSSA comparator_slow_inv
 xeqd2 eqd1 eqd2 VDDA VSSA comparator_slow_inv

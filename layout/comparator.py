@@ -328,7 +328,13 @@ def logic_key(device):
 # Each half of the StrongARM has its own set-reset gate and output stage on
 # its own side, mirrored about the tail.
 LATCH_ORDER = ["xout", "xnorq", "xresetinv", "strongarm", "xsetinv", "xnorqb", "xoutdummy"]
-LOGIC_ORDER = ["xenb", "xeqlb"] + ["xeqd%d" % stage for stage in range(1, 11)] + ["xeqnand"]
+
+
+def logic_order(devices):
+    """The enable inverter, then the equaliser in signal order, however many delay stages it has."""
+    stages = sorted({device.top for device in devices if re.match(r"xeqd\d+$", device.top)},
+                    key=lambda name: int(name[len("xeqd"):]))
+    return ["xenb", "xeqlb"] + stages + ["xeqnand"]
 
 
 GROUPS = [
@@ -340,7 +346,7 @@ GROUPS = [
     ("switch", re.compile(r"^x(flip|sw|trimb|testb)"), lambda devices: columns(devices, lambda device: device.top)),
     ("latch", re.compile(r"^x(ml|set|reset|nor|out)"),
      lambda devices: columns(devices, logic_key, LATCH_ORDER, symmetric=True)),
-    ("logic", re.compile(r""), lambda devices: columns(devices, logic_key, LOGIC_ORDER)),
+    ("logic", re.compile(r""), lambda devices: columns(devices, logic_key, logic_order(devices))),
 ]
 
 MIXED = ("switch", "latch", "logic")
