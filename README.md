@@ -12,7 +12,8 @@ that the hold nodes and the DAC top plates move together, and the trim search
 is centred by a half step in test mode. The sampler meets its tracking budget
 at ss_cold, the power-down current is met, and the preamplifier, retuned
 (a 0.53 um bleeder diode and a ten-stage output equaliser), meets its time
-constant and residue at every corner on the schematic. The comparator with its
+constant and residue at every corner on the schematic with nominal devices,
+but not over the mismatch samples (signoff/pending, preamp_mismatch). The comparator with its
 trim DAC is drawn by a script and passes DRC and LVS, but the macro rows still
 run on its schematic. The DAC settling budget is missed: the top plates follow
 the preamplifier's recovery from saturation. The real-number model and the
@@ -63,8 +64,8 @@ specification come first, then the project's own budget rows.
 | trim_on_macro (TEST entered mid-conversion) | at most 2.5 codes | 0.5 (code 15) | tt | met |
 | latch_decision | at most 15 ns | 2.19 ns | ss_cold | met |
 | sampler_tracking | at most 3 ns | 2.98 ns | ss_cold (2.50 at tt) | met |
-| preamp_time_constant | at most 5 ns | 4.88 ns | ss_cold (4.27 at tt) | met |
-| preamp_residue | at most 0.47 mV | 0.25 mV | ss_cold (0.016 at tt) | met |
+| preamp_time_constant | at most 5 ns | 4.88 ns | ss_cold (4.27 at tt) | met on nominal devices; 3.80 to 6.33 ns over 16 mismatch samples |
+| preamp_residue | at most 0.47 mV | 0.25 mV | ss_cold (0.016 at tt) | met on nominal devices; 0.08 to 2.86 mV over 16 mismatch samples |
 | dac_settling | at most 8 ns | 22.4 ns | ss_cold (9.56 at tt, 8.12 at ff_hot) | missed after three recorded attempts, pending |
 | comparator_noise (.noise estimate) | at most 300 uV | 453 uV | ff_hot (347 at tt) | missed, out of reach after three attempts, pending |
 

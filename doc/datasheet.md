@@ -90,8 +90,8 @@ doc/crossings.md.
 | test-mode half step | over half the 15 to 16 step | 0.998 | | | 0.95 to 1.05 |
 | preamplifier hysteresis | slow sweep | 0.008 mV | 0.009 mV | 0.007 mV | at most 0.5 mV |
 | preamplifier gain | | 8.57 | 8.81 | 6.70 | |
-| preamplifier time constant | 2 mV step | 4.27 ns | 4.88 ns | 3.76 ns | budget 5 ns |
-| residue at the strobe | after a full-scale step | 0.016 mV | 0.25 mV | 0.033 mV | budget 0.47 mV |
+| preamplifier time constant | 2 mV step, nominal devices | 4.27 ns | 4.88 ns | 3.76 ns | budget 5 ns |
+| residue at the strobe | after a full-scale step, nominal devices | 0.016 mV | 0.25 mV | 0.033 mV | budget 0.47 mV |
 | preamplifier noise, input-referred | .noise estimate | 347 uV | 316 uV | 453 uV | budget 300 uV (missed) |
 | latch decision, 0.25 LSB | | 0.55 ns | 2.19 ns | 0.32 ns | budget 15 ns |
 | attenuation a | hold gain, input common mode VCM (VCM +- 25 mV) | 0.711 (0.710 to 0.712) | 0.730 (0.724 to 0.735) | 0.677 (0.676 to 0.678) | budget 0.74 (missed) |
@@ -102,12 +102,20 @@ doc/crossings.md.
 | sampling aperture delay | against the falling edge of SAMPLE | -2.39 ns | -3.10 ns | -2.18 ns | |
 
 The DAC settling figure is read on the top plates, which the comparator's
-input gates load. The array itself settles within the budget; what the row
-sees is the preamplifier's recovery from saturation after the MSB-1 step,
-which moves the floating plates by 0.5 to 1 mV for tens of nanoseconds at
-ss_cold (doc/design-notes.md; three attempts in doc/attempts/). The tracking
-time constant at ss_cold with the input common mode 25 mV below VCM is
-3.09 ns, over the 3 ns budget; the row is judged at VCM.
+input gates load. What the row sees is the preamplifier's recovery from
+saturation after the MSB-1 step, which moves the floating plates by 0.5 to
+1 mV for tens of nanoseconds at ss_cold. In a trial that kept that recovery
+off the low side (doc/attempts/dac_settling_2.md, not kept) the plates
+settled 5.8 ns after the clock edge, so the array alone would meet the
+budget (doc/design-notes.md). The tracking time constant at ss_cold with
+the input common mode 25 mV below VCM is 3.09 ns, over the 3 ns budget; the
+row is judged at VCM (signoff/pending, tracking_common_mode).
+
+The time constant and residue rows hold on nominal devices. Over the 16
+mismatch samples at ss_cold (trim code 16, hand run on commit 001c315) the
+time constant spans 3.80 to 6.33 ns and the residue 0.08 to 2.86 mV, because
+the preamplifier's gain follows the bleed ratio (signoff/pending,
+preamp_mismatch).
 
 The power run is two runs on one stimulus. The analog run, with the logic
 co-simulated, gives 40.5 uW from VDDA (the comparator's 24 uA tail is most of

@@ -410,6 +410,17 @@ gates settle behind the interchange. The pulse is now 9.5 ns at tt and
 has about 20 ns to amplify before the next strobe. On the drawn comparator's extraction the time constant is
 still 10.3 ns at tt, so the macro rows stay on the schematic.
 
+**The retune at nominal devices only.** Both rows are judged on nominal
+devices. Over the offset row's 16 mismatch samples at ss_cold (preamp bench
+at trim code 16, hand run of `signoff sim ... --samples 16` on commit
+001c315) the gain spans 6.6 to 12.5, the time constant 3.80 to 6.33 ns and
+the residue 0.08 to 2.86 mV, so 4 samples miss the time constant and 10 the
+residue. Before the retune the spans were 4.05 to 7.19 ns and 0.38 to
+4.32 mV. The gain follows the bleed ratio, which a few percent of mismatch
+between the bleeders and their diode moves a long way, and the residue was
+read at code 16, not at each sample's trimmed code. Listed in
+signoff/pending (preamp_mismatch).
+
 ## Third cut: the drawn comparator
 
 **Kickback on unequal outputs.** With outl at 32.4 fF and outr at 36.5 fF of
