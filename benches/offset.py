@@ -32,13 +32,15 @@ SEARCH_SETTLE = 2
 SEARCH_CLOCKS = SEARCH_SETTLE + SEARCH_BITS
 
 # Tester timing for the bench: the production search with a shorter start and
-# settling, and three votes a bit where production takes seven, because the
-# decks carry no noise and every vote of a bit reads the same input. It is
-# compiled into the run folder. Both decks start from the operating point
-# rather than uic, so the bias has settled before the first strobe.
+# settling, and one vote a bit where production takes seven. The decks carry
+# no noise, so every vote of a bit reads the same decision. Samples 1 to 8
+# gave the same codes with three votes and with one (hand runs of the trim
+# deck, schematic). The tester is compiled into the run folder. Both decks
+# start from the operating point rather than uic, so the bias has settled
+# before the first strobe.
 TESTER_START = 2
 TESTER_SETTLE = 1
-TESTER_VOTES = 3
+TESTER_VOTES = 1
 TESTER_CYCLES = TESTER_START + 5 * (TESTER_SETTLE + TESTER_VOTES) + 2
 
 # untrimmed thresholds at codes 15 and 16, at the trim condition, each window

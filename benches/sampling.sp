@@ -78,18 +78,34 @@ xcore vdda 0 vinp vinn refp refm vcm ibias en test sample dacrst flip latch
 set num_threads=1
 save v(sample) v(vcm) v(vinp) v(vinn) v(xcore.xsampler.platep) v(cm_shift)
 save v(xcore.holdp) v(xcore.holdn) v(xcore.dacp) v(xcore.dacn)
-tran 20p 1560n 0 100p
+* A 200 ps maximum step puts the tracking times within 0.2% of a 50 ps run
+* (tt, schematic) in a third less time than 100 ps.
+tran 20p 1560n 0 200p
 
 * tracking: 0.1 LSB (0.234 mV a side) settling of the input plate after a
 * 10 mV step at each level, divided by ln(10/0.234) = 3.75
+* Each settling time is the last crossing into the band, interpolated
+* between the time points on either side, so it does not hang on the step
+* size.
 meas tran shift find v(cm_shift) at=1n
 let plate = v(xcore.xsampler.platep) - shift
-let late_low = (abs(plate - 0.31) gt 0.234m) and (time gt 50.05n) and (time lt 150n)
-let late_mid = (abs(plate - 0.61) gt 0.234m) and (time gt 200.05n) and (time lt 300n)
-let late_high = (abs(plate - 0.89) gt 0.234m) and (time gt 350.05n) and (time lt 400n)
-let tau_low = (vecmax(time*late_low) - 50.05n)/3.75
-let tau_mid = (vecmax(time*late_mid) - 200.05n)/3.75
-let tau_high = (vecmax(time*late_high) - 350.05n)/3.75
+let index = vector(length(time))
+
+let outside = (abs(plate - 0.31) - 0.234m) * ((time gt 50.05n) and (time lt 150n))
+let last = vecmax(index * (outside gt 0))
+let next = last + 1
+let tau_low = (time[$&last] + (time[$&next] - time[$&last]) * outside[$&last] / (outside[$&last] - outside[$&next]) - 50.05n)/3.75
+
+let outside = (abs(plate - 0.61) - 0.234m) * ((time gt 200.05n) and (time lt 300n))
+let last = vecmax(index * (outside gt 0))
+let next = last + 1
+let tau_mid = (time[$&last] + (time[$&next] - time[$&last]) * outside[$&last] / (outside[$&last] - outside[$&next]) - 200.05n)/3.75
+
+let outside = (abs(plate - 0.89) - 0.234m) * ((time gt 350.05n) and (time lt 400n))
+let last = vecmax(index * (outside gt 0))
+let next = last + 1
+let tau_high = (time[$&last] + (time[$&next] - time[$&last]) * outside[$&last] / (outside[$&last] - outside[$&next]) - 350.05n)/3.75
+
 let tracking = tau_low
 if tau_mid > tracking
   let tracking = tau_mid
@@ -124,9 +140,10 @@ meas tran dac_rh6_n find v(xcore.dacn) at=600n
 let dac_rh6 = dac_rh6_p - dac_rh6_n
 let dac_step = dac_rh6 - dac_zero
 let dac_diff = v(xcore.dacp) - v(xcore.dacn)
-let outside = abs(dac_diff - dac_rh6) gt 0.47m
-let window = (time gt 560.5n) and (time lt 600n)
-let settle_ns = (vecmax(time*outside*window) - 560.5n)*1e9
+let outside = (abs(dac_diff - dac_rh6) - 0.47m) * ((time gt 560.5n) and (time lt 600n))
+let last = vecmax(index * (outside gt 0))
+let next = last + 1
+let settle_ns = (time[$&last] + (time[$&next] - time[$&last]) * outside[$&last] / (outside[$&last] - outside[$&next]) - 560.5n)*1e9
 
 * DAC step, SEL_RL6 with FLIP high
 meas tran dac_flip0_p find v(xcore.dacp) at=675n

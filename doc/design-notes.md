@@ -530,3 +530,29 @@ keep their options.
 TEST in cycle 7 of the first conversion (clock 19) instead of the second, and
 the tester waits 8 clocks after TEST and 2 after each trial code, because the
 bias is already up. The run is 4.8 us instead of 8.5 us.
+
+**Sampling bench step.** The sampling deck ran with a 100 ps maximum step so
+that the settling times, read as the last time point outside the band, were
+fine enough. That forced about 17,000 time points on the whole analog core.
+The settling times are now the last crossing into the band, interpolated
+between the points on either side. Against a 50 ps run at tt (2.523 ns
+tracking), 100 ps gives 2.522 ns, 200 ps 2.518 ns, 500 ps 2.491 ns and 1 ns
+2.390 ns, so the deck runs at 200 ps in about a third less time (hand runs of
+the tt deck of CI run 84db1fc, schematic). The old reading was up to one step
+early: it gave 2.499 ns at tt and 2.979 ns at ss_cold in CI run 84db1fc,
+where the interpolated one gives 2.518 and 2.983 ns (a scratch signoff run
+of the sampling rows).
+
+**Sampling rows over the input common mode.** Only hold_dac_common_mode ran
+at VCM +- 25 mV, so signoff ran the sampling deck four times a corner, twice
+at VCM. Every sampling row now runs at VCM and VCM +- 25 mV, which makes
+three runs a corner and holds the tracking, gains and settling over the
+input common-mode range that the datasheet gives. The tracking row then
+misses at ss_cold 25 mV below VCM (3.11 ns), which was listed on its own
+before.
+
+**One vote a bit in the offset bench's trim.** The offset decks carry no
+noise, so the trim tester's three votes a bit read the same decision three
+times. With one vote the trim deck is 14 clocks instead of 24. Hand runs of
+the trim decks of CI run 84db1fc (schematic) took about 25 s each, against
+about 50 s in CI, and gave the same codes for samples 1 to 8.
