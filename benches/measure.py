@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Waveform measurements of the converter benches."""
+"""Waveform measurements of the converter and sampling benches."""
 
 import argparse
 import math
@@ -165,6 +165,56 @@ def wake(table, vdd, bit_names, enable="en", valid="dvalid"):
     return starts[0] - rises[0], codes
 
 
+# settling
+
+def settled_after(time, values, start, end, target, band):
+    """Time from start to the last entry into target +- band before end.
+
+    The entry is interpolated between the time points on either side, so the
+    result does not hang on the step size. A trace that never leaves the band
+    in the window, or is still outside it at the window's end, is an error.
+    """
+    inside = [i for i, t in enumerate(time) if start < t < end]
+    if len(inside) < 2:
+        raise MeasureError(f"fewer than two time points between {start:.4g} and {end:.4g} s")
+    outside = [i for i in inside if abs(values[i] - target) > band]
+    if not outside:
+        raise MeasureError(f"the trace never leaves {target:.4g} +- {band:.3g} between {start:.4g} and {end:.4g} s")
+    last = outside[-1]
+    if last == inside[-1]:
+        raise MeasureError(f"the trace is still outside {target:.4g} +- {band:.3g} at {end:.4g} s")
+    before = abs(values[last] - target) - band
+    after = abs(values[last + 1] - target) - band
+    share = before / (before - after)
+    return time[last] + share * (time[last + 1] - time[last]) - start
+
+
+# The sampling deck's input steps: 10 mV at each level through the 500 ohm
+# source, settled to 0.1 LSB a side (0.234 mV). The time constant is the
+# settling time over ln(10 / 0.234) = 3.75. Then the MSB-1 DAC step, settled
+# to 0.1 LSB differential (0.47 mV) of its value 39.5 ns later.
+TRACK_STEPS = [("low", 50.05e-9, 150e-9, 0.31), ("mid", 200.05e-9, 300e-9, 0.61), ("high", 350.05e-9, 400e-9, 0.89)]
+TRACK_BAND = 0.234e-3
+TRACK_LOG = 3.75
+DAC_STEP = (560.5e-9, 600e-9)
+DAC_BAND = 0.47e-3
+
+
+def tracking(table, steps=TRACK_STEPS):
+    """Time constant at each level, and the worst of them."""
+    time, plate = table["time"], table["plate"]
+    taus = {name: settled_after(time, plate, start, end, level, TRACK_BAND) / TRACK_LOG
+            for name, start, end, level in steps}
+    return max(taus.values()), taus
+
+
+def dac_settling(table, step=DAC_STEP):
+    time, dac = table["time"], table["dac"]
+    start, end = step
+    final = value_at(time, dac, end)
+    return settled_after(time, dac, start, end, final, DAC_BAND)
+
+
 # command line
 
 def corner_value(name, given):
@@ -206,6 +256,15 @@ def wake_command(args, path, folder):
             ("first_code", codes[0]), ("steady_code", codes[-1])]
 
 
+def settling_command(args, path, folder):
+    table = read_table(path, ["time", "plate", "dac"])
+    worst_tau, taus = tracking(table)
+    figures = [("tracking_ns", worst_tau * 1e9)]
+    figures += [(f"tracking_{name}_ns", tau * 1e9) for name, tau in taus.items()]
+    figures.append(("settle_ns", dac_settling(table) * 1e9))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -217,15 +276,18 @@ def main(argv=None):
     codes.add_argument("--vrefm", type=float)
     codes.add_argument("--records", help="CSV of every conversion, beside the table")
     waking = commands.add_parser("wake", help="first conversion after enable")
-    for command in (codes, waking):
+    settling = commands.add_parser("settling", help="tracking time constant and DAC settling of the sampling deck")
+    for command in (codes, waking, settling):
         command.add_argument("table", help="wrdata file, relative to SIGNOFF_DIR when that is set")
-        command.add_argument("--vdd", type=float)
+        if command is not settling:
+            command.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, args.table)
     try:
-        figures = (codes_command if args.command == "codes" else wake_command)(args, path, folder)
+        handler = {"codes": codes_command, "wake": wake_command, "settling": settling_command}[args.command]
+        figures = handler(args, path, folder)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

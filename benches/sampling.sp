@@ -82,41 +82,13 @@ save v(xcore.holdp) v(xcore.holdn) v(xcore.dacp) v(xcore.dacn)
 * (tt, schematic) in a third less time than 100 ps.
 tran 20p 1560n 0 200p
 
-* tracking: 0.1 LSB (0.234 mV a side) settling of the input plate after a
-* 10 mV step at each level, divided by ln(10/0.234) = 3.75
-* Each settling time is the last crossing into the band, interpolated
-* between the time points on either side, so it does not hang on the step
-* size.
+* tracking and DAC settling, measured by benches/measure.py settling
 meas tran shift find v(cm_shift) at=1n
 let plate = v(xcore.xsampler.platep) - shift
-let index = vector(length(time))
-
-let outside = (abs(plate - 0.31) - 0.234m) * ((time gt 50.05n) and (time lt 150n))
-let last = vecmax(index * (outside gt 0))
-let next = last + 1
-let tau_low = (time[$&last] + (time[$&next] - time[$&last]) * outside[$&last] / (outside[$&last] - outside[$&next]) - 50.05n)/3.75
-
-let outside = (abs(plate - 0.61) - 0.234m) * ((time gt 200.05n) and (time lt 300n))
-let last = vecmax(index * (outside gt 0))
-let next = last + 1
-let tau_mid = (time[$&last] + (time[$&next] - time[$&last]) * outside[$&last] / (outside[$&last] - outside[$&next]) - 200.05n)/3.75
-
-let outside = (abs(plate - 0.89) - 0.234m) * ((time gt 350.05n) and (time lt 400n))
-let last = vecmax(index * (outside gt 0))
-let next = last + 1
-let tau_high = (time[$&last] + (time[$&next] - time[$&last]) * outside[$&last] / (outside[$&last] - outside[$&next]) - 350.05n)/3.75
-
-let tracking = tau_low
-if tau_mid > tracking
-  let tracking = tau_mid
-end
-if tau_high > tracking
-  let tracking = tau_high
-end
-let tracking_ns = tracking*1e9
-let tau_low_ns = tau_low*1e9
-let tau_mid_ns = tau_mid*1e9
-let tau_high_ns = tau_high*1e9
+let dac = v(xcore.dacp) - v(xcore.dacn)
+set wr_singlescale
+set wr_vecnames
+wrdata sampling.txt plate dac
 
 * zero sample
 meas tran holdp0 find v(xcore.holdp) at=540n
@@ -139,11 +111,6 @@ meas tran dac_rh6_p find v(xcore.dacp) at=600n
 meas tran dac_rh6_n find v(xcore.dacn) at=600n
 let dac_rh6 = dac_rh6_p - dac_rh6_n
 let dac_step = dac_rh6 - dac_zero
-let dac_diff = v(xcore.dacp) - v(xcore.dacn)
-let outside = (abs(dac_diff - dac_rh6) - 0.47m) * ((time gt 560.5n) and (time lt 600n))
-let last = vecmax(index * (outside gt 0))
-let next = last + 1
-let settle_ns = (time[$&last] + (time[$&next] - time[$&last]) * outside[$&last] / (outside[$&last] - outside[$&next]) - 560.5n)*1e9
 
 * DAC step, SEL_RL6 with FLIP high
 meas tran dac_flip0_p find v(xcore.dacp) at=675n
@@ -176,10 +143,6 @@ let t_effective = 1500n + vin_sampled/4e6
 let aperture_ns = (t_effective - t_sample)*1e9
 
 echo "aperture_ns = $&aperture_ns"
-echo "tracking_ns = $&tracking_ns"
-echo "tracking_low_ns = $&tau_low_ns"
-echo "tracking_mid_ns = $&tau_mid_ns"
-echo "tracking_high_ns = $&tau_high_ns"
 echo "cm_diff_mv = $&cm_diff_mv"
 echo "cm_match_mv = $&cm_match_mv"
 echo "cm_offset_mv = $&cm_offset_mv"
@@ -187,7 +150,6 @@ echo "hold_cm_mv = $&hold_cm_mv"
 echo "gain_ratio = $&gain_ratio"
 echo "hold_gain = $&hold_gain"
 echo "dac_gain = $&dac_gain"
-echo "settle_ns = $&settle_ns"
 echo "flip_gain_ratio = $&flip_gain_ratio"
 echo "flip_rail_mv = $&flip_rail_mv"
 .endc

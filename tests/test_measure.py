@@ -1,5 +1,6 @@
 """Tests of the converter measurements in benches/measure.py."""
 
+import math
 import os
 import sys
 
@@ -212,3 +213,100 @@ def test_wake_without_enable_fails(tmp_path):
     path = str(tmp_path / "never.txt")
     wake_table(path, [140, 143, 143], enable_at=0)
     assert run_wake(path) == 1
+
+
+# settling of the sampling deck
+
+def settling_table(path, taus=(2.5e-9, 2.5e-9, 2.5e-9), dac_tau=3e-9, step=0.2e-9, dac_ring=0.0):
+    """Plate steps of 10 mV at each level and an MSB-1 DAC step, first-order
+    with the given time constants, on an uneven time grid."""
+    levels = [(50.05e-9, 0.30, 0.31), (200.05e-9, 0.60, 0.61), (350.05e-9, 0.90, 0.89)]
+    rows = []
+    t = 0.0
+    k = 0
+    while t < 620e-9:
+        plate = 0.30
+        for (start, before, after), tau in zip(levels, taus):
+            if t >= start:
+                plate = after + (before - after) * math.exp(-(t - start) / tau)
+        dac = 0.0
+        if t >= 560.5e-9:
+            elapsed = t - 560.5e-9
+            dac = 0.15 * (1 - math.exp(-elapsed / dac_tau)) + dac_ring * math.exp(-elapsed / 5e-9) * math.sin(elapsed / 1e-9)
+        rows.append((t, plate, dac))
+        k += 1
+        t += step * (0.6 if k % 3 else 1.8)
+    with open(path, "w") as handle:
+        handle.write("time plate dac\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def settling(path, capsys):
+    assert measure.main(["settling", str(path)]) == 0
+    output = capsys.readouterr().out
+    return {name: figure(output, name) for name in
+            ("tracking_ns", "tracking_low_ns", "tracking_mid_ns", "tracking_high_ns", "settle_ns")}
+
+
+def test_first_order_step_gives_its_time_constant(tmp_path, capsys):
+    path = tmp_path / "sampling.txt"
+    settling_table(path)
+    found = settling(path, capsys)
+    # 10 mV to 0.234 mV is ln(42.7) = 3.755 time constants, read as 3.75
+    for name in ("tracking_low_ns", "tracking_mid_ns", "tracking_high_ns"):
+        assert found[name] == pytest.approx(2.5 * math.log(10 / 0.234) / 3.75, rel=2e-3)
+    # 0.15 V to 0.47 mV from the value at 600 ns
+    final = 0.15 * (1 - math.exp(-39.5 / 3))
+    assert found["settle_ns"] == pytest.approx(3 * math.log(0.15 / (0.47e-3 + 0.15 - final)), rel=2e-3)
+
+
+def test_twice_the_time_constant_reads_twice(tmp_path, capsys):
+    path = tmp_path / "sampling.txt"
+    settling_table(path, taus=(5e-9, 5e-9, 5e-9))
+    assert settling(path, capsys)["tracking_ns"] == pytest.approx(5 * math.log(10 / 0.234) / 3.75, rel=2e-3)
+
+
+def test_crossing_is_interpolated_between_coarse_points(tmp_path, capsys):
+    fine, coarse = tmp_path / "fine.txt", tmp_path / "coarse.txt"
+    settling_table(fine, step=0.05e-9)
+    settling_table(coarse, step=1e-9)
+    assert settling(coarse, capsys)["tracking_mid_ns"] == pytest.approx(settling(fine, capsys)["tracking_mid_ns"], rel=0.02)
+
+
+@pytest.mark.parametrize("taus, worst", [((3e-9, 2e-9, 2.5e-9), "tracking_low_ns"), ((2e-9, 2.5e-9, 3e-9), "tracking_high_ns")])
+def test_tracking_is_the_slowest_level_in_either_order(tmp_path, capsys, taus, worst):
+    path = tmp_path / "sampling.txt"
+    settling_table(path, taus=taus)
+    found = settling(path, capsys)
+    assert found["tracking_ns"] == found[worst]
+    assert found["tracking_ns"] == pytest.approx(3 * math.log(10 / 0.234) / 3.75, rel=2e-3)
+
+
+def test_ringing_counts_its_last_entry_into_the_band(tmp_path, capsys):
+    calm, ringing = tmp_path / "calm.txt", tmp_path / "ringing.txt"
+    settling_table(calm)
+    settling_table(ringing, dac_ring=0.05)
+    assert settling(ringing, capsys)["settle_ns"] > settling(calm, capsys)["settle_ns"] + 5
+
+
+def test_a_trace_that_never_steps_or_never_settles_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="never leaves"):
+        measure.settled_after([0, 1, 2, 3], [0.31] * 4, 0.5, 3.5, 0.31, 0.234e-3)
+    with pytest.raises(measure.MeasureError, match="still outside"):
+        measure.settled_after([0, 1, 2, 3], [0.30, 0.305, 0.308, 0.309], 0.5, 3.5, 0.31, 0.234e-3)
+    path = tmp_path / "sampling.txt"
+    settling_table(path, taus=(2.5e-9, 2.5e-9, 40e-9))
+    assert measure.main(["settling", str(path)]) == 1
+
+
+def test_settling_refuses_a_missing_or_garbled_record(tmp_path):
+    assert measure.main(["settling", str(tmp_path / "absent.txt")]) == 1
+    path = tmp_path / "sampling.txt"
+    settling_table(path)
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert measure.main(["settling", str(path)]) == 1
+    path.write_text("time plate\n0 0.3\n1e-9 0.3\n2e-9 0.3\n")
+    assert measure.main(["settling", str(path)]) == 1

@@ -535,7 +535,8 @@ bias is already up. The run is 4.8 us instead of 8.5 us.
 that the settling times, read as the last time point outside the band, were
 fine enough. That forced about 17,000 time points on the whole analog core.
 The settling times are now the last crossing into the band, interpolated
-between the points on either side. Against a 50 ps run at tt (2.523 ns
+between the points on either side (benches/measure.py settling, on the
+deck's plate and DAC waveforms). Against a 50 ps run at tt (2.523 ns
 tracking), 100 ps gives 2.522 ns, 200 ps 2.518 ns, 500 ps 2.491 ns and 1 ns
 2.390 ns, so the deck runs at 200 ps in about a third less time (hand runs of
 the tt deck of CI run 84db1fc, schematic). The old reading was up to one step
