@@ -33,9 +33,15 @@ xvin vcm_off vcm_on VSS_ON VSSA sg13_lv_nmos w={2*wd} l=0.13u ng=1
 * P half bottom plate
 * The VCM switch PMOS well sits at VCM to cut its threshold at ss. Its
 * junction forward-biases only while the plate is driven from a rail, which
-* costs a little reference current and no charge. The input switch PMOS well
-* stays on VDDA, because a well on the input would be forward-biased by up
-* to 0.6 V whenever the plate sits on the far rail.
+* costs a little reference current and no charge.
+* The input switch PMOS well sits at VCM too. On VDDA its body effect made
+* the switch slow near mid-rail and very sensitive to the input level (bit 6
+* at ss_cold: 457 ohm at 0.6 V, 697 ohm at 0.575 V), so tracking passed 3 ns
+* with the input common mode 25 mV below VCM. A well on the input would be
+* forward-biased by up to 0.6 V whenever the plate sits on the far rail. On
+* VCM the junctions forward-bias by at most about 0.33 V (input or plate near
+* the top of the range), about 18 nA for bit 6 at ff_hot, which costs a
+* little input or reference current and no held charge.
 xprh_n BOTP rh_on RH VSSA sg13_lv_nmos w={wr} l=0.13u ng={ngr}
 xprh_p BOTP rh_off RH VDDA sg13_lv_pmos w={wr*skew} l=0.13u ng={ngr*skew}
 xprl_n BOTP rl_on RL VSSA sg13_lv_nmos w={wr} l=0.13u ng={ngr}
@@ -43,7 +49,7 @@ xprl_p BOTP rl_off RL VDDA sg13_lv_pmos w={wr*skew} l=0.13u ng={ngr*skew}
 xpvc_n BOTP vcm_on VCM VSSA sg13_lv_nmos w={wvn} l=0.13u ng=1
 xpvc_p BOTP vcm_off VCM VCM sg13_lv_pmos w={wvp} l=0.13u ng={ngv}
 xpin_n BOTP TRACK INPUTP VSSA sg13_lv_nmos w={wtn} l=0.13u ng={ngt}
-xpin_p BOTP TRACK_B INPUTP VDDA sg13_lv_pmos w={wtp} l=0.13u ng={2*ngt}
+xpin_p BOTP TRACK_B INPUTP VCM sg13_lv_pmos w={wtp} l=0.13u ng={2*ngt}
 
 * M half bottom plate, rails crossed
 xmrl_n BOTM rh_on RL VSSA sg13_lv_nmos w={wr} l=0.13u ng={ngr}
@@ -53,7 +59,7 @@ xmrh_p BOTM rl_off RH VDDA sg13_lv_pmos w={wr*skew} l=0.13u ng={ngr*skew}
 xmvc_n BOTM vcm_on VCM VSSA sg13_lv_nmos w={wvn} l=0.13u ng=1
 xmvc_p BOTM vcm_off VCM VCM sg13_lv_pmos w={wvp} l=0.13u ng={ngv}
 xmin_n BOTM TRACK INPUTM VSSA sg13_lv_nmos w={wtn} l=0.13u ng={ngt}
-xmin_p BOTM TRACK_B INPUTM VDDA sg13_lv_pmos w={wtp} l=0.13u ng={2*ngt}
+xmin_p BOTM TRACK_B INPUTM VCM sg13_lv_pmos w={wtp} l=0.13u ng={2*ngt}
 
 .ends cdac_slice
 
@@ -62,11 +68,11 @@ xmin_p BOTM TRACK_B INPUTM VDDA sg13_lv_pmos w={wtp} l=0.13u ng={2*ngt}
 xpvc_n BOTP PARK VCM VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 xpvc_p BOTP PARK_B VCM VCM sg13_lv_pmos w=0.45u l=0.13u ng=1
 xpin_n BOTP TRACK INPUTP VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
-xpin_p BOTP TRACK_B INPUTP VDDA sg13_lv_pmos w=1.6u l=0.13u ng=1
+xpin_p BOTP TRACK_B INPUTP VCM sg13_lv_pmos w=1.6u l=0.13u ng=1
 xmvc_n BOTM PARK VCM VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmvc_p BOTM PARK_B VCM VCM sg13_lv_pmos w=0.45u l=0.13u ng=1
 xmin_n BOTM TRACK INPUTM VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1
-xmin_p BOTM TRACK_B INPUTM VDDA sg13_lv_pmos w=1.6u l=0.13u ng=1
+xmin_p BOTM TRACK_B INPUTM VCM sg13_lv_pmos w=1.6u l=0.13u ng=1
 .ends cdac_term
 
 
@@ -212,10 +218,13 @@ xd6l8 sel_rl6_7 sel_rl6_late VDDA VSSA cdac_fast_inv
 
 * bit slices
 * C6 samples VINP in the P half and VINN in the M half, the lower bits the
-* other way round. The input switches give the bottom plates about the
-* sampler plate's time constant. Twice as wide, the bottom plates recovered
-* faster from the top-plate switch charge than the sampler plates did, and
-* the top plates ended 0.45 mV above the hold nodes at ff_hot.
+* other way round. The input switch widths give the bottom plates about the
+* sampler plate's time constant with the wells on VDDA. Twice as wide, the
+* bottom plates recovered faster from the top-plate switch charge than the
+* sampler plates did, and the top plates ended 0.45 mV above the hold nodes
+* at ff_hot. Moving the wells to VCM made the switches about 2.4 times
+* stronger near mid-rail at ss_cold, and the top plates still ended within
+* 0.02 mV of the hold nodes at ss_cold and ff_hot, so the widths were kept.
 xbit6 VDDA VSSA vdd_on vss_on VCM RH RL VINP VINN track track_b park_b sel_rh6_late sel_rl6_late botp6 botm6 cdac_slice
 + wr=8u ngr=2 skew=2 wvp=15u wvn=7.5u ngv=3 wd=2u wtn=32u wtp=96u ngt=8
 xbit5 VDDA VSSA vdd_on vss_on VCM RH RL VINN VINP track track_b park_b SEL_RH5 SEL_RL5 botp5 botm5 cdac_slice
