@@ -345,6 +345,21 @@ stand-in ties the input devices' source and drain to 0.45 V, while the tail
 sits at 0.26 to 0.35 V in the comparator, so the bench may misstate the gate
 load at ff_hot.
 
+**Tracking below VCM.** With the input common mode 25 mV below VCM the
+tracking at ss_cold was 3.09 ns against 2.98 ns at VCM (sampling bench,
+schematic, 599b2eb), and all of it came from the middle level, 0.575 V. Near
+mid-rail at 1.08 V the input switches' NMOS devices are almost off, so the
+PMOS devices carry the current. The CDAC input PMOS had its well on VDDA, and
+the body effect made bit 6's switch 457 ohm at 0.6 V and 697 ohm at 0.575 V,
+against 111 and 141 ohm for the sampler's TG, whose well follows the input
+(hand DC runs, ss_cold). Making either PMOS 1.5 times wider left the middle
+level at 3.09 ns. The CDAC input PMOS wells are now on VCM, like the VCM
+switch wells, and forward-bias by at most about 0.33 V. Tracking at ss_cold
+is 2.95, 2.90 and 2.85 ns at VCM - 25 mV, VCM and VCM + 25 mV. The other
+sampling figures and the power-down current stay where they were within the
+benches' resolution (sampling and pd benches, schematic, 8c6a704,
+doc/attempts/tracking_common_mode_1.md).
+
 ## The sampling bench on the comparator itself
 
 **Attenuation with the comparator as the load.** The sampling bench loaded
