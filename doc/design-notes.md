@@ -460,6 +460,46 @@ on that extraction read 2 LSB against 1, with the full-scale codes off in the
 way that a slow recovery gives. The preamplifier must be sized with about
 40 fF a side in its budget before the macro rows can run on the drawing.
 
+**Preamplifier sized for its wiring (a trial).** On the retuned second-cut
+preamplifier's extraction, removing every wiring capacitor gave 4.4 ns at tt,
+removing only those of the two outputs 5.9 ns, and removing only those of the
+trim unit nodes 7.8 ns, against 10.3 ns (hand runs of the preamp deck on
+edited extractions). The steering switches run in triode with about 65 mV
+across them, so a unit node's wiring loads its output, and the trim rows now
+sit next to the steering switches. On the extraction the gain over the time
+constant stays near 0.95 per ns at ss_cold, so the gain has to come down to
+about 4.2. The cross loads are 0.33 of the diodes and the tail has 32 copies,
+which gives 3.8, 4.3 and 3.3 ns at tt, ss_cold and ff_hot on the extraction
+with residues of 0.14, 0.12 and 0.05 mV (preamp bench in `signoff run
+signoff/comparator.toml`, commit 7019479). Two side effects had to be mended.
+With 2 um bleeders the kick on pbias after an overload held the output common
+mode high after the equaliser pulse, and the schematic residue at ss_cold was
+0.80 mV. With 1 um bleeders on three references it is 0.04 mV. The lower gain
+also let the StrongARM's kickback turn a 0.25 LSB decision at ff_hot on the
+extraction, so its input devices are 0.5 um, which slows the decision at
+ss_cold there to 13 ns.
+
+The noise pays for the bandwidth. On the extraction the noise bench reads 340
+uV at tt and 444 uV at ff_hot, against 218 and 284 uV before, when the
+extracted time constant was 10 ns. Over both designs the noise times the
+square root of the time constant (in ns) stays near 0.7 mV at tt and ss_cold
+and 0.81 to 0.86 mV at ff_hot, so with this input stage 300 uV and 5 ns can
+only just meet at tt and ss_cold, and not at ff_hot. The schematic estimate
+rises from 347 to 560 uV at tt and from 453 to 739 uV at ff_hot, because there
+the wider bandwidth acts on the devices' own capacitance alone. The runs are
+listed in doc/attempts/comparator_in_macro_1.md. With the comparator's layout
+key the macro then missed transfer_typical (2 LSB) and hold_dac_gain (0.987)
+at tt, because the drawn interchanges load the hold pair with about 40 fF
+more than the DAC pair. The trial stays on branch wire, and the macro rows
+still run on the comparator schematic.
+
+Three effects are left open. The gain still rises with the supply at ss and
+0 C (8.9 at 1.32 V, where the extracted time constant is 7.0 ns). On four
+offset samples at 85 C and 1.08 V the thresholds at the large residues sit 4
+to 12 mV off, both in the same direction, where those of the samples before
+sat within 3.5 mV, so the search of the offset bench (+-16 mV) has less room.
+And the extracted latch takes 13 ns at ss_cold against its 15 ns limit.
+
 **Off-grid jumpers.** Halving odd jumper positions put Metal3, Via3 and
 Metal4 off the 5 nm grid (120 DRC errors). Positions are snapped to 10 nm.
 
