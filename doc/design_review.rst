@@ -147,7 +147,7 @@ done the same way, by reading and calculating against the measured figures.
        raised so that a stays at least 0.74.
      - The offset bench prints |d| for every sample and condition, held to
        2.1 mV by the project's row offset_d (1.40 mV worst in CI run
-       84db1fc). The model's sndr row follows with the model.
+       278233f). The model's sndr row follows with the model.
    * - Q2
      - A common-mode difference c between the hold and DAC pairs adds 2c to
        d, not c, and a reference midpoint m off VCM adds 2 a m f_j.
@@ -181,7 +181,7 @@ done the same way, by reading and calculating against the measured figures.
      - moderate
      - The budget is written at a = 0.74. With the comparator itself as the
        sampling load, a is 0.711 at tt, 0.730 at ss_cold and 0.677 at ff_hot
-       (CI run 84db1fc). Three recorded attempts showed that a larger Cs or
+       (CI run 278233f). Three recorded attempts showed that a larger Cs or
        wider switches break the tracking budget at ss_cold before a reaches
        0.74, so the budget or the input stage must change.
      - The sampling bench prints the attenuation (hold_gain). The shortfall
@@ -192,7 +192,11 @@ done the same way, by reading and calculating against the measured figures.
      - serious if unmatched
      - The hold path passes through an identical interchange set straight,
        and the hold switch stays identical to the DAC reset.
-     - hold_dac_gain at every corner.
+     - hold_dac_gain at every corner and input common mode, on the
+       schematic. The drawn comparator puts about 40 fF more wiring on the
+       hold pair than on the DAC pair, and with it in the macro the gain
+       ratio is 0.987 at tt (doc/attempts/comparator_in_macro_1.md), so the
+       macro rows stay on the schematic until the interchanges are redrawn.
    * - Q7
      - The first cut's sign-off took 46 minutes, and the layout checks come
        on top.
@@ -200,6 +204,8 @@ done the same way, by reading and calculating against the measured figures.
      - A time budget for every bench (offset 60 s a run, power 360 s,
        transfer 720 s, converter 480 s, wake 180 s, others 120 s).
      - .ci/run prints its wall time. The README lists each bench's time.
+       Not met: 2127 s in CI run 278233f after three recorded attempts
+       (doc/attempts/ci_time_1.md to _3.md, signoff/pending, ci_time).
 
 The FlipDAC table itself was worked through and holds: -0.1 V gives 106,
 +-0.5 LSB gives 127 and 128, and both ends give 0 and 255. So do the

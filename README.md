@@ -33,8 +33,8 @@ logic's flow come next.
 ## Results
 
 Every figure below is from the schematic, in one run: `.ci/run` in a clean
-clone of commit 84db1fc (CI run 84db1fc), which holds this design. It ended
-SIGNOFF PASS for the drawn comparator and SIGNOFF OPEN for the macro: 21 of its
+clone of commit 278233f (CI run 278233f), which holds this design. It ended
+SIGNOFF PASS for the drawn comparator and SIGNOFF OPEN for the macro: 22 of its
 28 rows met, and the rest on the list in signoff/pending. The drawn comparator
 passes `signoff run signoff/comparator.toml` on its own: DRC, LVS and its
 preamplifier row on the extracted netlist. The macro rows run on the
@@ -47,8 +47,8 @@ specification come first, then the project's own budget rows.
 | twelve_codes | at most 2 LSB | 2 LSB | tt and ss_cold (1 at ff_hot) | met, no margin |
 | wake_time | at most 2 us | 1.375 us | ss_cold | met |
 | wake_code | at most 1 LSB | 0 LSB | every corner | met |
-| power (1 MS/s) | at most 80 uW | 53.3 uW | tt | met, stretch 40 uW missed |
-| powerdown_current | at most 0.5 uA | 0.477 uA | ff_hot | met |
+| power (1 MS/s) | at most 80 uW | 53.4 uW | tt | met, stretch 40 uW missed |
+| powerdown_current | at most 0.5 uA | 0.470 uA | ff_hot | met |
 | offset_trimmed (16 samples, 4 conditions) | at most 5 mV | 1.97 mV | sample 12, 85 C, 1.08 V | met |
 | trim_range | at least 30 mV | 30.35 mV | tt | met |
 | trim_step | at most 2 mV | 1.975 mV (smallest 1.943) | tt | met |
@@ -57,21 +57,28 @@ specification come first, then the project's own budget rows.
 | sndr, model_agreement, logic_bench | | | | model not built, pending |
 | flow_slack, flow_violations | | | | flow not set up, pending |
 | offset_d (16 samples, 4 conditions) | at most 2.1 mV | 1.40 mV | sample 16, 85 C, 1.08 V | met |
-| hold_dac_common_mode (VCM, VCM +- 25 mV) | at most 0.2 mV | 0.042 mV | ss_cold, VCM - 25 mV | met |
-| hold_dac_gain | 0.998 to 1.002 | 0.99988 to 1.00031 (0.99971 to 1.00046 with the input common mode at VCM +- 25 mV) | tt (ss_cold and ff_hot at VCM + 25 mV) | met |
-| rail_exchange | 0.999 to 1.001 | 0.99985 to 1.00034 | ff_hot and ss_cold | met |
+| hold_dac_common_mode (VCM, VCM +- 25 mV) | at most 0.2 mV | 0.054 mV | tt, VCM + 25 mV | met |
+| hold_dac_gain (VCM, VCM +- 25 mV) | 0.998 to 1.002 | 0.99971 to 1.00071 | ff_hot and ss_cold, VCM + 25 mV | met |
+| rail_exchange (VCM, VCM +- 25 mV) | 0.999 to 1.001 | 0.99978 to 1.00054 | ff_hot and ss_cold | met |
 | trim_half_step | 0.95 to 1.05 | 0.998 | tt | met |
 | trim_on_macro (TEST entered mid-conversion) | at most 2.5 codes | 0.5 (code 15) | tt | met |
 | latch_decision | at most 15 ns | 2.19 ns | ss_cold | met |
-| sampler_tracking | at most 3 ns | 2.98 ns | ss_cold (2.50 at tt) | met |
+| sampler_tracking (VCM, VCM +- 25 mV) | at most 3 ns | 2.96 ns | ss_cold, VCM - 25 mV (2.52 at tt) | met |
 | preamp_time_constant | at most 5 ns | 4.88 ns | ss_cold (4.27 at tt) | met on nominal devices; 3.80 to 6.33 ns over 16 mismatch samples |
 | preamp_residue | at most 0.47 mV | 0.25 mV | ss_cold (0.016 at tt) | met on nominal devices; 0.08 to 2.86 mV over 16 mismatch samples |
-| dac_settling | at most 8 ns | 22.4 ns | ss_cold (9.56 at tt, 8.12 at ff_hot) | missed after three recorded attempts, pending |
+| dac_settling (VCM, VCM +- 25 mV) | at most 8 ns | 22.5 ns | ss_cold, VCM - 25 mV (9.84 at tt, 8.17 at ff_hot) | missed after three recorded attempts, pending |
 | comparator_noise (.noise estimate) | at most 300 uV | 453 uV | ff_hot (347 at tt) | missed, out of reach after three attempts, pending |
 
 The attenuation a, which the SNDR budget takes as at least 0.74, is 0.711 at
 tt, 0.730 at ss_cold and 0.677 at ff_hot (sampling bench), and is listed in
 signoff/pending with three recorded attempts.
+
+The macro has not yet run on the drawn comparator. A trial preamplifier
+sized for the drawing's wiring met its time constant and residue on the
+extraction, but with the drawn comparator in place the macro then read
+2 LSB on transfer_typical and 0.987 on hold_dac_gain at tt, because the drawn
+interchanges load the hold pair with about 40 fF more than the DAC pair
+(doc/attempts/comparator_in_macro_1.md, hand runs, extracted comparator).
 
 The planted circuit fault (the rail exchange driven from the wrong phase of
 FLIP) is caught by hold_dac_gain, and the planted layout fault (a missing via
@@ -84,21 +91,22 @@ last:
 
 | bench | time a run | runs | budget a run |
 |---|---|---|---|
-| offset | 115 to 166 s (mean 135 s) | 64 | 60 s |
-| converter | 1092 s at ss_cold, 1111 s at tt, 1125 s at ff_hot | 3 | 480 s |
-| transfer | 852 s (four parallel parts of 8 levels) | 1 | 720 s |
-| power | 780 s | 1 | 360 s |
-| trim_macro | 323 s | 1 | 120 s |
-| wake | 291 s at ss_cold, 315 s at tt, 284 s at ff_hot | 3 | 180 s |
-| sampling | 129 to 224 s | 12 | 120 s |
-| preamp | 100 to 109 s | 3 | 120 s |
-| pd | 101 s | 1 | 120 s |
-| trim | 57 s | 1 | 120 s |
-| latch | 32 to 34 s | 3 | 120 s |
+| offset | 77 to 121 s (mean 95 s) | 64 | 60 s |
+| converter | 932 s at each of tt, ss_cold and ff_hot | 3 | 480 s |
+| transfer | 717 s (four parallel parts of 8 levels) | 1 | 720 s |
+| power | 751 s | 1 | 360 s |
+| trim_macro | 268 s | 1 | 120 s |
+| wake | 253 s at tt, 255 s at ss_cold, 262 s at ff_hot | 3 | 180 s |
+| sampling | 99 to 136 s (three input common modes a corner) | 9 | 120 s |
+| preamp | 80 s at tt, 79 s at ss_cold, 118 s at ff_hot | 3 | 120 s |
+| pd | 80 s | 1 | 120 s |
+| trim | 48 s | 1 | 120 s |
+| latch | 45 to 46 s | 3 | 120 s |
 | noise | 1 s | 3 | 120 s |
 
-The macro's signoff spec check took 2462 s, and the whole `.ci/run` 2849 s, over
-the 30 minutes it aims at (signoff/pending, ci_time).
+The macro's signoff spec check took 1784 s, and the whole `.ci/run` 2127 s,
+over the 30 minutes it aims at after three recorded attempts
+(doc/attempts/ci_time_1.md to _3.md, signoff/pending, ci_time).
 
 The datasheet is doc/datasheet.md, the design review doc/design_review.rst,
 the runs at the range crossings and at +25 mV input common mode

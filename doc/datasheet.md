@@ -55,8 +55,8 @@ instead of up to one step below it. With TEST low the end codes stay at
 
 The CDAC samples the input common mode with the input, so the hold nodes and
 the DAC top plates move together. Over VCM +- 25 mV of input common mode the
-difference c between them stays at or under 0.042 mV at every corner
-(sampling bench, CI run 84db1fc), against the 0.2 mV that the SNDR budget
+difference c between them stays at or under 0.054 mV at every corner
+(sampling bench, CI run 278233f), against the 0.2 mV that the SNDR budget
 allows. VCM itself is not
 derived inside the macro, and a difference m between VCM and (REFP + REFM)/2
 adds to the comparator's large-signal error d as 2 a m f, about 0.4 LSB a
@@ -68,7 +68,7 @@ VCM should come from the same ladder as the references.
 Corners are tt (27 C, 1.2 V), ss_cold (0 C, 1.08 V) and ff_hot (85 C,
 1.32 V), with REFP, REFM and VCM at 0.9, 0.3 and 0.6 V from 200 ohm sources and
 the input from 500 ohm. All figures are schematic, from one run: `.ci/run` in
-a clean clone of commit 84db1fc (CI run 84db1fc). Power, trim and transfer are
+a clean clone of commit 278233f (CI run 278233f). Power, trim and transfer are
 specified at tt, and power-down current at ff_hot; an empty cell was not run.
 The range crossings and the run at +25 mV input common mode are in
 doc/crossings.md.
@@ -82,9 +82,9 @@ doc/crossings.md.
 | largest code error, 5/12 fs sine | twelve conversions | 2 LSB | 2 LSB | 1 LSB | at most 2 LSB |
 | first valid conversion after EN | DC input | 1.375 us | 1.375 us | 1.375 us | at most 2 us |
 | first code after EN against steady state | | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB |
-| power at 1 MS/s | logic as standard cells | 53.3 uW | | | at most 80 uW |
+| power at 1 MS/s | logic as standard cells | 53.4 uW | | | at most 80 uW |
 | production trim on the macro, TEST entered mid-conversion | distance of the code from 15.5 | 0.5 | | | budget 2.5 |
-| power-down current, VDDA and references | EN low | | | 0.477 uA | at most 0.5 uA |
+| power-down current, VDDA and references | EN low | | | 0.470 uA | at most 0.5 uA |
 | trim range from untrimmed | | 30.35 mV | | | at least 30 mV |
 | trim step, largest (smallest) | | 1.975 (1.943) mV | | | at most 2 mV |
 | test-mode half step | over half the 15 to 16 step | 0.998 | | | 0.95 to 1.05 |
@@ -95,11 +95,11 @@ doc/crossings.md.
 | preamplifier noise, input-referred | .noise estimate | 347 uV | 316 uV | 453 uV | budget 300 uV (missed) |
 | latch decision, 0.25 LSB | | 0.55 ns | 2.19 ns | 0.32 ns | budget 15 ns |
 | attenuation a | hold gain, input common mode VCM (VCM +- 25 mV) | 0.711 (0.710 to 0.712) | 0.730 (0.724 to 0.735) | 0.677 (0.676 to 0.678) | budget 0.74 (missed) |
-| hold-to-DAC gain ratio | VCM (VCM +- 25 mV) | 1.00031 (1.00018 to 1.00043) | 0.99988 (0.99971 to 0.99994) | 1.00019 (0.99991 to 1.00046) | 0.998 to 1.002 |
-| hold-to-DAC common mode c | input common mode VCM, VCM +- 25 mV | 0.020 to 0.029 mV | 0.027 to 0.042 mV | 0.001 to 0.006 mV | at most 0.2 mV |
-| sampler tracking time constant | 0.3 to 0.9 V | 2.50 ns | 2.98 ns (3.09 at VCM - 25 mV) | 2.26 ns | budget 3 ns |
-| DAC settling to 0.1 LSB | MSB-1 step, 200 ohm reference, comparator as the load | 9.56 ns | 22.4 ns | 8.12 ns | budget 8 ns (missed) |
-| sampling aperture delay | against the falling edge of SAMPLE | -2.39 ns | -3.10 ns | -2.18 ns | |
+| hold-to-DAC gain ratio | VCM (VCM +- 25 mV) | 1.00064 (1.00061 to 1.00062) | 0.99988 (0.99971 to 0.99994) | 1.00055 (1.00038 to 1.00071) | 0.998 to 1.002 |
+| hold-to-DAC common mode c | input common mode VCM, VCM +- 25 mV | 0.046 to 0.054 mV | 0.018 mV | 0.011 to 0.018 mV | at most 0.2 mV |
+| sampler tracking time constant | 0.3 to 0.9 V, input common mode VCM (VCM +- 25 mV) | 2.52 ns (2.52) | 2.90 ns (2.86 to 2.96) | 2.29 ns (2.29) | budget 3 ns |
+| DAC settling to 0.1 LSB | MSB-1 step, 200 ohm reference, comparator as the load, VCM (VCM +- 25 mV) | 9.62 ns (9.50 to 9.84) | 22.4 ns (19.7 to 22.5) | 8.12 ns (8.06 to 8.17) | budget 8 ns (missed) |
+| sampling aperture delay | against the falling edge of SAMPLE, VCM | -2.41 ns | -3.11 ns | -2.20 ns | |
 
 The DAC settling figure is read on the top plates, which the comparator's
 input gates load. What the row sees is the preamplifier's recovery from
@@ -107,9 +107,10 @@ saturation after the MSB-1 step, which moves the floating plates by 0.5 to
 1 mV for tens of nanoseconds at ss_cold. In a trial that kept that recovery
 off the low side (doc/attempts/dac_settling_2.md, not kept) the plates
 settled 5.8 ns after the clock edge, so the array alone would meet the
-budget (doc/design-notes.md). The tracking time constant at ss_cold with
-the input common mode 25 mV below VCM is 3.09 ns, over the 3 ns budget; the
-row is judged at VCM (signoff/pending, tracking_common_mode).
+budget (doc/design-notes.md). Every sampling row holds over the input
+common-mode range. The CDAC input switches have their wells on VCM, because
+on VDDA their body effect slowed the tracking at ss_cold to 3.09 ns with the
+input common mode 25 mV below VCM (doc/attempts/tracking_common_mode_1.md).
 
 The time constant and residue rows hold on nominal devices. Over the 16
 mismatch samples at ss_cold (trim code 16, hand run on commit 001c315) the
@@ -118,12 +119,12 @@ the preamplifier's gain follows the bleed ratio (signoff/pending,
 preamp_mismatch).
 
 The power run is two runs on one stimulus. The analog run, with the logic
-co-simulated, gives 40.5 uW from VDDA (the comparator's 24 uA tail is most of
+co-simulated, gives 40.6 uW from VDDA (the comparator's 24 uA tail is most of
 it), 1.19 uW for the front's standard-cell receivers and drivers on VDDD,
 0.21 uW of reference charge, and 1.2 uW counted for the 1 uA of IBIAS at the
 supply. The conversion control, as standard-cell transistors driven by the
 same clock and by the analog run's decisions, adds 10.2 uW, so the logic is
-11.4 uW in all and the total 53.3 uW. The 40 uW stretch figure is missed
+11.4 uW in all and the total 53.4 uW. The 40 uW stretch figure is missed
 because the preamplifier's current was doubled in the second cut to meet its
 time constant and noise.
 
@@ -138,7 +139,7 @@ at 0 and 85 C and 1.08 and 1.32 V, at zero residue and near +0.45 V (FLIP low)
 and -0.45 V (FLIP high) as a conversion sees them. Each threshold is found by
 a successive-approximation search of 9 bits over +-16 mV, 62.5 uV a code. d is
 half the difference of the two large-residue thresholds. The table is printed
-by doc/plots.py from the run folders of CI run 84db1fc.
+by doc/plots.py from the run folders of CI run 278233f.
 
 | | over 16 samples |
 |---|---|
@@ -186,7 +187,7 @@ joined by short Metal4 jumpers near their terminals, complementary nets take
 mirrored tracks, and every port is labelled on Metal4. The cell is
 68.5 x 335.6 um (23,003 um^2).
 
-In CI run 84db1fc, `signoff run signoff/comparator.toml` passes DRC (the kit's
+In CI run 278233f, `signoff run signoff/comparator.toml` passes DRC (the kit's
 KLayout deck), LVS (Magic and netgen, 176 devices and 17 ports), extraction
 (1324 fF of wiring in all) and the preamplifier hysteresis row on the
 extracted netlist at all three corners (at most 0.015 mV), and catches the
@@ -199,8 +200,14 @@ capacitance of about 45 fF, and on the extraction the preamp bench reads a time
 constant of 10.3 ns at tt and 11.0 ns at ss_cold, and a residue of 1.14 mV at
 ss_cold (same run). On an earlier drawing (commit c9ce703) the extracted latch
 decided correctly (1.29 ns at tt, 5.06 ns at ss_cold) and the macro's transfer
-bench read 2 LSB on the extraction. The macro rows therefore run on the
-comparator schematic, and the item is listed in signoff/pending.
+bench read 2 LSB on the extraction. A trial preamplifier sized for the
+wiring (doc/attempts/comparator_in_macro_1.md) meets its time constant and
+residue on its own extraction (4.34 ns and 0.12 mV at ss_cold), but with it
+in the macro the transfer bench reads 2 LSB and the hold-to-DAC gain ratio
+0.987 at tt (hand runs, extracted comparator), because the drawn
+interchanges put about 40 fF more on the hold pair than on the DAC pair. The
+macro rows therefore run on the comparator schematic, and the item is listed
+in signoff/pending.
 
 ## Plots
 
@@ -212,5 +219,5 @@ comparator schematic, and the item is listed in signoff/pending.
 
 ![Offsets over the mismatch samples](offsets.png)
 
-The plots are drawn by doc/plots.py from the run folders of CI run 84db1fc
+The plots are drawn by doc/plots.py from the run folders of CI run 278233f
 (schematic).
