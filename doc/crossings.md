@@ -2,9 +2,9 @@
 
 Each block's shortest benches ran once at the crossings of the supply,
 temperature and passive ranges, outside CI, by `make crossings` (the corners are
-in benches/crossings.toml). The runs are schematic runs on commit 84db1fc,
-the retuned second-cut preamplifier with the sampler and CDAC that the design
-holds, and none of them stopped. The sampling bench loads the hold nodes and
+in benches/crossings.toml). The runs are schematic runs on commit e6a1a86,
+which holds the design of CI run 278233f (the retuned second-cut
+preamplifier, and the CDAC input wells on VCM), and none of them stopped. The sampling bench loads the hold nodes and
 the DAC top plates with the comparator itself.
 
 | corner | process | supply | temperature | resistors and capacitors |
@@ -19,16 +19,19 @@ the DAC top plates with the comparator itself.
 | corner | tracking (ns) | DAC settling (ns) | attenuation a | hold/DAC gain | rail exchange | c (mV) | aperture (ns) |
 |---|---|---|---|---|---|---|---|
 | limit | at most 3 | at most 8 | at least 0.74 (budget) | 0.998 to 1.002 | 0.999 to 1.001 | at most 0.2 | |
-| ss_cold_high | 2.50 | **9.58** | **0.722** | 1.0006 | 1.0000 | 0.023 | -2.31 |
-| ff_hot_low | 2.47 | **13.88** | **0.692** | 1.0006 | 1.0004 | 0.026 | -2.42 |
-| tt_wcs | 2.71 | **9.55** | **0.731** | 1.0001 | 0.9999 | 0.024 | -2.59 |
-| tt_bcs | 2.31 | **9.55** | **0.687** | 1.0006 | 0.9999 | 0.024 | -2.20 |
+| ss_cold_high | 2.53 | **9.65** | **0.723** | 1.0015 | 1.0000 | 0.068 | -2.35 |
+| ff_hot_low | 2.49 | **13.92** | **0.692** | 1.0006 | 1.0004 | 0.039 | -2.44 |
+| tt_wcs | 2.72 | **9.61** | **0.731** | 1.0004 | 0.9999 | 0.049 | -2.61 |
+| tt_bcs | 2.32 | **9.59** | **0.687** | 1.0010 | 0.9999 | 0.052 | -2.22 |
 
 The DAC settling and the attenuation miss their budgets here as they do at
 the three sign-off corners, for the same reasons (signoff/pending,
 dac_settling and attenuation): the top plates follow the preamplifier's
 recovery from saturation, and the comparator's input gates load the hold
-nodes.
+nodes. Against the runs on commit 84db1fc, with the CDAC input wells on VDDA
+and the settling read at the last time point, the tracking moved by at most
+0.03 ns, c rose to at most 0.068 mV and the gain ratio at ss_cold_high to
+1.0015, all inside their limits.
 
 ## Comparator (preamp and latch benches)
 
@@ -50,9 +53,10 @@ capacitor, so the wcs and bcs runs agree with tt.
 ## Input common mode
 
 `make converter-cm` ran the twelve-code converter bench at tt with the input
-common mode 25 mV above VCM, on commit 84db1fc (this design, schematic, hand
+common mode 25 mV above VCM, on commit e6a1a86 (this design, schematic, hand
 run). The largest code error is 2 LSB (limit 2, met with no margin), as it is
-at VCM. The target ends with an error because the converter bench does not
+at VCM. The same run on commit 84db1fc, with the CDAC input wells on VDDA,
+also gave 2 LSB. The target ends with an error because the converter bench does not
 print model_diff_lsb yet, which the model_agreement row needs
 (signoff/pending). Earlier runs on commits c9ce703 and 3535546, before the
 retune and with the reverted third-cut preamplifier, also gave 2 LSB.
