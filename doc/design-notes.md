@@ -503,6 +503,25 @@ And the extracted latch takes 13 ns at ss_cold against its 15 ns limit.
 **Off-grid jumpers.** Halving odd jumper positions put Metal3, Via3 and
 Metal4 off the 5 nm grid (120 DRC errors). Positions are snapped to 10 nm.
 
+**Hold and DAC inputs unequal on the extraction (a trial).** With the macro
+on the extracted comparator of the first trial (0c5f5c3) the hold inputs carried 72 fF of wiring
+against 53 fF on the DAC inputs, gate_inp and gate_inn 124 to 128 fF against
+107 fF on the DAC gates, and the sampling bench read a hold to DAC gain ratio
+of 0.9872 at tt (limit 0.998). The interchanges sat in the bottom rows, far
+from the quad. In each switch the input and gate risers run side by side at
+minimum space up to the nearer of their two tracks, and that track was
+farther for the hold switches. The interchange is now its own row pair under
+the quad, with every input on the first track and the same pattern for hold
+and DAC, so each input carries about 33 fF and each gate net about 69 fF
+(c273cc4). The coupling of a gate to its own output counts as well, because
+the preamplifier multiplies it, so the gate jumpers are placed for equal
+coupling on both sides. The ratio is now 1.0005 and the attenuation 0.672
+against 0.649 (doc/attempts/comparator_in_macro_2.md). The transfer bench on
+the same extraction reads every flipped conversion 13 codes low, likely
+because the flip drivers stayed in the bottom row and the longer crossbar
+gate wiring delays the swap into the C6 step. The trial stays on branch wire2,
+and the macro rows still run on the comparator schematic.
+
 ## Sign-off time
 
 **Power run split again, on the decisions themselves.** The power bench is
