@@ -195,8 +195,10 @@ done the same way, by reading and calculating against the measured figures.
      - hold_dac_gain at every corner and input common mode, on the
        schematic. The drawn comparator puts about 40 fF more wiring on the
        hold pair than on the DAC pair, and with it in the macro the gain
-       ratio is 0.987 at tt (doc/attempts/comparator_in_macro_1.md), so the
-       macro rows stay on the schematic until the interchanges are redrawn.
+       ratio is 0.987 at tt (doc/attempts/comparator_in_macro_1.md). Drawn
+       under the input quad the interchanges balance to 1.0005, but the
+       flipped conversions then read 13 codes low (_2.md), so the macro
+       rows stay on the schematic.
    * - Q7
      - The first cut's sign-off took 46 minutes, and the layout checks come
        on top.

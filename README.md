@@ -78,7 +78,10 @@ sized for the drawing's wiring met its time constant and residue on the
 extraction, but with the drawn comparator in place the macro then read
 2 LSB on transfer_typical and 0.987 on hold_dac_gain at tt, because the drawn
 interchanges load the hold pair with about 40 fF more than the DAC pair
-(doc/attempts/comparator_in_macro_1.md, hand runs, extracted comparator).
+(doc/attempts/comparator_in_macro_1.md, hand runs, extracted comparator). A
+second trial drew the interchanges under the input quad, which balanced the
+two pairs (gain ratio 1.0005), but every conversion with the DAC crossbar
+flipped then read 13 codes low (doc/attempts/comparator_in_macro_2.md).
 
 The planted circuit fault (the rail exchange driven from the wrong phase of
 FLIP) is caught by hold_dac_gain, and the planted layout fault (a missing via

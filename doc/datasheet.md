@@ -205,9 +205,11 @@ wiring (doc/attempts/comparator_in_macro_1.md) meets its time constant and
 residue on its own extraction (4.34 ns and 0.12 mV at ss_cold), but with it
 in the macro the transfer bench reads 2 LSB and the hold-to-DAC gain ratio
 0.987 at tt (hand runs, extracted comparator), because the drawn
-interchanges put about 40 fF more on the hold pair than on the DAC pair. The
-macro rows therefore run on the comparator schematic, and the item is listed
-in signoff/pending.
+interchanges put about 40 fF more on the hold pair than on the DAC pair. A
+second trial with the interchanges under the input quad balanced the pairs
+(gain ratio 1.0005 at tt), but every flipped conversion then read 13 codes
+low (doc/attempts/comparator_in_macro_2.md). The macro rows therefore run on
+the comparator schematic, and the item is listed in signoff/pending.
 
 ## Plots
 
