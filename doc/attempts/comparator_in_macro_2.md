@@ -75,9 +75,9 @@ comparator:
 | tracking_ns | at most 3 | 2.520 | 2.520 |
 | DAC settling (ns) | at most 8 | 6.34 | 6.22 |
 
-The attenuation is still below the 0.711 at tt that the comparator schematic
-gives (CI run 278233f). The difference left is mostly
-the gate nets' own wiring, about 69 fF each.
+The attenuation is still below the 0.711 at tt that the main line's
+comparator schematic gives (CI run 278233f, the second-cut preamplifier). The
+sampling bench was not run on this branch's comparator schematic.
 
 The outputs' extra wiring slows the preamplifier a little. Preamp and latch
 benches at ss_cold on the same extractions (`signoff sim signoff/sar_adc.toml
@@ -90,19 +90,24 @@ preamp latch --corner ss_cold`, one bench a run):
 | gain | | 4.14 | 4.14 |
 | latch decision_ns | at most 15 | 13.01 | 12.61 |
 
-The transfer bench at tt (`signoff sim signoff/sar_adc.toml transfer --corner
-tt`, extracted comparator, c273cc4) reads 13 LSB against 1. Every positive
-level converts exactly, and every negative level that is not clipped reads
-13 codes low, whatever its size. The negative levels are the ones converted
-with the DAC crossbar flipped after the first decision. The likely cause is
-the flip's timing: the crossbar's gate wiring (flipb 47.8 fF, flip_late
-42.0 fF, 18.8 fF between the two) and the slow stage's output flipd2 (8.4
-against 5.2 fF) grew, because the flip drivers stayed in the bottom row while
-the switches moved up. A later swap overlaps the C6 step, which the CDAC
-delays by only 3.9 ns. This was not checked in a waveform.
+The transfer bench at tt (`signoff sim signoff/sar_adc.toml transfer
+--corner tt`, extracted comparator, c273cc4) reads 13 LSB against 1. Every
+positive level converts exactly, and every negative level that is not
+clipped reads 13 codes low, whatever its size. The negative levels are
+converted with the DAC crossbar flipped (the bench puts its first two levels
+on both sides of the flip). The likely cause is the flip's timing: the
+crossbar's gate wiring (flipb 47.8 fF, flip_late 42.0 fF, 18.8 fF between
+the two) and the slow stage's output flipd2 (8.4 against 5.2 fF) grew,
+because the flip drivers stayed in the bottom row while the switches moved
+up. A later swap overlaps the C6 step, which the CDAC delays by only 3.9 ns.
+This was not checked in a waveform.
 
-Kept on branch wire2 for the input balance, but not in the main line, because
-the macro is not ready. The
-flip drivers should move next to the interchange (or the flip delay be
-measured on the extraction) before the transfer bench is run again. The
-sampling rows at ss_cold, ff_hot and VCM +- 25 mV were not run.
+The drawn comparator of c273cc4 passes layout/rules.py, and `signoff run
+signoff/comparator.toml` ends with SIGNOFF PASS (no DRC errors, LVS match,
+preamp row met). The cell is 71.2 by 330.4 um, against 67.5 by 335.2 um.
+
+Kept on branch wire2 for the input balance, but not in the main line,
+because the macro is not ready. The flip drivers should move next to the
+interchange (or the flip delay be measured on the extraction) before the
+transfer bench is run again. The sampling rows at ss_cold, ff_hot and VCM +-
+25 mV were not run.
