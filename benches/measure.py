@@ -189,10 +189,11 @@ def settled_after(time, values, start, end, target, band):
     return time[last] + share * (time[last + 1] - time[last]) - start
 
 
-# The sampling deck's input steps: 10 mV at each level through the 500 ohm
-# source, settled to 0.1 LSB a side (0.234 mV). The time constant is the
-# settling time over ln(10 / 0.234) = 3.75. Then the MSB-1 DAC step, settled
-# to 0.1 LSB differential (0.47 mV) of its value 39.5 ns later.
+# The sampling deck's input steps, at the times of its PWL sources: 10 mV at
+# each level through the 500 ohm source, settled to 0.1 LSB a side
+# (0.234 mV). The time constant is the settling time over
+# ln(10 / 0.234) = 3.75. Then the MSB-1 DAC step, settled to 0.1 LSB
+# differential (0.47 mV) of its value 39.5 ns later.
 TRACK_STEPS = [("low", 50.05e-9, 150e-9, 0.31), ("mid", 200.05e-9, 300e-9, 0.61), ("high", 350.05e-9, 400e-9, 0.89)]
 TRACK_BAND = 0.234e-3
 TRACK_LOG = 3.75

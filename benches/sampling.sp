@@ -18,7 +18,9 @@ xvcm vcm bench_ref value={vcm}
 * Small steps at 0.3, 0.6 and 0.9 V time the tracking, then VCM for the
 * zero sample, 0.3 V differential for the gain, and a 4 mV/ns differential
 * ramp through the last sampling edge for the aperture. Both inputs sit
-* cm_offset above these levels.
+* cm_offset above these levels. The settling windows in benches/measure.py
+* (TRACK_STEPS, DAC_STEP) follow the step times here and in SEL_RH6 below, so
+* the two must change together.
 .param cm_offset=0
 vcm_offset cm_shift 0 {cm_offset}
 vlevel level 0 pwl(0 0.3 50n 0.3 50.1n 0.31 150n 0.31 151n 0.6 200n 0.6 200.1n 0.61
