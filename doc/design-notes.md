@@ -522,6 +522,28 @@ because the flip drivers stayed in the bottom row and the longer crossbar
 gate wiring delays the swap into the C6 step. The trial stays on branch wire2,
 and the macro rows still run on the comparator schematic.
 
+**Flipped conversions read 12 codes low: the crossbar raced the C6 step.** A
+conversion of -0.1 V (code 106) was run through the whole macro at tt with
+the old sequence, once on the comparator schematic and once on the extraction
+of the drawing with the interchanges under the quad and the flip drivers
+still in the bottom row (commit 5fa28f7 of the drawing, hand runs of a scratch
+deck, waveforms of DACP - DACN, the DAC gates, flipb, flip_late, the C6 bottom
+plates and the equaliser pulse). FLIP crossed mid-supply 1063.44 ns into the
+run on both. On the schematic flipb and flip_late crossed 2.29 and 2.51 ns
+later and the C6 bottom plates left VCM 2.9 ns later, so the swap came first,
+and the top-plate difference settled at 213.9 mV and the code was 106. On the
+extraction flipb and flip_late crossed 3.28 and 3.62 ns after FLIP, while the
+C6 plates had already left VCM at 2.82 and 2.92 ns. Each DAC gate was still on
+its old plate, or on both, while the plates moved, so its Cgs carried part of
+the step across to the other plate. The top-plate difference settled at
+161.8 mV, 52 mV short, and the code was 94. The equaliser pulse covered the
+whole swap on both (eq_b low from 1063.5 to 1078 ns), so it was not the cause.
+The cause is the race that the plan describes, and no other. FLIP now has a
+cycle of its own, raised one clock before C6 moves, with a strobe whose
+decision is not used, and the crossbar switches break-before-make. The CDAC's
+bit 6 delay chain and the comparator's slow flip stages guarded that race
+only, and are taken out.
+
 ## Sign-off time
 
 **Power run split again, on the decisions themselves.** The power bench is
