@@ -538,7 +538,7 @@ its old plate, or on both, while the plates moved, so its Cgs carried part of
 the step across to the other plate. The top-plate difference settled at
 161.8 mV, 52 mV short, and the code was 94. The equaliser pulse covered the
 whole swap on both (eq_b low from 1063.5 to 1078 ns), so it was not the cause.
-The cause is the race that the plan describes, and no other. FLIP now has a
+The waveforms show the race and no other cause. FLIP now has a
 cycle of its own, raised one clock before C6 moves, with a strobe whose
 decision is not used, and the crossbar switches break-before-make. The CDAC's
 bit 6 delay chain and the comparator's slow flip stages guarded that race
