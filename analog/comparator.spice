@@ -56,8 +56,9 @@ xcrossa INA GATEB CROSS STRAIGHT VDDA VSSA comparator_tg
 xcrossb INB GATEA CROSS STRAIGHT VDDA VSSA comparator_tg
 .ends comparator_interchange
 
+* The length sets the step near 1.97 mV at tt with the 32-copy tail.
 .subckt comparator_trim_unit D NBIAS VSSA
-xsink D NBIAS VSSA VSSA sg13_lv_nmos w=0.15u l=3.43u ng=1
+xsink D NBIAS VSSA VSSA sg13_lv_nmos w=0.15u l=2.62u ng=1
 .ends comparator_trim_unit
 
 .subckt comparator VDDA VSSA INP INN DACP DACN FLIP LATCH TEST EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP
@@ -85,7 +86,9 @@ xminn outr gate_inn cs VSSA sg13_lv_nmos w=16u l=6u ng=2
 xmdacl outl gate_dacl cs VSSA sg13_lv_nmos w=16u l=6u ng=2
 xmdacr outr gate_dacr cs VSSA sg13_lv_nmos w=16u l=6u ng=2
 
-* tail, 24 copies of the bias reference
+* tail, 32 copies of the bias reference
+* The drawing's wiring puts about 34 fF on each output, so the gain comes
+* down to about 4 and the tail up for a time constant under 5 ns at ss_cold.
 xmtail1 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmtail2 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmtail3 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
@@ -110,32 +113,42 @@ xmtail21 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmtail22 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmtail23 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmtail24 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail25 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail26 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail27 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail28 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail29 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail30 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail31 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtail32 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 
 * supply header
 * The loads and bleeders run from vddp, which a header opens in power-down.
-* With NBIAS low the 24 tail copies still leaked 0.3 uA at ff_hot through the
+* With NBIAS low the tail copies still leaked 0.3 uA at ff_hot through the
 * loads and the input devices.
 xenb EN enb VDDA VSSA comparator_inv
 xmheader vddp enb VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=2
 
-* loads, cross-coupled W2 = 0.8 W1 as 4 of the same 5 fingers
+* loads, cross-coupled at a third of the diode
 xmdiodel outl outl vddp VDDA sg13_lv_pmos w=1.5u l=0.3u ng=5
 xmdioder outr outr vddp VDDA sg13_lv_pmos w=1.5u l=0.3u ng=5
-xmcrossl outl outr vddp VDDA sg13_lv_pmos w=1.2u l=0.3u ng=4
-xmcrossr outr outl vddp VDDA sg13_lv_pmos w=1.2u l=0.3u ng=4
+xmcrossl outl outr vddp VDDA sg13_lv_pmos w=0.5u l=0.3u ng=2
+xmcrossr outr outl vddp VDDA sg13_lv_pmos w=0.5u l=0.3u ng=2
 
-* Bleeders carry about 90% of each side's current so that the loads run at
-* 0.8 uA. That sets the gain near 9 with small load devices. The diode is
-* 0.53 um rather than 0.5 so that the bleeders mirror about 6% less: the gain
-* at ss_cold falls from 9.7 to 8.8 and the time constant there from 5.26 to
-* 4.88 ns, while ff_hot keeps its gain of 6.7 (preamp bench). In power-down
-* pbias is tied to vddp, the bleeders' own source, because it would otherwise
-* float to VDDA - |Vt| and leave them leaking.
-xmbleedref pbias NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
-xmbleeddiode pbias pbias vddp VDDA sg13_lv_pmos w=0.53u l=2u ng=1
+* Bleeders carry most of each side's current so that the loads run near
+* 2 uA. Their bias is three tail copies into a 0.875u/1u diode. They are 1 um
+* long because at 2 um the equaliser pulled the saturated side's bleeder out
+* of triode, its gate charge kicked pbias down, and the output common mode
+* stayed high for tens of nanoseconds (0.80 mV of residue at ss_cold). In
+* power-down pbias is tied to vddp, the bleeders' own source, because it
+* would otherwise float to VDDA - |Vt| and leave them leaking.
+xmbleedref1 pbias NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmbleedref2 pbias NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmbleedref3 pbias NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmbleeddiode pbias pbias vddp VDDA sg13_lv_pmos w=0.875u l=1u ng=1
 xmbleedoff pbias EN vddp VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmbleedl outl pbias vddp VDDA sg13_lv_pmos w=5.4u l=2u ng=5
-xmbleedr outr pbias vddp VDDA sg13_lv_pmos w=5.4u l=2u ng=5
+xmbleedl outl pbias vddp VDDA sg13_lv_pmos w=3.78u l=1u ng=7
+xmbleedr outr pbias vddp VDDA sg13_lv_pmos w=3.78u l=1u ng=7
 
 * trim DAC
 * A set bit steers its units to outr, which raises the threshold.
@@ -201,13 +214,12 @@ xsteerhalfoff VDDA testb unithalf VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
 xuhalf unithalf NBIAS VSSA comparator_trim_unit
 
 * output equaliser
-* A pulse after LATCH falls, ten slow stages long (9.5 ns at tt, 11.3 ns at
-* ss_cold), shorts outl to outr while the DAC steps. Four stages (3.7 ns at
-* tt) left 0.83 mV of residue at ss_cold after a full-scale step; ten leave
-* 0.25 mV. The DAC gates then change plates with equal charge on their Cgd.
-* Without it, FLIP carried the charge that the saturated outputs had left on
-* the DAC gates over to the other top plate (2.4 mV), and codes below
-* mid-scale read one low.
+* A pulse after LATCH falls, eight slow stages long, shorts outl to outr while
+* the DAC steps. Four stages left 0.83 mV of residue at ss_cold after a
+* full-scale step. The DAC gates then change plates with equal charge on
+* their Cgd. Without it, FLIP carried the charge that the saturated outputs
+* had left on the DAC gates over to the other top plate (2.4 mV), and codes
+* below mid-scale read one low.
 xeqlb LATCH latch_b VDDA VSSA comparator_inv
 xeqd1 LATCH eqd1 VDDA VSSA comparator_slow_inv
 xeqd2 eqd1 eqd2 VDDA VSSA comparator_slow_inv
@@ -217,17 +229,17 @@ xeqd5 eqd4 eqd5 VDDA VSSA comparator_slow_inv
 xeqd6 eqd5 eqd6 VDDA VSSA comparator_slow_inv
 xeqd7 eqd6 eqd7 VDDA VSSA comparator_slow_inv
 xeqd8 eqd7 eqd8 VDDA VSSA comparator_slow_inv
-xeqd9 eqd8 eqd9 VDDA VSSA comparator_slow_inv
-xeqd10 eqd9 eqd10 VDDA VSSA comparator_slow_inv
-xeqnand latch_b eqd10 eq_b VDDA VSSA comparator_nand2
+xeqnand latch_b eqd8 eq_b VDDA VSSA comparator_nand2
 xmeq outl eq_b outr VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 
 * StrongARM latch
 * NMOS input, because the bleeders hold the preamplifier outputs near 0.8 V.
-* outr above outl pulls decr low first, which means CMP = 1.
+* outr above outl pulls decr low first, which means CMP = 1. The inputs are
+* 0.5 um wide because the kickback of 1 um inputs at the strobe reversed a
+* 4 mV output difference at ff_hot on the extraction.
 xmltail ltail LATCH VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
-xmlinl xl outl ltail VSSA sg13_lv_nmos w=1u l=0.13u ng=1
-xmlinr xr outr ltail VSSA sg13_lv_nmos w=1u l=0.13u ng=1
+xmlinl xl outl ltail VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmlinr xr outr ltail VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
 xmlnl decl decr xl VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 xmlnr decr decl xr VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 xmlpl decl decr VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1

@@ -267,7 +267,7 @@ def is_right(device, names):
     return bool(partner(device, names)) and device.top.rstrip("0123456789")[-1] == "r"
 
 
-def columns(devices, key, order=(), symmetric=False):
+def columns(devices, key, order=(), symmetric=False, limit=ROW_WIDTH):
     """NMOS and PMOS of one column sit above each other, so a gate's input and output stay local.
 
     A symmetric cluster is one row pair whose right half mirrors its left half
@@ -297,7 +297,7 @@ def columns(devices, key, order=(), symmetric=False):
                     item.mirror = True
             column[kind] = items
         estimate = max(sum(estimate_width(item) + DEVICE_GAP for item in items) for items in column.values())
-        if not pairs or (width and width + estimate > ROW_WIDTH and not symmetric):
+        if not pairs or (width and width + estimate > limit and not symmetric):
             pairs.append([])
             width = 0
         pairs[-1].append(column)
@@ -337,8 +337,21 @@ def logic_order(devices):
     return ["xenb", "xeqlb"] + stages + ["xeqnand"]
 
 
+def switch_key(device):
+    return "/".join(device.name.split("/")[:2])
+
+
+# The two switches of each input side by side, and the DAC switches in the
+# order of the hold switches two columns to the right, so that every gate
+# net spans four columns and each hold net meets the same neighbours as its
+# DAC counterpart.
+INTERCHANGE_ORDER = ["xswhold/xstraighta", "xswhold/xcrossa", "xswdac/xstraighta", "xswdac/xcrossa",
+                     "xswhold/xcrossb", "xswhold/xstraightb", "xswdac/xcrossb", "xswdac/xstraightb"]
+
 GROUPS = [
     ("input", re.compile(r"^xm(inp|inn|dacl|dacr)$"), cross_quad),
+    ("interchange", re.compile(r"^xsw(hold|dac)$"),
+     lambda devices: columns(devices, switch_key, INTERCHANGE_ORDER, limit=2 * ROW_WIDTH)),
     ("tail", re.compile(r"^xm(tail|bleedref)"), None),
     ("load", re.compile(r"^xm(diode[lr]|cross[lr]|bleed[lr]|eq)$"), mirrored_row),
     ("trim", re.compile(r"^xu"), None),
@@ -349,10 +362,10 @@ GROUPS = [
     ("logic", re.compile(r""), lambda devices: columns(devices, logic_key, logic_order(devices))),
 ]
 
-MIXED = ("switch", "latch", "logic")
+MIXED = ("interchange", "switch", "latch", "logic")
 
 # bottom to top, so that the preamplifier outputs cross the fewest rows
-STACK = ["switch", "trim", "tail", "input", "steer", "load", "latch", "logic"]
+STACK = ["switch", "tail", "trim", "steer", "interchange", "input", "load", "latch", "logic"]
 
 
 def plan_rows(devices):
@@ -599,7 +612,7 @@ def guard_ring(drawing, tap_kind, left, bottom, right, top, net):
 
 # nets whose wiring capacitance slows the preamplifier and latch, nearest their rows and placed first
 SENSITIVE = ["outl", "outr", "decl", "decr", "xl", "xr", "eqd1", "eqd2", "eqd3", "eqd4", "eq_b", "latch_b",
-             "reset", "set", "held", "held_bar", "cs"]
+             "reset", "set", "held", "held_bar", "cs", "pbias"]
 
 # Complementary nets, left-hand one first. Each pair is drawn as mirror
 # images about x = 0 wherever the rows allow it.
@@ -657,6 +670,24 @@ def track_order(drops, farther=None):
     return order
 
 
+# Above each interchange row the four inputs share the first track in
+# separate pieces, and the gate nets follow one a track. The PMOS channel
+# exchanges each hold gate with its DAC counterpart, so that over both
+# channels every hold net has the same riser lengths and neighbours as its
+# DAC counterpart.
+INTERCHANGE_TRACKS = {
+    "nmos": [("INP", "DACN", "INN", "DACP"), "gate_inp", None, "gate_dacl", None, "gate_inn", None, "gate_dacr"],
+    "pmos": [("INP", "DACN", "INN", "DACP"), "gate_dacl", None, "gate_inp", None, "gate_dacr", None, "gate_inn"],
+}
+
+
+def interchange_tracks(drops, kind):
+    order = list(INTERCHANGE_TRACKS[kind])
+    listed = {net for entry in order for net in (entry if isinstance(entry, tuple) else (entry,))}
+    rest = [drop for drop in drops if drop[2] not in listed]
+    return order + [None] + track_order(rest)
+
+
 def track_map(order, first, step):
     tracks = {}
     for index, entry in enumerate(order):
@@ -666,6 +697,13 @@ def track_map(order, first, step):
     return tracks
 
 
+# The hold gate and its DAC counterpart flank the output jumper at equal
+# distances. Their coupling to the output is multiplied by the preamplifier's
+# gain, and 3.0 fF on gate_inp against 1.0 fF on gate_dacl moved the hold to
+# DAC gain ratio by 0.14%.
+FLANKS = {"outl": ("gate_inp", "gate_dacl")}
+
+
 def jumper_columns(nets, drop_xs, track_ys):
     """One vertical Metal4 jumper a net, as near the middle of its terminals as the others leave room.
 
@@ -673,14 +711,38 @@ def jumper_columns(nets, drop_xs, track_ys):
     taken = []
     placed = {}
 
+    flanking = {net for sides in FLANKS.values() for side in sides for pair in PAIRS if side in pair for net in pair}
+
+    def space(net, name):
+        if net in flanking or name in flanking:
+            return 4 * PITCH
+        return PITCH * (2 if net in SENSITIVE or name in SENSITIVE else 1)
+
     def free(x, low, high, net):
-        return all(abs(x - other) >= PITCH * (2 if net in SENSITIVE or name in SENSITIVE else 1)
-                   or low > top + PITCH or high < bottom - PITCH
+        return all(abs(x - other) >= space(net, name) or low > top + PITCH or high < bottom - PITCH
                    for other, bottom, top, name in taken)
 
     def middle(net):
         xs = sorted(drop_xs[net])
         return snap(xs[len(xs) // 2])
+
+    def flank(centre, sides):
+        """The two side nets at equal distances either side of the centre net, their mates mirrored."""
+        outer, inner = sides
+        mates = [next(b if a == side else a for a, b in PAIRS if side in (a, b)) for side in sides]
+        spans = [(min(track_ys[net]), max(track_ys[net])) for net in list(sides) + mates]
+        def clear(x, low, high):
+            return all(abs(x - other) >= 3 * PITCH or low > top + PITCH or high < bottom - PITCH
+                       for other, bottom, top, _ in taken)
+
+        for distance in range(4 * PITCH, 100 * PITCH, PITCH):
+            xs = [placed[centre] - distance, placed[centre] + distance]
+            xs += [-x for x in xs]
+            if all(clear(x, low, high) for x, (low, high) in zip(xs, spans)):
+                break
+        for x, (low, high), net in zip(xs, spans, list(sides) + mates):
+            taken.append((x, low, high, net))
+            placed[net] = x
 
     for net in sorted(nets, key=lambda net: (rank(net), max(track_ys[net]) - min(track_ys[net]), net)):
         if net in placed:
@@ -708,6 +770,8 @@ def jumper_columns(nets, drop_xs, track_ys):
         if mate:
             taken.append((-x, min(track_ys[mate]), max(track_ys[mate]), mate))
             placed[mate] = -x
+        if net in FLANKS and all(other in nets for other in FLANKS[net]):
+            flank(net, FLANKS[net])
     return placed
 
 
@@ -744,7 +808,10 @@ def draw(out_path, netlist=NETLIST):
         down_nets = track_order(drops_down, farther)
         tracks = track_map(down_nets, low - CHANNEL_MARGIN, -PITCH)
         channels.append((drops_down, tracks, -1))
-        up_nets = track_order(drops_up, farther)
+        if name == "interchange":
+            up_nets = interchange_tracks(drops_up, kind)
+        else:
+            up_nets = track_order(drops_up, farther)
         top_track = high + CHANNEL_MARGIN
         tracks = track_map(up_nets, top_track, PITCH)
         channels.append((drops_up, tracks, 1))
@@ -785,6 +852,16 @@ def draw(out_path, netlist=NETLIST):
         if net in jumper_x:
             spans[(net, track_y)] = (min(low, jumper_x[net]), max(high, jumper_x[net]))
             drawing.via("via3", jumper_x[net], track_y)
+
+    # nets sharing a track must keep their pieces apart
+    by_track = {}
+    for (net, track_y), (low, high) in spans.items():
+        by_track.setdefault(track_y, []).append((low, high, net))
+    for track_y, pieces in by_track.items():
+        pieces.sort()
+        for (_, high, net), (low, _, other) in zip(pieces, pieces[1:]):
+            if low - high < 1000 + LINE:
+                raise SystemExit("%s and %s overlap on the track at y = %d nm" % (net, other, track_y))
 
     # the two tracks of a pair in one channel run over the same, mirrored extent
     for _, tracks, _ in channels:
