@@ -13,10 +13,10 @@ xmp2 Y mid VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 xmn2 Y mid VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 .ends comparator_buf
 
-* crossbar gate driver
+* crossbar gate driver, one a control net
 .subckt comparator_drive A Y VDDA VSSA
-xmp Y A VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=2
-xmn Y A VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1
+xmp Y A VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+xmn Y A VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1
 .ends comparator_drive
 
 * delay stage, long channels
@@ -49,11 +49,11 @@ xmp A OFF B VDDA sg13_lv_pmos w=24u l=0.13u ng=12
 * series resistance. The held-input copy is tied straight. The switches are
 * wide because each drives a 96 um^2 gate, and at ss_cold a 1 um switch left
 * the gate settling with a 9 ns time constant behind the preamplifier's own.
-.subckt comparator_interchange INA INB CROSS STRAIGHT GATEA GATEB VDDA VSSA
-xstraighta INA GATEA STRAIGHT CROSS VDDA VSSA comparator_tg
-xstraightb INB GATEB STRAIGHT CROSS VDDA VSSA comparator_tg
-xcrossa INA GATEB CROSS STRAIGHT VDDA VSSA comparator_tg
-xcrossb INB GATEA CROSS STRAIGHT VDDA VSSA comparator_tg
+.subckt comparator_interchange INA INB STRAIGHT STRAIGHT_B CROSS CROSS_B GATEA GATEB VDDA VSSA
+xstraighta INA GATEA STRAIGHT STRAIGHT_B VDDA VSSA comparator_tg
+xstraightb INB GATEB STRAIGHT STRAIGHT_B VDDA VSSA comparator_tg
+xcrossa INA GATEB CROSS CROSS_B VDDA VSSA comparator_tg
+xcrossb INB GATEA CROSS CROSS_B VDDA VSSA comparator_tg
 .ends comparator_interchange
 
 * The length sets the step near 1.97 mV at tt with the 32-copy tail.
@@ -64,16 +64,19 @@ xsink D NBIAS VSSA VSSA sg13_lv_nmos w=0.15u l=2.62u ng=1
 .subckt comparator VDDA VSSA INP INN DACP DACN FLIP LATCH TEST EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP
 
 * input interchange
-* FLIP reaches the DAC crossbar through two slow stages and two drivers
-* (2.6 ns at tt), so the swap falls inside the output equalisation that
-* follows each strobe and ahead of the C6 step, which the CDAC delays by
-* 3.9 ns.
-xflipd1 FLIP flipd VDDA VSSA comparator_slow_inv
-xflipd2 flipd flipd2 VDDA VSSA comparator_slow_inv
-xflipl flipd2 flipb VDDA VSSA comparator_drive
-xflipr flipb flip_late VDDA VSSA comparator_drive
-xswhold INP INN VSSA VDDA gate_inp gate_inn VDDA VSSA comparator_interchange
-xswdac DACN DACP flip_late flipb gate_dacl gate_dacr VDDA VSSA comparator_interchange
+* The DAC crossbar swaps break-before-make. Each NOR takes the NMOS gate of
+* the other pair, the last of that pair's control nets to fall, so one pair
+* is off before the other starts to turn on. The drivers run at minimum
+* length on VDDA, where a longer channel would leak more in power-down.
+xflipb FLIP flip_b VDDA VSSA comparator_inv
+xstraightnor FLIP dac_cross straight_req VDDA VSSA comparator_nor2
+xstraightoff straight_req dac_straight_b VDDA VSSA comparator_drive
+xstraighton dac_straight_b dac_straight VDDA VSSA comparator_drive
+xcrossnor flip_b dac_straight cross_req VDDA VSSA comparator_nor2
+xcrossoff cross_req dac_cross_b VDDA VSSA comparator_drive
+xcrosson dac_cross_b dac_cross VDDA VSSA comparator_drive
+xswhold INP INN VDDA VSSA VSSA VDDA gate_inp gate_inn VDDA VSSA comparator_interchange
+xswdac DACN DACP dac_straight dac_straight_b dac_cross dac_cross_b gate_dacl gate_dacr VDDA VSSA comparator_interchange
 
 * Preamplifier. Left carries INP and the DAC gate that is DACN when FLIP is
 * low, so outl falls below outr when (INP - INN) > (DACP - DACN).

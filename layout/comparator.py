@@ -338,19 +338,24 @@ def logic_order(devices):
 
 
 def switch_key(device):
-    return "/".join(device.name.split("/")[:2])
+    if device.top.startswith("xsw"):
+        return "/".join(device.name.split("/")[:2])
+    return device.top
 
 
 # The two switches of each input side by side, and the DAC switches in the
 # order of the hold switches two columns to the right, so that every gate
 # net spans four columns and each hold net meets the same neighbours as its
-# DAC counterpart.
-INTERCHANGE_ORDER = ["xswhold/xstraighta", "xswhold/xcrossa", "xswdac/xstraighta", "xswdac/xcrossa",
-                     "xswhold/xcrossb", "xswhold/xstraightb", "xswdac/xcrossb", "xswdac/xstraightb"]
+# DAC counterpart. The crossbar's control gates flank them, the straight
+# pair's on the left and the cross pair's on the right.
+INTERCHANGE_ORDER = ["xflipb", "xstraightnor", "xstraightoff", "xstraighton",
+                     "xswhold/xstraighta", "xswhold/xcrossa", "xswdac/xstraighta", "xswdac/xcrossa",
+                     "xswhold/xcrossb", "xswhold/xstraightb", "xswdac/xcrossb", "xswdac/xstraightb",
+                     "xcrosson", "xcrossoff", "xcrossnor"]
 
 GROUPS = [
     ("input", re.compile(r"^xm(inp|inn|dacl|dacr)$"), cross_quad),
-    ("interchange", re.compile(r"^xsw(hold|dac)$"),
+    ("interchange", re.compile(r"^x(sw(hold|dac)|flipb|(straight|cross)(nor|off|on))$"),
      lambda devices: columns(devices, switch_key, INTERCHANGE_ORDER, limit=2 * ROW_WIDTH)),
     ("tail", re.compile(r"^xm(tail|bleedref)"), None),
     ("load", re.compile(r"^xm(diode[lr]|cross[lr]|bleed[lr]|eq)$"), mirrored_row),
