@@ -76,13 +76,7 @@ xmin_p BOTM TRACK_B INPUTM VCM sg13_lv_pmos w=1.6u l=0.13u ng=1
 .ends cdac_term
 
 
-* delay stage, long channels
-.subckt cdac_slow_inv A Y VDDA VSSA
-xmp Y A VDDA VDDA sg13_lv_pmos w=0.3u l=1u ng=1
-xmn Y A VSSA VSSA sg13_lv_nmos w=0.3u l=1u ng=1
-.ends cdac_slow_inv
-
-* buffer stage, which drives the wide bit 6 slice
+* buffer stage of the wide bit 6 slice
 .subckt cdac_fast_inv A Y VDDA VSSA
 xmp Y A VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 xmn Y A VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -191,30 +185,13 @@ xxml REFM exchange_b RL VSSA sg13_lv_nmos w=20u l=0.13u ng=5
 xxpl REFP exchange_b RL VDDA sg13_lv_pmos w=32u l=0.13u ng=8
 xxmh REFM exchange RH VSSA sg13_lv_nmos w=20u l=0.13u ng=5
 
-* bit 6 delay
-* C6 is the only capacitor that moves on the edge where FLIP can rise. Its
-* plates must start to move after the comparator's DAC crossbar has swapped,
-* because a DAC gate that changes plates after the step would carry its Cgs
-* times the step across to the other plate. Six light slow stages and two
-* fast ones start the plates 0.4 to 0.6 ns after the crossbar gate crosses
-* mid-supply at every corner (3.1 ns after the logic edge at tt). The wide bit 6
-* drivers hung on the last slow stage added 1.3 ns.
-xd6h1 SEL_RH6 sel_rh6_1 VDDA VSSA cdac_slow_inv
-xd6h2 sel_rh6_1 sel_rh6_2 VDDA VSSA cdac_slow_inv
-xd6h3 sel_rh6_2 sel_rh6_3 VDDA VSSA cdac_slow_inv
-xd6h4 sel_rh6_3 sel_rh6_4 VDDA VSSA cdac_slow_inv
-xd6h5 sel_rh6_4 sel_rh6_5 VDDA VSSA cdac_slow_inv
-xd6h6 sel_rh6_5 sel_rh6_6 VDDA VSSA cdac_slow_inv
-xd6h7 sel_rh6_6 sel_rh6_7 VDDA VSSA cdac_fast_inv
-xd6h8 sel_rh6_7 sel_rh6_late VDDA VSSA cdac_fast_inv
-xd6l1 SEL_RL6 sel_rl6_1 VDDA VSSA cdac_slow_inv
-xd6l2 sel_rl6_1 sel_rl6_2 VDDA VSSA cdac_slow_inv
-xd6l3 sel_rl6_2 sel_rl6_3 VDDA VSSA cdac_slow_inv
-xd6l4 sel_rl6_3 sel_rl6_4 VDDA VSSA cdac_slow_inv
-xd6l5 sel_rl6_4 sel_rl6_5 VDDA VSSA cdac_slow_inv
-xd6l6 sel_rl6_5 sel_rl6_6 VDDA VSSA cdac_slow_inv
-xd6l7 sel_rl6_6 sel_rl6_7 VDDA VSSA cdac_fast_inv
-xd6l8 sel_rl6_7 sel_rl6_late VDDA VSSA cdac_fast_inv
+* bit 6 select buffer
+* Two fast stages keep the drive of the wide bit 6 drivers off the logic's
+* outputs. FLIP has a cycle of its own, so C6 needs no delay behind it.
+xb6h1 SEL_RH6 sel_rh6_b VDDA VSSA cdac_fast_inv
+xb6h2 sel_rh6_b sel_rh6_buf VDDA VSSA cdac_fast_inv
+xb6l1 SEL_RL6 sel_rl6_b VDDA VSSA cdac_fast_inv
+xb6l2 sel_rl6_b sel_rl6_buf VDDA VSSA cdac_fast_inv
 
 * bit slices
 * C6 samples VINP in the P half and VINN in the M half, the lower bits the
@@ -225,7 +202,7 @@ xd6l8 sel_rl6_7 sel_rl6_late VDDA VSSA cdac_fast_inv
 * at ff_hot. Moving the wells to VCM made the switches about 2.4 times
 * stronger near mid-rail at ss_cold, and the top plates still ended within
 * 0.02 mV of the hold nodes at ss_cold and ff_hot, so the widths were kept.
-xbit6 VDDA VSSA vdd_on vss_on VCM RH RL VINP VINN track track_b park_b sel_rh6_late sel_rl6_late botp6 botm6 cdac_slice
+xbit6 VDDA VSSA vdd_on vss_on VCM RH RL VINP VINN track track_b park_b sel_rh6_buf sel_rl6_buf botp6 botm6 cdac_slice
 + wr=8u ngr=2 skew=2 wvp=15u wvn=7.5u ngv=3 wd=2u wtn=32u wtp=96u ngt=8
 xbit5 VDDA VSSA vdd_on vss_on VCM RH RL VINN VINP track track_b park_b SEL_RH5 SEL_RL5 botp5 botm5 cdac_slice
 + wr=3u ngr=1 wvp=15u wvn=7.5u ngv=3 wd=1u wtn=16u wtp=48u ngt=4

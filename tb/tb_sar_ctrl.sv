@@ -28,15 +28,28 @@ module tb_sar_ctrl;
 
   // Ideal sampler, CDAC and comparator
   // The physical DAC is the seen value with the rails exchanged by flip. It
-  // must never go negative, which catches a missing or late flip.
+  // must never go negative, which catches a missing or late flip. The second
+  // strobe after sampling (cycle 5) returns the wrong decision on purpose,
+  // because the controller must not use it.
   real vin          = 0.0;
   real offset       = 0.0;
   real held         = 0.0;
   int  strobes      = 0;
   int  flip_errors  = 0;
+  int  flip_rises   = 0;
+  int  since_sample = 0;
 
   always @(sample or vin)
     if (sample) held = vin;
+
+  always @(posedge sample)
+    since_sample = 0;
+
+  // FLIP may only rise while every bottom plate is on VCM
+  always @(posedge flip) begin
+    flip_rises++;
+    if ((sel_rh | sel_rl) !== 7'd0) flip_errors++;
+  end
 
   function automatic real dac_seen();
     real v = 0.0;
@@ -47,11 +60,15 @@ module tb_sar_ctrl;
 
   always @(posedge latch) begin
     real dac, physical;
+    bit  decision;
     dac      = dac_seen();
     physical = flip ? -dac : dac;
     strobes++;
     if (physical < -1.0e-9) flip_errors++;
-    cmp <= #3 (held + offset - dac > 0.0);
+    decision = held + offset - dac > 0.0;
+    if (!sample && since_sample == 1) decision = !decision;
+    if (!sample) since_sample++;
+    cmp <= #3 decision;
   end
 
   // Reference quantiser and decisions
@@ -90,7 +107,7 @@ module tb_sar_ctrl;
     #(HighTime);
   endtask
 
-  // Returns in the high phase of cycle 12, or gives up after 40 cycles
+  // Returns in the high phase of cycle 13, or gives up after 40 cycles
   task automatic wait_result(output bit found);
     found = 1'b0;
     for (int n = 0; n < 40 && !found; n++) begin
@@ -143,32 +160,79 @@ module tb_sar_ctrl;
     previous = dout;
     vin      = v;
 
-    for (int step = 13; step <= 28; step++) begin
+    for (int step = 14; step <= 29; step++) begin
       cycle = step % 16;
       for (int phase = 0; phase < 2; phase++) begin
         if (phase == 0) high_phase();
         else #(LowTime - HighTime);
 
         switched = '0;
-        if (step >= 16 && cycle >= 5)
+        if (step >= 16 && cycle >= 6)
           for (int k = 0; k < 7; k++)
-            switched[k] = (k >= 11 - cycle);
+            switched[k] = (k >= 12 - cycle);
         expected_rh = switched & d[7:1];
         expected_rl = switched & ~d[7:1];
 
         if (any_unknown()) errors++;
         if (sample !== (cycle <= 3)) errors++;
         if (dacrst !== (cycle <= 3)) errors++;
-        if (latch !== (phase == 1 && cycle >= 4 && cycle <= 11)) errors++;
-        if (dvalid !== (cycle == 12)) errors++;
+        if (latch !== (phase == 1 && cycle >= 4 && cycle <= 12)) errors++;
+        if (dvalid !== (cycle == 13)) errors++;
         if (dtest !== cmp) errors++;
         if (step >= 16) begin
           if (sel_rh !== expected_rh || sel_rl !== expected_rl) errors++;
           if (flip !== (cycle >= 5 && !d[7])) errors++;
         end
-        if (cycle == 12 && dout !== d) errors++;
-        if (cycle != 12 && dout !== previous) errors++;
+        if (cycle == 13 && dout !== d) errors++;
+        if (cycle != 13 && dout !== previous) errors++;
       end
+    end
+    report(name, errors);
+  endtask
+
+  // TEST rises in the high phase of the given cycle of a conversion of v,
+  // decides every cycle for eight cycles, and falls again. The conversion
+  // after it must restart at cycle 1 and read -0.1 V as 106.
+  task automatic test_entry(input string name, input int entry_cycle, input real v);
+    int errors;
+    bit found;
+
+    errors = 0;
+    wait_result(found);
+    vin = v;
+    repeat (entry_cycle + 3) high_phase();
+    if (flip !== (entry_cycle >= 5 && v < 0.0)) errors++;
+    #15;
+    test = 1'b1;
+    #1;
+    if (sample !== 1'b1 || dacrst !== 1'b1 || sel_rh !== 7'd0 || sel_rl !== 7'd0
+        || flip !== 1'b0)
+      errors++;
+    offset = 3.0e-3;
+    vin    = 0.0;
+    for (int n = 0; n < 8; n++) begin
+      if (n == 4) offset = -2.0e-3;
+      high_phase();
+      if (sample !== 1'b1 || dacrst !== 1'b1 || dvalid !== 1'b0) errors++;
+      if (sel_rh !== 7'd0 || sel_rl !== 7'd0 || flip !== 1'b0) errors++;
+      if (n >= 2 && dtest !== (n < 5)) errors++;
+      #(LowTime - HighTime);
+      if (latch !== 1'b1) errors++;
+    end
+
+    offset = 0.0;
+    vin    = -0.1;
+    high_phase();
+    #10;
+    test = 1'b0;
+    for (int n = 1; n <= 13; n++) begin
+      high_phase();
+      if (sample !== (n <= 3)) errors++;
+      if (flip !== (n >= 5)) errors++;
+      if (dvalid !== (n == 13)) errors++;
+      if (n == 13 && dout !== 8'd106) errors++;
+      #(LowTime - HighTime);
+      if (latch !== (n >= 4 && n <= 12)) errors++;
     end
     report(name, errors);
   endtask
@@ -201,8 +265,8 @@ module tb_sar_ctrl;
       if (n == 11 && sample !== 1'b1) errors++;
       if (dvalid === 1'b1) edges = n;
     end
-    if (edges != 23) $display("  first dvalid at edge %0d, expected 23", edges);
-    report("first dvalid 23 cycles after en", errors + int'(edges != 23));
+    if (edges != 24) $display("  first dvalid at edge %0d, expected 24", edges);
+    report("first dvalid 24 cycles after en", errors + int'(edges != 24));
 
     // Cycle table, with and without the flip
     check_table("cycle table at -0.1 V", -0.1);
@@ -235,49 +299,16 @@ module tb_sar_ctrl;
     end
     report("every transition at +-0.05 LSB", errors);
 
-    // Test mode entered mid-conversion
-    wait_result(found);
-    repeat (11) high_phase();
-    #15;
-    test = 1'b1;
-    #1;
-    errors = 0;
-    if (sample !== 1'b1 || dacrst !== 1'b1 || sel_rh !== 7'd0 || sel_rl !== 7'd0
-        || flip !== 1'b0)
-      errors++;
-    offset = 3.0e-3;
-    vin    = 0.0;
-    for (int n = 0; n < 8; n++) begin
-      if (n == 4) offset = -2.0e-3;
-      high_phase();
-      if (sample !== 1'b1 || dacrst !== 1'b1 || dvalid !== 1'b0) errors++;
-      if (sel_rh !== 7'd0 || sel_rl !== 7'd0 || flip !== 1'b0) errors++;
-      if (n >= 2 && dtest !== (n < 5)) errors++;
-      #(LowTime - HighTime);
-      if (latch !== 1'b1) errors++;
-    end
-    report("test mode entered mid-conversion", errors);
+    // Test mode entered mid-conversion, then left
+    test_entry("test mode entered in cycle 7", 7, 0.25);
+    test_entry("test mode entered in cycle 5 with FLIP high", 5, -0.1);
 
-    // Leaving test mode restarts at cycle 0
-    offset = 0.0;
-    vin    = -0.1;
-    high_phase();
-    #10;
-    test   = 1'b0;
-    errors = 0;
-    for (int n = 1; n <= 12; n++) begin
-      high_phase();
-      if (sample !== (n <= 3)) errors++;
-      if (dvalid !== (n == 12)) errors++;
-      if (n == 12 && dout !== 8'd106) errors++;
-    end
-    report("restart at cycle 0 after test", errors);
-
-    // Power-down in mid-conversion, then a second wake
-    repeat (7) high_phase();
+    // Power-down in mid-conversion with FLIP high, then a second wake
+    repeat (8) high_phase();
+    errors = int'(flip !== 1'b1);
     en = 1'b0;
     #1;
-    errors = power_down_errors();
+    errors += power_down_errors();
     #20;
     en = 1'b1;
     edges = 0;
@@ -285,11 +316,13 @@ module tb_sar_ctrl;
       high_phase();
       if (dvalid === 1'b1) edges = n;
     end
-    if (edges != 23) $display("  first dvalid at edge %0d, expected 23", edges);
-    report("power-down mid-conversion and second wake", errors + int'(edges != 23));
+    if (edges != 24) $display("  first dvalid at edge %0d, expected 24", edges);
+    report("power-down mid-conversion and second wake", errors + int'(edges != 24));
 
-    $display("  %0d strobes, %0d with the physical DAC negative", strobes, flip_errors);
-    report("physical DAC never negative", flip_errors + int'(strobes == 0));
+    $display("  %0d strobes, %0d FLIP rises, %0d with the physical DAC negative or FLIP rising on a rail",
+             strobes, flip_rises, flip_errors);
+    report("physical DAC never negative, FLIP rises with every plate on VCM",
+           flip_errors + int'(strobes == 0) + int'(flip_rises == 0));
 
     $display("tb_sar_ctrl: %0d passed, %0d failed", passed, failed);
     $finish;

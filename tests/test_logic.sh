@@ -97,7 +97,7 @@ sed "s#\"build/rtl/#\"$rtl_from_run/#" tb/cosim_smoke.sp > "$run_dir/cosim_smoke
 edges=$(value dvalid_edges "$log")
 dout7=$(value dout7 "$log")
 rh6=$(value rh6 "$log")
-if within "$edges" 21.9 22.1 && within "$dout7" 1.1 1.3 && within "$rh6" 1.1 1.3; then
+if within "$edges" 22.9 23.1 && within "$dout7" 1.1 1.3 && within "$rh6" 1.1 1.3; then
   pass "d_cosim smoke (first dvalid $edges periods after the first edge)"
 else
   fail "d_cosim smoke (dvalid_edges '$edges', dout7 '$dout7', rh6 '$rh6', see $log)"
@@ -192,7 +192,7 @@ xctrl vddd vssd clk en test cmp sample dacrst flip latch
 set num_threads=1
 option klu method=gear reltol=1e-3
 save sample dvalid d7 d0 rh6 rh0 flip
-tran 1n 1.65u
+tran 1n 1.7u
 meas tran t_dvalid_rise when v(dvalid)=0.6 rise=1
 meas tran t_dvalid_fall when v(dvalid)=0.6 fall=1
 meas tran t_sample_rise when v(sample)=0.6 rise=1
@@ -220,7 +220,7 @@ rh0=$(value v_rh0 "$log")
 dout7=$(value v_dout7 "$log")
 dout0=$(value v_dout0 "$log")
 flip=$(value v_flip "$log")
-if within "$edge" 21.9 22.1 && within "$width" 0.95 1.05 && within "$first" 9.9 10.1 \
+if within "$edge" 22.9 23.1 && within "$width" 0.95 1.05 && within "$first" 9.9 10.1 \
    && within "$sampling" 3.95 4.05 && within "$rh6" 1.1 1.3 && within "$rh0" 1.1 1.3 \
    && within "$dout7" 1.1 1.3 && within "$dout0" 1.1 1.3 && within "$flip" -0.1 0.1; then
   pass "standard-cell netlist transient"
