@@ -193,12 +193,14 @@ def settled_after(time, values, start, end, target, band):
 # each level through the 500 ohm source, settled to 0.1 LSB a side
 # (0.234 mV). The time constant is the settling time over
 # ln(10 / 0.234) = 3.75. Then the MSB-1 DAC step, settled to 0.1 LSB
-# differential (0.47 mV) of its value 39.5 ns later.
+# differential (0.47 mV) of its value 39.5 ns later. The exchange window runs
+# from just before FLIP rises to just before C6 switches a cycle later.
 TRACK_STEPS = [("low", 50.05e-9, 150e-9, 0.31), ("mid", 200.05e-9, 300e-9, 0.61), ("high", 350.05e-9, 400e-9, 0.89)]
 TRACK_BAND = 0.234e-3
 TRACK_LOG = 3.75
-DAC_STEP = (560.5e-9, 600e-9)
+DAC_STEP = (563.0e-9, 602.5e-9)
 DAC_BAND = 0.47e-3
+EXCHANGE = (1374.5e-9, 1437.0e-9)
 
 
 def tracking(table, steps=TRACK_STEPS):
@@ -214,6 +216,13 @@ def dac_settling(table, step=DAC_STEP):
     start, end = step
     final = value_at(time, dac, end)
     return settled_after(time, dac, start, end, final, DAC_BAND)
+
+
+def exchange_shift(table, window=EXCHANGE):
+    """Change of the DAC top-plate difference across the rail exchange, signed."""
+    time, dac = table["time"], table["dac"]
+    before, after = window
+    return value_at(time, dac, after) - value_at(time, dac, before)
 
 
 # command line
@@ -263,6 +272,7 @@ def settling_command(args, path, folder):
     figures = [("tracking_ns", worst_tau * 1e9)]
     figures += [(f"tracking_{name}_ns", tau * 1e9) for name, tau in taus.items()]
     figures.append(("settle_ns", dac_settling(table) * 1e9))
+    figures.append(("flip_shift_mv", abs(exchange_shift(table)) * 1e3))
     return figures
 
 
@@ -277,7 +287,7 @@ def main(argv=None):
     codes.add_argument("--vrefm", type=float)
     codes.add_argument("--records", help="CSV of every conversion, beside the table")
     waking = commands.add_parser("wake", help="first conversion after enable")
-    settling = commands.add_parser("settling", help="tracking time constant and DAC settling of the sampling deck")
+    settling = commands.add_parser("settling", help="tracking time constant, DAC settling and exchange shift of the sampling deck")
     for command in (codes, waking, settling):
         command.add_argument("table", help="wrdata file, relative to SIGNOFF_DIR when that is set")
         if command is not settling:

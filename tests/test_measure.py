@@ -17,7 +17,7 @@ LSB = 0.0046875
 
 
 # synthetic runs: 16 cycles of 62.5 ns a conversion, SAMPLE falls at cycle 4,
-# DVALID is high in cycle 12
+# DVALID is high in cycle 13
 
 def synthetic_table(path, inputs, codes, period=62.5e-9, points=8):
     bits = measure.bit_columns("dout")
@@ -30,8 +30,8 @@ def synthetic_table(path, inputs, codes, period=62.5e-9, points=8):
             t = start + k * step
             cycle = k // points
             sample = VDD if cycle < 4 else 0.0
-            valid = VDD if cycle == 12 else 0.0
-            shown = code if n > 0 or cycle >= 12 else 0
+            valid = VDD if cycle == 13 else 0.0
+            shown = code if n > 0 or cycle >= 13 else 0
             levels = [VDD * ((shown >> (7 - i)) & 1) for i in range(8)]
             rows.append([t, sample, valid, vin] + levels)
     with open(path, "w") as handle:
@@ -175,8 +175,8 @@ def wake_table(path, codes, enable_at=3, period=62.5e-9, points=4):
             cycle = k // points
             enable = VDD if cycle >= enable_at else 0.0
             awake = cycle - enable_at - 10
-            valid = VDD if awake >= 0 and awake % 16 == 12 else 0.0
-            code = codes[awake // 16] if awake >= 12 else 0
+            valid = VDD if awake >= 0 and awake % 16 == 13 else 0.0
+            code = codes[awake // 16] if awake >= 13 else 0
             levels = [VDD * ((code >> (7 - i)) & 1) for i in range(8)]
             handle.write(" ".join(f"{value:.9e}" for value in [t, enable, valid] + levels) + "\n")
 
@@ -190,8 +190,8 @@ def test_wake_time_and_first_code(tmp_path, capsys):
     wake_table(path, [140, 143, 143, 143])
     assert run_wake(path) == 0
     output = capsys.readouterr().out
-    # EN rises mid-edge of cycle 3; DVALID rises 22 cycles later
-    assert figure(output, "first_valid_us") == pytest.approx(22 * 62.5e-3, abs=1e-3)
+    # EN rises mid-edge of cycle 3; DVALID rises 23 cycles later
+    assert figure(output, "first_valid_us") == pytest.approx(23 * 62.5e-3, abs=1e-3)
     assert figure(output, "first_error_lsb") == 3
 
 
@@ -217,22 +217,46 @@ def test_wake_without_enable_fails(tmp_path):
 
 # settling of the sampling deck
 
-def settling_table(path, taus=(2.5e-9, 2.5e-9, 2.5e-9), dac_tau=3e-9, step=0.2e-9, dac_ring=0.0):
-    """Plate steps of 10 mV at each level and an MSB-1 DAC step, first-order
-    with the given time constants, on an uneven time grid."""
+# The exchange stretch of the synthetic record: the d7 strobe kicks the top
+# plates by -0.5 mV at 1344 ns, FLIP moves them by shift at 1375.5 ns, and
+# the C6 step adds 150 mV at 1438 ns.
+KICK = -0.5e-3
+STROBE = 1344e-9
+FLIP = 1375.5e-9
+C6_STEP = 1438e-9
+
+
+def exchange_dac(t, shift):
+    dac = 0.0
+    if t >= STROBE:
+        dac += KICK * (1 - math.exp(-(t - STROBE) / 1e-9))
+    if t >= FLIP:
+        dac += shift * (1 - math.exp(-(t - FLIP) / 2e-9))
+    if t >= C6_STEP:
+        dac += 0.15 * (1 - math.exp(-(t - C6_STEP) / 3e-9))
+    return dac
+
+
+def settling_table(path, taus=(2.5e-9, 2.5e-9, 2.5e-9), dac_tau=3e-9, step=0.2e-9, dac_ring=0.0,
+                   shift=0.2e-3, end=1480e-9):
+    """Plate steps of 10 mV at each level, an MSB-1 DAC step, first-order
+    with the given time constants, and the exchange stretch, on an uneven
+    time grid."""
     levels = [(50.05e-9, 0.30, 0.31), (200.05e-9, 0.60, 0.61), (350.05e-9, 0.90, 0.89)]
     rows = []
     t = 0.0
     k = 0
-    while t < 620e-9:
+    while t < end:
         plate = 0.30
         for (start, before, after), tau in zip(levels, taus):
             if t >= start:
                 plate = after + (before - after) * math.exp(-(t - start) / tau)
         dac = 0.0
-        if t >= 560.5e-9:
-            elapsed = t - 560.5e-9
+        if 563.0e-9 <= t < 625e-9:
+            elapsed = t - 563.0e-9
             dac = 0.15 * (1 - math.exp(-elapsed / dac_tau)) + dac_ring * math.exp(-elapsed / 5e-9) * math.sin(elapsed / 1e-9)
+        elif t >= 1300e-9:
+            dac = exchange_dac(t, shift)
         rows.append((t, plate, dac))
         k += 1
         t += step * (0.6 if k % 3 else 1.8)
@@ -246,7 +270,7 @@ def settling(path, capsys):
     assert measure.main(["settling", str(path)]) == 0
     output = capsys.readouterr().out
     return {name: figure(output, name) for name in
-            ("tracking_ns", "tracking_low_ns", "tracking_mid_ns", "tracking_high_ns", "settle_ns")}
+            ("tracking_ns", "tracking_low_ns", "tracking_mid_ns", "tracking_high_ns", "settle_ns", "flip_shift_mv")}
 
 
 def test_first_order_step_gives_its_time_constant(tmp_path, capsys):
@@ -256,7 +280,7 @@ def test_first_order_step_gives_its_time_constant(tmp_path, capsys):
     # 10 mV to 0.234 mV is ln(42.7) = 3.755 time constants, read as 3.75
     for name in ("tracking_low_ns", "tracking_mid_ns", "tracking_high_ns"):
         assert found[name] == pytest.approx(2.5 * math.log(10 / 0.234) / 3.75, rel=2e-3)
-    # 0.15 V to 0.47 mV from the value at 600 ns
+    # 0.15 V to 0.47 mV from the value at 602.5 ns
     final = 0.15 * (1 - math.exp(-39.5 / 3))
     assert found["settle_ns"] == pytest.approx(3 * math.log(0.15 / (0.47e-3 + 0.15 - final)), rel=2e-3)
 
@@ -309,4 +333,29 @@ def test_settling_refuses_a_missing_or_garbled_record(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     assert measure.main(["settling", str(path)]) == 1
     path.write_text("time plate\n0 0.3\n1e-9 0.3\n2e-9 0.3\n")
+    assert measure.main(["settling", str(path)]) == 1
+
+
+# shift across the exchange
+
+def test_exchange_shift_reads_the_step_at_flip_alone(tmp_path, capsys):
+    path = tmp_path / "sampling.txt"
+    settling_table(path)
+    # 0.2 mV, not the strobe's kick before FLIP (0.3 mV from before it) nor the C6 step after
+    assert settling(path, capsys)["flip_shift_mv"] == pytest.approx(0.2, abs=0.005)
+
+
+def test_exchange_shift_scales_and_keeps_its_sign(tmp_path, capsys):
+    for shift in (0.4e-3, -0.2e-3):
+        path = tmp_path / f"shift{shift}.txt"
+        settling_table(path, shift=shift)
+        assert settling(path, capsys)["flip_shift_mv"] == pytest.approx(abs(shift) * 1e3, abs=0.005)
+        table = measure.read_table(str(path), ["time", "plate", "dac"])
+        assert measure.exchange_shift(table) == pytest.approx(shift, abs=5e-6)
+
+
+def test_exchange_shift_needs_the_whole_window(tmp_path):
+    path = tmp_path / "sampling.txt"
+    # a record that ends before C6 switches cannot give the shift
+    settling_table(path, end=1430e-9)
     assert measure.main(["settling", str(path)]) == 1
