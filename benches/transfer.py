@@ -25,7 +25,8 @@ LEVELS = [
 PARTS = 4
 
 # First sampling edge 1.0 us after EN: 2 synchroniser and 8 wake cycles, then
-# 4 tracking cycles. TRIM 16 is the code next to zero correction.
+# 4 tracking cycles. The code of each sample comes 9 cycles after it, with
+# DVALID in cycle 13. TRIM 16 is the code next to zero correction.
 TEN = 100e-9
 TFIRST = TEN + 0.9e-6
 TRIM = 16
@@ -39,13 +40,18 @@ def parts(levels=LEVELS, count=PARTS):
 
 
 def staircase(levels):
-    """Half the differential level, held from tfirst + (n - 0.5) us and sampled at
-    tfirst + n us. Conversion 0 samples mid-scale while the macro wakes."""
+    """Half the differential level, held from tfirst + (n - 0.375) us and sampled at
+    tfirst + n us. Conversion 0 samples mid-scale while the macro wakes.
+
+    Each level steps at the start of cycle 14 of the conversion before, an
+    idle cycle after d0 (cycle 12) and DVALID (cycle 13), so that no decision
+    follows the step.
+    """
     lines = ["vhalf half 0 pwl(0 0"]
     previous = "0"
     for n, level in enumerate(levels, start=1):
         held = f"{level * LSB * 0.5:.7f}"
-        start = f"tfirst + {n - 0.5:.1f}e-6"
+        start = f"tfirst + {n - 0.375:.3f}e-6"
         lines.append(f"+ {{{start}}} {previous} {{{start} + 1e-9}} {held}")
         previous = held
     lines.append("+ )")

@@ -1,9 +1,10 @@
 trim_macro: production trim on the whole macro, TEST entered mid-conversion
 
 * The controller and the trim tester run in one co-simulation (trim_station),
-* because ngspice takes one Icarus instance a run. TEST rises at clock 19,
-* in cycle 7 of the first conversion, after 0.4 V has been sampled. The
-* inputs are shorted to the common mode from then on. If TEST did not reset
+* because ngspice takes one Icarus instance a run. TEST rises at clock 20
+* (1187.5 ns, the edge at 0 ns being clock 1), at the start of cycle 7 of the
+* first conversion, after 0.4 V has been sampled and C6 has switched. The
+* inputs are shorted to the common mode 10 ns later. If TEST did not reset
 * the hold nodes, every vote would read the held 0.4 V and the search would
 * end at an end code. The tester waits 8 clocks after TEST and 2 after each
 * trial code, because the bias is already up.

@@ -27,10 +27,11 @@ build/rtl/trim_station.vvp: tb/trim_tester.sv $(LOGIC_RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s trim_station -o $@ tb/trim_tester.sv $(LOGIC_RTL)
 
-# TEST rises at clock 19, in cycle 7 of the first conversion after an EN at 100 ns
+# TEST rises at clock 20 (1187.5 ns), at the start of cycle 7 of the first
+# conversion after an EN at 100 ns. The harness clock's edge at 0 ns is clock 1.
 build/rtl/trim_station_midconversion.vvp: tb/trim_tester.sv $(LOGIC_RTL) rtl/Makefile
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s trim_station -Ptrim_station.EnterAfter=19 -Ptrim_station.StartWait=8 -Ptrim_station.Settle=2 -o $@ tb/trim_tester.sv $(LOGIC_RTL)
+	$(IVERILOG) -g2012 -s trim_station -Ptrim_station.EnterAfter=20 -Ptrim_station.StartWait=8 -Ptrim_station.Settle=2 -o $@ tb/trim_tester.sv $(LOGIC_RTL)
 
 netlist: build/synth/sar_ctrl.spice
 

@@ -27,10 +27,10 @@ def test_uneven_split_fails():
         transfer.parts(transfer.LEVELS[:30], 4)
 
 
-def test_staircase_holds_each_level_from_half_a_period_before_its_sample():
+def test_staircase_steps_each_level_in_the_idle_cycle_before_its_sample():
     text = transfer.staircase([-63.7, 127.5])
     steps = re.findall(r"\{tfirst \+ (\S+)e-6\} (\S+) \{tfirst \+ (\S+)e-6 \+ 1e-9\} (\S+)", text)
-    assert [(float(a), float(b)) for a, _, b, _ in steps] == [(0.5, 0.5), (1.5, 1.5)]
+    assert [(float(a), float(b)) for a, _, b, _ in steps] == [(0.625, 0.625), (1.625, 1.625)]
     assert [float(value) for *_, value in steps] == pytest.approx([-63.7 * 0.0046875 / 2, 127.5 * 0.0046875 / 2])
     assert steps[1][1] == steps[0][3]
 
