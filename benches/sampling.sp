@@ -39,8 +39,8 @@ rinn inn_src vinn 500
 * and the DAC gain. The two large samples then run cycles 4 to 6 of a
 * conversion: the d7 strobe at the full residue, the unused strobe of cycle
 * 5 with FLIP raised at its start after -0.3 V, and C6 switched at the start
-* of cycle 6, toward RH after +0.3 V (edge at 875 ns) and toward RL after
-* -0.3 V (edge at 1312.5 ns). Each step is read just before the cycle 6
+* of cycle 6, toward RH after +0.3 V sampled at 875 ns and toward RL after
+* -0.3 V sampled at 1312.5 ns. Each step is read just before the cycle 6
 * strobe, where the conversion decides d6.
 vsample_src sample_src 0 pwl(0 {vdd} 500n {vdd} 501n 0 625n 0 626n {vdd}
 + 875n {vdd} 876n 0 1062.5n 0 1063.5n {vdd} 1312.5n {vdd} 1313.5n 0
@@ -109,14 +109,14 @@ set wr_singlescale
 set wr_vecnames
 wrdata sampling.txt plate dac
 
-* zero sample, 25 ns after the sampling edge as for the gain
-meas tran holdp0 find v(xcore.holdp) at=525n
-meas tran holdn0 find v(xcore.holdn) at=525n
-meas tran dacp0 find v(xcore.dacp) at=525n
-meas tran dacn0 find v(xcore.dacn) at=525n
+* zero sample, 40 ns after the sampling edge as for the gain
+meas tran holdp0 find v(xcore.holdp) at=540n
+meas tran holdn0 find v(xcore.holdn) at=540n
+meas tran dacp0 find v(xcore.dacp) at=540n
+meas tran dacn0 find v(xcore.dacn) at=540n
 let cm_diff_mv = ((holdp0 + holdn0)/2 - (dacp0 + dacn0)/2)*1e3
 let cm_match_mv = abs(cm_diff_mv)
-meas tran vcm0 find v(vcm) at=525n
+meas tran vcm0 find v(vcm) at=540n
 let hold_cm_mv = ((holdp0 + holdn0)/2 - vcm0)*1e3
 let cm_offset_mv = shift*1e3
 let hold_zero = holdp0 - holdn0
@@ -152,8 +152,11 @@ let plain_step_mv = plain_step*1e3
 let flip_rail_mv = (dac_flip0 - (dac_before_flip_p - dac_before_flip_n))*1e3
 
 * held gain against the DAC gain
-meas tran hold_diff_p find v(xcore.holdp) at=900n
-meas tran hold_diff_n find v(xcore.holdn) at=900n
+* The hold nodes drift for tens of nanoseconds at ss_cold as the saturated
+* preamplifier recovers, so both samples are read 40 ns after their edge,
+* here in the d7 strobe.
+meas tran hold_diff_p find v(xcore.holdp) at=915n
+meas tran hold_diff_n find v(xcore.holdn) at=915n
 let hold_diff = hold_diff_p - hold_diff_n
 let hold_gain = -(hold_diff - hold_zero)/0.3
 let dac_gain = dac_step/0.3
