@@ -186,8 +186,9 @@ xxpl REFP exchange_b RL VDDA sg13_lv_pmos w=32u l=0.13u ng=8
 xxmh REFM exchange RH VSSA sg13_lv_nmos w=20u l=0.13u ng=5
 
 * bit 6 select buffer
-* Two fast stages keep the drive of the wide bit 6 drivers off the logic's
-* outputs. FLIP has a cycle of its own, so C6 needs no delay behind it.
+* Two fast stages drive the wide bit 6 select inputs, so the logic's output
+* sees one small inverter. C6 needs no delay, because FLIP rises a cycle
+* before it.
 xb6h1 SEL_RH6 sel_rh6_b VDDA VSSA cdac_fast_inv
 xb6h2 sel_rh6_b sel_rh6_buf VDDA VSSA cdac_fast_inv
 xb6l1 SEL_RL6 sel_rl6_b VDDA VSSA cdac_fast_inv
