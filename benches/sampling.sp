@@ -149,6 +149,10 @@ let dac_rl6 = dac_rl6_p - dac_rl6_n
 let flip_step = dac_rl6 - dac_flip0
 let flip_gain_ratio = flip_step/plain_step
 let plain_step_mv = plain_step*1e3
+* What the exchange leaves at the d6 strobe: the two samples are held with
+* equal magnitude, so the flipped DAC difference should end where the plain
+* one does.
+let flip_at_d6_mv = (dac_rl6 - (dac_plain1_p - dac_plain1_n))*1e3
 let flip_rail_mv = (dac_flip0 - (dac_before_flip_p - dac_before_flip_n))*1e3
 
 * held gain against the DAC gain
@@ -183,6 +187,7 @@ echo "hold_gain = $&hold_gain"
 echo "dac_gain = $&dac_gain"
 echo "flip_gain_ratio = $&flip_gain_ratio"
 echo "plain_step_mv = $&plain_step_mv"
+echo "flip_at_d6_mv = $&flip_at_d6_mv"
 echo "flip_rail_mv = $&flip_rail_mv"
 .endc
 
