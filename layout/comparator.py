@@ -708,6 +708,11 @@ def track_map(order, first, step):
 # DAC gain ratio by 0.14%.
 FLANKS = {"outl": ("gate_inp", "gate_dacl")}
 
+# A net that switches under both halves of a mirrored cluster gets two
+# jumpers, mirrored. With one jumper the strobe coupled 0.53 fF to xl against
+# 0.12 fF to xr, and the latch at ff_hot decided 0.25 LSB the wrong way.
+TWINS = {"LATCH"}
+
 
 def jumper_columns(nets, drop_xs, track_ys):
     """One vertical Metal4 jumper a net, as near the middle of its terminals as the others leave room.
@@ -758,6 +763,14 @@ def jumper_columns(nets, drop_xs, track_ys):
             mate = pair[1] if net == pair[0] else pair[0]
         low, high = min(track_ys[net]), max(track_ys[net])
         want = middle(net)
+        if net in TWINS:
+            for step in range(10000):
+                x = -PITCH - step * PITCH
+                if free(x, low, high, net) and free(-x, low, high, net):
+                    break
+            taken += [(x, low, high, net), (-x, low, high, net)]
+            placed[net] = x
+            continue
         if mate:
             want = snap((want - middle(mate)) // 2)
             want = min(want, -PITCH) if net == pair[0] else max(want, PITCH)
@@ -853,10 +866,12 @@ def draw(out_path, netlist=NETLIST):
         raise SystemExit("%s: ports with no terminal: %s" % (netlist, " ".join(missing)))
     jumper_nets = [net for net in track_ys if len(track_ys[net]) > 1 or net in ports]
     jumper_x = jumper_columns(jumper_nets, drop_xs, track_ys)
+    jumper_xs = {net: [x, -x] if net in TWINS else [x] for net, x in jumper_x.items()}
     for (net, track_y), (low, high) in spans.items():
-        if net in jumper_x:
-            spans[(net, track_y)] = (min(low, jumper_x[net]), max(high, jumper_x[net]))
-            drawing.via("via3", jumper_x[net], track_y)
+        if net in jumper_xs:
+            spans[(net, track_y)] = (min([low] + jumper_xs[net]), max([high] + jumper_xs[net]))
+            for x in jumper_xs[net]:
+                drawing.via("via3", x, track_y)
 
     # nets sharing a track must keep their pieces apart
     by_track = {}
@@ -889,6 +904,8 @@ def draw(out_path, netlist=NETLIST):
         low, high = min(ys), max(ys)
         if high - low < 1000:
             high = low + 1000
+        for twin in jumper_xs[net][1:]:
+            drawing.box("metal4", twin - LINE // 2, low - LINE // 2, twin + LINE // 2, high + LINE // 2)
         box = (x - LINE // 2, low - LINE // 2, x + LINE // 2, high + LINE // 2)
         drawing.box("metal4", *box)
         if net in ports:
