@@ -361,7 +361,7 @@ GROUPS = [
     ("load", re.compile(r"^xm(diode[lr]|cross[lr]|bleed[lr]|eq)$"), mirrored_row),
     ("trim", re.compile(r"^xu"), None),
     ("steer", re.compile(r"^xsteer"), mirrored_row),
-    ("switch", re.compile(r"^x(flip|sw|trimb|testb)"), lambda devices: columns(devices, lambda device: device.top)),
+    ("switch", re.compile(r"^x(trimb|testb)"), lambda devices: columns(devices, lambda device: device.top)),
     ("latch", re.compile(r"^x(ml|set|reset|nor|out)"),
      lambda devices: columns(devices, logic_key, LATCH_ORDER, symmetric=True)),
     ("logic", re.compile(r""), lambda devices: columns(devices, logic_key, logic_order(devices))),
@@ -738,9 +738,9 @@ def jumper_columns(nets, drop_xs, track_ys):
 
     def flank(centre, sides):
         """The two side nets at equal distances either side of the centre net, their mates mirrored."""
-        outer, inner = sides
         mates = [next(b if a == side else a for a, b in PAIRS if side in (a, b)) for side in sides]
         spans = [(min(track_ys[net]), max(track_ys[net])) for net in list(sides) + mates]
+
         def clear(x, low, high):
             return all(abs(x - other) >= 3 * PITCH or low > top + PITCH or high < bottom - PITCH
                        for other, bottom, top, _ in taken)
@@ -873,16 +873,6 @@ def draw(out_path, netlist=NETLIST):
             for x in jumper_xs[net]:
                 drawing.via("via3", x, track_y)
 
-    # nets sharing a track must keep their pieces apart
-    by_track = {}
-    for (net, track_y), (low, high) in spans.items():
-        by_track.setdefault(track_y, []).append((low, high, net))
-    for track_y, pieces in by_track.items():
-        pieces.sort()
-        for (_, high, net), (low, _, other) in zip(pieces, pieces[1:]):
-            if low - high < 1000 + LINE:
-                raise SystemExit("%s and %s overlap on the track at y = %d nm" % (net, other, track_y))
-
     # the two tracks of a pair in one channel run over the same, mirrored extent
     for _, tracks, _ in channels:
         for left, right in PAIRS:
@@ -895,9 +885,21 @@ def draw(out_path, netlist=NETLIST):
     for (net, track_y), (low, high) in spans.items():
         # a short track grows away from x = 0, where the other net of a shared track may end
         if high - low < 1000 and low + high < 0:
-            low = high - 1000
+            spans[(net, track_y)] = (high - 1000, high)
         elif high - low < 1000:
-            high = low + 1000
+            spans[(net, track_y)] = (low, low + 1000)
+
+    # nets sharing a track must keep their pieces apart
+    by_track = {}
+    for (net, track_y), (low, high) in spans.items():
+        by_track.setdefault(track_y, []).append((low, high, net))
+    for track_y, pieces in by_track.items():
+        pieces.sort()
+        for (_, high, net), (low, _, other) in zip(pieces, pieces[1:]):
+            if low - high < PITCH:
+                raise SystemExit("%s and %s meet on the track at y = %d nm" % (net, other, track_y))
+
+    for (net, track_y), (low, high) in spans.items():
         drawing.box("metal3", low - LINE // 2, track_y - LINE // 2, high + LINE // 2, track_y + LINE // 2)
     for net, x in jumper_x.items():
         ys = track_ys[net]
