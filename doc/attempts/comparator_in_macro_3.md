@@ -51,7 +51,7 @@ gate_inn, gate_dacr in the NMOS channel, and gate_dacl, gate_inp, gate_dacr,
 gate_inn in the PMOS channel), so that over the two channels every hold net
 has the same riser lengths and track neighbours as its DAC counterpart. Packed
 without empty tracks the gate nets carried about 88 fF each, with 19.7 fF
-between gate_inp and gate_dacl; the empty tracks bring them to about 70 fF.
+between gate_inp and gate_dacl. The empty tracks bring them to about 70 fF.
 
 The gate jumpers of each side flank the output jumper at equal distances
 (gate_inp 2.4 um left of outl, gate_dacl 2.4 um right of it, and their mates
@@ -99,8 +99,8 @@ supply:
 | swap, FLIP rising (ns) | 1.27 | 1.92 | 0.93 |
 | swap, FLIP falling (ns) | 1.57 | 2.41 | 1.13 |
 
-The old path took 2.6 ns at tt on the schematic and more on the drawing,
-and the swap now ends well inside the equaliser pulse.
+The delayed flip that this replaces took 2.6 ns at tt on the schematic, and
+longer on the drawing, where its control wiring doubled.
 
 ## Latch strobe (c1c39b5)
 
@@ -110,11 +110,13 @@ falling decision. The preamplifier outputs stood 4.0 mV apart in the right
 sense at the strobe, but the StrongARM pulled decr low. The LATCH jumper ran
 3.3 um beside the xl jumper over 24 um and nothing matched it on the xr side,
 so the strobe coupled 0.53 fF to xl against 0.12 fF to xr. The rising strobe
-lifted xl above xr and slowed the left side, which costs more than the
-0.25 LSB that the bench asks for with the 0.5 um latch inputs. LATCH now has
+lifted xl above xr and slowed the left side by more than the 0.25 LSB
+(1.17 mV) that the bench applies, with the 0.5 um latch inputs. LATCH now has
 two jumpers mirrored about the middle of the cell, which gives 0.17 fF on each
-of xl and xr, and the same bench decides in 0.88 ns. No other net changed by
-more than 0.3 fF.
+of xl and xr, and the same bench decides in 0.88 ns. LATCH gains 4.1 fF, and
+the jumpers that made room for it moved (vddp 3.1 fF less, the equaliser
+stages, held and EN within 2 fF). The preamplifier outputs and the
+interchange nets changed by at most 0.23 fF.
 
 ## Extracted wiring capacitance
 
@@ -167,7 +169,9 @@ gate_inp and gate_dacl). That coupling adds to both nets of a pair alike.
 `signoff run signoff/comparator.toml` ended SIGNOFF PASS at each of the three
 layout commits: no DRC errors, LVS matched, layout/rules.py clean, and the
 planted fault (ntap_via_missing) caught by LVS. Its preamp bench runs on the
-extraction:
+extraction. The residue is held to 0.34 mV, the budget that the architecture
+(Blocks and budgets, comparator) sets at the comparator for a = 0.73, below
+the 0.47 mV of the locked row.
 
 | figure | limit | corner | 5fa28f7 | 867f559 | c1c39b5 |
 |---|---|---|---|---|---|
