@@ -92,6 +92,12 @@ xcore vdda 0 vinp vinn refp refm vcm ibias en test sample dacrst flip latch
 + sel_rl6 sel_rl5 sel_rl4 sel_rl3 sel_rl2 sel_rl1 sel_rl0
 + trim4 trim3 trim2 trim1 trim0 cmp sar_core
 
+* The operating point at ss_cold with the extracted comparator failed every
+* gmin and source step and ended in NaN. A 1 Tohm shunt on every node lets
+* dynamic gmin stepping finish. It leaks 0.6 pA from a hold node, under a
+* microvolt over the whole run.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 save v(sample) v(vcm) v(vinp) v(vinn) v(xcore.xsampler.platep) v(cm_shift)
