@@ -23,25 +23,40 @@ WINDOWS = [("zero", 0.0, 0.0, 0), ("top", LARGE, LARGE, 0), ("bottom", -LARGE, L
 
 # Threshold search about each window's hold differential: 62.5 uV a code over
 # +-16 mV, so that d can add several millivolts to the offset. The first
-# window waits for the bias, and each window gives the preamplifier 1.5 clocks
-# after FLIP and the DAC inputs change.
+# window starts at the first clock edge, whose strobe only settles the
+# set-reset latch that the operating point leaves metastable, and each window
+# gives the preamplifier 1.5 clocks after FLIP and the DAC inputs change. A
+# window ends with the edge that reads its last trial, because the trials
+# already bracket the threshold by one code. The untrimmed windows are centred
+# within a millivolt or so of their thresholds, so they search +-4 mV at the
+# same resolution.
+SEARCH_CODE = 62.5e-6
 SEARCH_BITS = 9
-SEARCH_SPAN = 0.032
-SEARCH_START = 3
+SEARCH_SPAN = SEARCH_CODE * (1 << SEARCH_BITS)
+UNTRIMMED_BITS = 7
+SEARCH_START = 1
 SEARCH_SETTLE = 2
-SEARCH_CLOCKS = SEARCH_SETTLE + SEARCH_BITS
 
-# Tester timing for the bench: the production search with a shorter start and
-# settling, and one vote a bit where production takes seven. The decks carry
-# no noise, so every vote of a bit reads the same decision. Samples 1 to 8
-# gave the same codes with three votes and with one (hand runs of the trim
-# deck, schematic). The tester is compiled into the run folder. Both decks
-# start from the operating point rather than uic, so the bias has settled
+# Tester timing for the bench: the production search with a shorter start, no
+# settling clock and one vote a bit where production takes seven. The decks
+# carry no noise, so every vote of a bit reads the same decision. Samples 1 to
+# 8 gave the same codes with three votes and with one, and all 16 samples the
+# same codes with no settling clock as with one (hand runs of the trim deck,
+# schematic). The output equaliser fires at the edge that sets each trial bit,
+# so the strobe half a clock later sees the new code. The first strobe only
+# settles the latch. The tester is compiled into the run folder. Every deck
+# starts from the operating point rather than uic, so the bias has settled
 # before the first strobe.
 TESTER_START = 2
-TESTER_SETTLE = 1
+TESTER_SETTLE = 0
 TESTER_VOTES = 1
-TESTER_CYCLES = TESTER_START + 5 * (TESTER_SETTLE + TESTER_VOTES) + 2
+TESTER_EDGES = TESTER_START + 5 * (TESTER_SETTLE + TESTER_VOTES)
+
+# XSPICE lowers trtol from 7 to 1 for the whole circuit. We run these decks
+# at 3, which takes a quarter less time, because 7 moved the large-residue
+# thresholds by up to 139 uV (samples 1 to 4 at 85 C and 1.08 V, schematic)
+# while 3 kept them within 3 uV.
+TRTOL = 3
 
 # untrimmed thresholds at codes 15 and 16, at the trim condition, each window
 # centred on the threshold that the code found predicts
@@ -59,9 +74,15 @@ def trim_header(text, temp=TRIM_TEMP, vdd=TRIM_VDD):
     return text
 
 
-def fixture(root, test="0"):
+CLOCK = """* latch strobe: the clock's low phase, 16 MHz with 1 ns edges through 100 ohm
+vclk clks 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+vlatch latchs 0 pulse({vdd} 0 0 1n 1n 30.25n 62.5n)"""
+
+
+def fixture(root, test="0", source="2k", strobe=CLOCK):
     """Comparator, bias and bench sources, in one order for every deck so that a
-    sample draws the same mismatch in each."""
+    sample draws the same mismatch in each. The input resistors and the strobe
+    are no kit devices and draw nothing, so a deck may choose its own."""
     cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     return f"""
 .include {cells}
@@ -75,24 +96,22 @@ xbias VDDA 0 IBIAS EN NBIAS bias
 xcmp VDDA 0 INP INN DACP DACN FLIP LATCH {test} EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP comparator
 xload cmp_r CMP VDDA 0 sg13g2_buf_1
 * comparator inputs: 1 pF nodes, as the hold nodes and top plates are
-rinp srcinp INP 2k
-rinn srcinn INN 2k
-rdacp srcdacp DACP 2k
-rdacn srcdacn DACN 2k
+rinp srcinp INP {source}
+rinn srcinn INN {source}
+rdacp srcdacp DACP {source}
+rdacn srcdacn DACN {source}
 cinp INP 0 1p
 cinn INN 0 1p
 cdacp DACP 0 1p
 cdacn DACN 0 1p
-* latch strobe: the clock's low phase, 16 MHz with 1 ns edges through 100 ohm
-vclk clks 0 pulse(0 {{vdd}} 0 1n 1n 30.25n 62.5n)
-vlatch latchs 0 pulse({{vdd}} 0 0 1n 1n 30.25n 62.5n)
+{strobe}
 rlatch latchs LATCH 100
 """
 
 
-def build(folder, root, module, source, parameters):
+def build(folder, root, module, source, parameters, output=None):
     """Compile one Verilog module with the bench's parameters into the run folder."""
-    target = os.path.join(folder, f"{module}.vvp")
+    target = os.path.join(folder, f"{output or module}.vvp")
     command = ["iverilog", "-g2012", "-s", module]
     command += [f"-P{module}.{name}={value}" for name, value in parameters.items()]
     command += ["-o", target, os.path.join(root, source)]
@@ -110,15 +129,17 @@ def tester_build(folder, root):
                  {"StartWait": TESTER_START, "Settle": TESTER_SETTLE, "Votes": TESTER_VOTES})
 
 
-def search_build(folder, root):
-    return build(folder, root, "threshold_search", "tb/threshold_search.sv",
-                 {"Bits": SEARCH_BITS, "StartWait": SEARCH_START, "Settle": SEARCH_SETTLE})
+def search_build(folder, root, bits=SEARCH_BITS):
+    parameters = {"Bits": bits, "StartWait": SEARCH_START, "Settle": SEARCH_SETTLE, "Final": 0}
+    output = "threshold_search" if bits == SEARCH_BITS else f"threshold_search_{bits}"
+    return build(folder, root, "threshold_search", "tb/threshold_search.sv", parameters, output)
 
 
 def trim_deck(header, netlist, root, tester):
     # ngspice lowercases sim_args, so the tester is reached from the run folder
     # by its bare name.
-    stop = TESTER_CYCLES * PERIOD
+    # stop 4 ns after the edge that writes the code
+    stop = (TESTER_EDGES - 1) * PERIOD + 4e-9
     return f"""offset bench: production trim at {TRIM_TEMP} C and {TRIM_VDD} V
 {header}
 .include {netlist}
@@ -147,6 +168,7 @@ rtest tests TEST 100
 
 .control
 set num_threads=1
+set xtrtol={TRTOL}
 save done TEST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 tran 2n {stop:.6e}
 let last = length(time) - 1
@@ -163,11 +185,11 @@ echo "tester_code = $&code"
 """
 
 
-def window_times(count):
+def window_times(count, bits=SEARCH_BITS):
     """Start and end of each search window, on rising clock edges."""
     first = (SEARCH_START - 1) * PERIOD
-    return [(first + k * SEARCH_CLOCKS * PERIOD, first + (k + 1) * SEARCH_CLOCKS * PERIOD)
-            for k in range(count)]
+    length = (SEARCH_SETTLE + bits - 1) * PERIOD
+    return [(first + k * length, first + (k + 1) * length) for k in range(count)]
 
 
 def pwl(pairs, scale=""):
@@ -202,11 +224,13 @@ def untrimmed_windows(code):
 
 
 def measure_deck(header, netlist, root, code, search, windows=WINDOWS, codes=None,
-                 title="trimmed comparator at the corner", record="offset.txt"):
-    times = window_times(len(windows))
-    stop = times[-1][1] + PERIOD
+                 title="trimmed comparator at the corner", record="offset.txt", search_bits=SEARCH_BITS):
+    times = window_times(len(windows), search_bits)
+    # The last decision is read just before the strobe after it would fall.
+    stop = times[-1][1] + PERIOD / 2
     centres = [window[1] for window in windows]
-    bits = [f"s{bit}" for bit in range(SEARCH_BITS - 1, -1, -1)]
+    span = SEARCH_CODE * (1 << search_bits)
+    bits = [f"s{bit}" for bit in range(search_bits - 1, -1, -1)]
     weights = " + ".join(f"v({bit}) * {1 << int(bit[1:])}" for bit in bits)
     trims = trim_sources(codes or [code] * len(windows), times)
     return f"""offset bench: {title}
@@ -216,7 +240,7 @@ def measure_deck(header, netlist, root, code, search, windows=WINDOWS, codes=Non
 {fixture(root)}
 * hold differential: each window's centre plus the search's code
 vcentre centre 0 {stepped(centres, times)}
-bsearch searched 0 v=({weights}) / {{vdd}} * {SEARCH_SPAN / (1 << SEARCH_BITS):.6e} - {SEARCH_SPAN / 2:.6e}
+bsearch searched 0 v=({weights}) / {{vdd}} * {SEARCH_CODE:.6e} - {span / 2:.6e}
 binp srcinp VCM v=(v(centre) + v(searched)) / 2
 binn srcinn VCM v=-(v(centre) + v(searched)) / 2
 vdacp srcdacp VCM {stepped([window[2] / 2 for window in windows], times)}
@@ -234,6 +258,7 @@ aout [{" ".join(bit + "_d" for bit in bits)}] [{" ".join(bits)}] to_pins
 
 .control
 set num_threads=1
+set xtrtol={TRTOL}
 save LATCH cmp_r INP INN DACP DACN
 tran 1n {stop:.6e}
 let hold = v(INP) - v(INN)
@@ -266,7 +291,7 @@ def interpolate(time, values, when):
     raise BenchError(f"time {when:.4g} s lies beyond the record")
 
 
-def threshold(time, hold, cmp, latch, vdd, start, end, name=""):
+def threshold(time, hold, cmp, latch, vdd, start, end, name="", bits=SEARCH_BITS):
     """Hold differential at which the decisions of a window turn from 0 to 1.
 
     The window's strobes from its first search decision on count. Each decision
@@ -277,7 +302,7 @@ def threshold(time, hold, cmp, latch, vdd, start, end, name=""):
     """
     first = start + (SEARCH_SETTLE - 1) * PERIOD
     instants = [t for t in strobes(time, latch, vdd) if first <= t < end]
-    if len(instants) < SEARCH_BITS:
+    if len(instants) < bits:
         raise BenchError(f"{name}: {len(instants)} strobes in the window {start:.4g} to {end:.4g} s")
     below, above = [], []
     for t in instants:
@@ -290,9 +315,9 @@ def threshold(time, hold, cmp, latch, vdd, start, end, name=""):
     # Decisions within one code of each other may disagree, because reltol
     # leaves tens of microvolts on nodes at 0.45 V.
     low, high = max(below), min(above)
-    if low - high > SEARCH_SPAN / (1 << SEARCH_BITS):
+    if low - high > SEARCH_CODE:
         raise BenchError(f"{name}: a decision of 0 at {low * 1e3:.4f} mV lies above one of 1 at {high * 1e3:.4f} mV")
-    if high - low > 2 * SEARCH_SPAN / (1 << SEARCH_BITS):
+    if high - low > 2 * SEARCH_CODE:
         raise BenchError(f"{name}: the search ended {(high - low) * 1e3:.4f} mV wide")
     return 0.5 * (low + high)
 
@@ -317,12 +342,12 @@ def read_columns(path, names):
     return columns
 
 
-def offsets(path, vdd, windows=WINDOWS):
+def offsets(path, vdd, windows=WINDOWS, bits=SEARCH_BITS):
     """Offsets of the windows, and d where both large residues are there, in volts."""
     table = read_columns(path, ["time", "hold", "latch", "cmp_r"])
     found = {}
-    for (name, _, dac, flip), (start, end) in zip(windows, window_times(len(windows))):
-        level = threshold(table["time"], table["hold"], table["cmp_r"], table["latch"], vdd, start, end, name)
+    for (name, _, dac, flip), (start, end) in zip(windows, window_times(len(windows), bits)):
+        level = threshold(table["time"], table["hold"], table["cmp_r"], table["latch"], vdd, start, end, name, bits)
         # FLIP crosses the DAC inputs, so the threshold then sits at minus the physical DAC
         found[name] = level - (-dac if flip else dac)
     if "top" in found and "bottom" in found:
@@ -332,7 +357,7 @@ def offsets(path, vdd, windows=WINDOWS):
 
 def untrimmed(path, vdd, code):
     """Untrimmed offset: the mean of the thresholds at codes 15 and 16."""
-    found = offsets(path, vdd, untrimmed_windows(code))
+    found = offsets(path, vdd, untrimmed_windows(code), UNTRIMMED_BITS)
     return 0.5 * (found["code15"] + found["code16"])
 
 
@@ -383,8 +408,9 @@ def main(argv=None):
         # of a sample would repeat the same simulation.
         start = None
         if (temp, vdd) == untrimmed_at:
-            run_ngspice(measure_deck(trim_condition, netlist, root, code, search, untrimmed_windows(code), [15, 16],
-                                     "untrimmed thresholds at the trim condition", "untrimmed.txt"),
+            narrow = search_build(folder, root, UNTRIMMED_BITS)
+            run_ngspice(measure_deck(trim_condition, netlist, root, code, narrow, untrimmed_windows(code), [15, 16],
+                                     "untrimmed thresholds at the trim condition", "untrimmed.txt", UNTRIMMED_BITS),
                         folder, "untrimmed")
             start = untrimmed(os.path.join(folder, "untrimmed.txt"), TRIM_VDD, code)
 

@@ -5,11 +5,14 @@
 // Settle + Bits clocks, starting from mid-code. A decision of 1 means that the
 // input was above the threshold, so the trial bit is cleared. The bench reads
 // the decisions and the input back from the waveform, so the code is only a
-// stimulus.
+// stimulus. Without Final a window ends one clock sooner, at the edge that
+// reads its last decision, and the final code is never applied: the trials
+// already hold it and the code above it, so it adds no decision.
 module threshold_search #(
   parameter int Bits      = 9,
   parameter int StartWait = 2,
-  parameter int Settle    = 2
+  parameter int Settle    = 2,
+  parameter bit Final     = 1'b1
 ) (
   input  logic            clk,
   input  logic            decision,
@@ -29,10 +32,8 @@ module threshold_search #(
       for (int b = Bits - 1; b >= 0; b--) begin
         if (decision === 1'b1) code[b] <= 1'b0;
         if (b > 0) code[b - 1] <= 1'b1;
-        if (b > 0) @(posedge clk);
+        if (b > 0 || Final) @(posedge clk);
       end
-
-      @(posedge clk);
     end
   end
 

@@ -15,13 +15,13 @@ VDD = 1.2
 PERIOD = offset.PERIOD
 
 
-def search_record(threshold_of, windows=offset.WINDOWS, points=64, invert=False):
+def search_record(threshold_of, windows=offset.WINDOWS, points=64, invert=False, bits=offset.SEARCH_BITS):
     """A comparator record under the threshold search, clock by clock as
     tb/threshold_search.sv runs it: the hold differential steps at each rising
     clock edge, LATCH is high in the second half of each cycle and CMP is set at
     the strobe by the hold differential against the window's threshold."""
-    bits, settle, first = offset.SEARCH_BITS, offset.SEARCH_SETTLE, offset.SEARCH_START - 1
-    length = settle + bits
+    settle, first = offset.SEARCH_SETTLE, offset.SEARCH_START - 1
+    length = settle + bits - 1
     middle = 1 << (bits - 1)
     clocks = first + len(windows) * length + 2
     code, decision = middle, 0
@@ -38,7 +38,7 @@ def search_record(threshold_of, windows=offset.WINDOWS, points=64, invert=False)
             if bit > 0:
                 code |= 1 << (bit - 1)
         name, centre = windows[k][0], windows[k][1]
-        value = centre + code * offset.SEARCH_SPAN / (1 << bits) - offset.SEARCH_SPAN / 2
+        value = centre + (code - middle) * offset.SEARCH_CODE
         for m in range(points):
             if m == points // 2:
                 decision = (value > threshold_of(name, window_level(name, windows))) != invert
@@ -75,7 +75,7 @@ def thresholds(zero, top, bottom):
     return threshold
 
 
-CODE = offset.SEARCH_SPAN / (1 << offset.SEARCH_BITS)
+CODE = offset.SEARCH_CODE
 
 
 def test_known_offsets_and_d(tmp_path):
@@ -133,12 +133,13 @@ def test_decision_out_of_order_fails(tmp_path):
 
 
 def test_decisions_one_code_apart_that_disagree_are_accepted(tmp_path):
-    # the zero window's last strobe repeats the final code, just below the
-    # threshold, and reads 1 as simulator noise could make it
+    # The zero window's last trial, the largest code below the threshold, is
+    # moved up a code onto the lowest trial that read 1 and still reads 0, as
+    # simulator noise could make it.
     time, hold, latch, cmp = search_record(thresholds(1.23e-3, 0.0, 0.0))
     end = offset.window_times(3)[0][1]
     strobe = end - PERIOD / 2
-    cmp = [VDD if strobe <= t < strobe + PERIOD - 1e-9 else value for t, value in zip(time, cmp)]
+    hold = [value + CODE if strobe - PERIOD / 2 <= t < end else value for t, value in zip(time, hold)]
     path = str(tmp_path / "noise.txt")
     write(path, (time, hold, latch, cmp))
     assert offset.offsets(path, VDD)["zero"] == pytest.approx(1.23e-3, abs=CODE)
@@ -184,7 +185,8 @@ def code_thresholds(at15, at16):
 @pytest.mark.parametrize("code, at15, at16", [(20, -9.9e-3, -7.6e-3), (9, 11.0e-3, 13.3e-3)])
 def test_untrimmed_is_the_mean_of_codes_15_and_16(tmp_path, code, at15, at16):
     path = str(tmp_path / "untrimmed.txt")
-    write(path, search_record(code_thresholds(at15, at16), windows=offset.untrimmed_windows(code)))
+    write(path, search_record(code_thresholds(at15, at16), windows=offset.untrimmed_windows(code),
+                              bits=offset.UNTRIMMED_BITS))
     assert offset.untrimmed(path, VDD, code) == pytest.approx(0.5 * (at15 + at16), abs=CODE)
 
 
@@ -199,7 +201,8 @@ def test_untrimmed_windows_follow_the_code_found():
 
 def test_untrimmed_far_from_the_code_fails(tmp_path):
     path = str(tmp_path / "far.txt")
-    write(path, search_record(code_thresholds(20e-3, 22e-3), windows=offset.untrimmed_windows(16)))
+    write(path, search_record(code_thresholds(20e-3, 22e-3), windows=offset.untrimmed_windows(16),
+                              bits=offset.UNTRIMMED_BITS))
     with pytest.raises(offset.BenchError):
         offset.untrimmed(path, VDD, 16)
 
@@ -208,7 +211,7 @@ def test_windows_follow_the_search_timing():
     times = offset.window_times(3)
     assert times[0][0] == pytest.approx((offset.SEARCH_START - 1) * PERIOD)
     for (start, end), (after, _) in zip(times, times[1:]):
-        assert end - start == pytest.approx((offset.SEARCH_SETTLE + offset.SEARCH_BITS) * PERIOD)
+        assert end - start == pytest.approx((offset.SEARCH_SETTLE + offset.SEARCH_BITS - 1) * PERIOD)
         assert after == pytest.approx(end)
 
 
@@ -261,3 +264,37 @@ def test_garbled_untrimmed_condition_fails(text):
 def test_bench_without_untrimmed_condition_stops(capsys):
     assert offset.main([]) == 2
     assert "--untrimmed-at" in capsys.readouterr().err
+
+
+def test_untrimmed_deck_searches_seven_bits_at_the_same_resolution():
+    text = offset.measure_deck("* header\n", "netlist.spice", "/root", 16, "/run/threshold_search_7.vvp",
+                               offset.untrimmed_windows(16), [15, 16], search_bits=offset.UNTRIMMED_BITS)
+    line = next(line for line in text.splitlines() if line.startswith("bsearch"))
+    weights = [int(value) for value in re.findall(r"v\(s\d\) \* (\d+)", line)]
+    assert weights == [1 << bit for bit in range(offset.UNTRIMMED_BITS - 1, -1, -1)]
+    scale, shift = (float(value) for value in re.findall(r"\* (\S+) - (\S+)$", line)[0])
+    assert scale == pytest.approx(62.5e-6)
+    assert shift == pytest.approx(4e-3)
+    assert 'sim_args=["threshold_search_7.vvp"]' in text
+
+
+def stop_time(text):
+    return float(re.findall(r"(?m)^tran \S+ (\S+)$", text)[0])
+
+
+def test_decks_stop_just_after_their_last_decision():
+    # the tester writes the code on its last edge, and the last trial is read
+    # 2 ns before the strobe that would follow it
+    trim = offset.trim_deck("* header\n", "netlist.spice", "/root", "/run/tester.vvp")
+    assert stop_time(trim) == pytest.approx((offset.TESTER_EDGES - 1) * PERIOD + 4e-9)
+    measure = offset.measure_deck("* header\n", "netlist.spice", "/root", 16, "/run/threshold_search.vvp")
+    end = offset.window_times(3)[-1][1]
+    assert stop_time(measure) == pytest.approx(end + PERIOD / 2)
+    last_strobe = end - PERIOD + 31.75e-9
+    assert last_strobe + PERIOD - 2e-9 < stop_time(measure)
+
+
+def test_decks_set_the_time_step_tolerance():
+    for text in (offset.trim_deck("* header\n", "netlist.spice", "/root", "/run/tester.vvp"),
+                 offset.measure_deck("* header\n", "netlist.spice", "/root", 16, "/run/threshold_search.vvp")):
+        assert f"set xtrtol={offset.TRTOL}\n" in text
