@@ -58,6 +58,11 @@ TESTER_EDGES = TESTER_START + 5 * (TESTER_SETTLE + TESTER_VOTES)
 # while 3 kept them within 3 uV.
 TRTOL = 3
 
+# A 2 ns step limit in the search decks moved no threshold of sample 4 at
+# 85 C and 1.08 V by more than 0.1 uV against 1 ns and took 8% less time.
+# At 4 ns a large-residue threshold moved by 61 uV.
+MAX_STEP = 2e-9
+
 # untrimmed thresholds at codes 15 and 16, at the trim condition, each window
 # centred on the threshold that the code found predicts
 STEP_GUESS = 1.97e-3
@@ -260,7 +265,7 @@ aout [{" ".join(bit + "_d" for bit in bits)}] [{" ".join(bits)}] to_pins
 set num_threads=1
 set xtrtol={TRTOL}
 save LATCH cmp_r INP INN DACP DACN
-tran 1n {stop:.6e}
+tran {MAX_STEP:.0e} {stop:.6e}
 let hold = v(INP) - v(INN)
 let dac = v(DACP) - v(DACN)
 set wr_singlescale
