@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl netlist layout test test-measure test-logic test-layout signoff converter-cm crossings clean
+.PHONY: all rtl netlist layout test test-measure test-logic test-layout signoff converter-cm crossings preamp-mismatch clean
 
 all: rtl netlist layout
 
@@ -45,6 +45,14 @@ converter-cm: all
 # Block benches at the crossings of the supply, temperature and passive ranges, outside CI
 crossings: all
 	$(SIGNOFF) sim benches/crossings.toml sampling latch preamp --corner ss_cold_high,ff_hot_low,tt_wcs,tt_bcs --out build/sim/crossings
+
+# Preamplifier time constant and residue over the offset row's 16 samples at
+# ss_cold, each at its own trimmed code, outside CI
+SIM_JOBS ?= 2
+
+preamp-mismatch:
+	$(SIGNOFF) sim benches/preamp_mismatch.toml preamp_mismatch --samples 16 -j $(SIM_JOBS) --out build/sim/preamp_mismatch
+	$(PYTHON) benches/preamp_mismatch.py table build/sim/preamp_mismatch/spec/preamp_mismatch build/sim/preamp_mismatch/table.md 16
 
 clean:
 	rm -rf build
