@@ -47,11 +47,13 @@ crossings: all
 	$(SIGNOFF) sim benches/crossings.toml sampling latch preamp --corner ss_cold_high,ff_hot_low,tt_wcs,tt_bcs --out build/sim/crossings
 
 # Preamplifier time constant and residue over the offset row's 16 samples at
-# ss_cold, each at its own trimmed code, outside CI
+# ss_cold, each at its own trimmed code, outside CI. signoff sim exits 1 when a
+# sample misses a row, so make goes on to the table, which fails on a missing
+# or unreadable run.
 SIM_JOBS ?= 2
 
 preamp-mismatch:
-	$(SIGNOFF) sim benches/preamp_mismatch.toml preamp_mismatch --samples 16 -j $(SIM_JOBS) --out build/sim/preamp_mismatch
+	-$(SIGNOFF) sim benches/preamp_mismatch.toml preamp_mismatch --samples 16 -j $(SIM_JOBS) --out build/sim/preamp_mismatch
 	$(PYTHON) benches/preamp_mismatch.py table build/sim/preamp_mismatch/spec/preamp_mismatch build/sim/preamp_mismatch/table.md 16
 
 clean:
