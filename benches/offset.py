@@ -53,9 +53,10 @@ TESTER_VOTES = 1
 TESTER_EDGES = TESTER_START + 5 * (TESTER_SETTLE + TESTER_VOTES)
 
 # XSPICE lowers trtol from 7 to 1 for the whole circuit. We run these decks
-# at 3, which takes a quarter less time, because 7 moved the large-residue
-# thresholds by up to 139 uV (samples 1 to 4 at 85 C and 1.08 V, schematic)
-# while 3 kept them within 3 uV.
+# at 3, which takes a quarter less time. At 7 the large-residue thresholds
+# moved by up to 139 uV (samples 1 to 4 at 85 C and 1.08 V, schematic), and at
+# 3 every threshold of samples 1 to 4 at 85 C and 1.08 V and of samples 1 and
+# 2 at 0 C and 1.08 V stayed within 6 uV of trtol 1, with the same codes.
 TRTOL = 3
 
 # A 2 ns step limit in the search decks moved no threshold of sample 4 at
@@ -264,13 +265,12 @@ aout [{" ".join(bit + "_d" for bit in bits)}] [{" ".join(bits)}] to_pins
 .control
 set num_threads=1
 set xtrtol={TRTOL}
-save LATCH cmp_r INP INN DACP DACN
+save LATCH cmp_r INP INN
 tran {MAX_STEP:.0e} {stop:.6e}
 let hold = v(INP) - v(INN)
-let dac = v(DACP) - v(DACN)
 set wr_singlescale
 set wr_vecnames
-wrdata {record} hold dac latch cmp_r
+wrdata {record} hold latch cmp_r
 .endc
 .end
 """

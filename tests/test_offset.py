@@ -61,8 +61,8 @@ def window_level(name, windows=offset.WINDOWS):
 def write(path, record):
     time, hold, latch, cmp = record
     with open(path, "w") as handle:
-        handle.write("time hold dac latch cmp_r\n")
-        for row in zip(time, hold, [0.0] * len(time), latch, cmp):
+        handle.write("time hold latch cmp_r\n")
+        for row in zip(time, hold, latch, cmp):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
@@ -150,7 +150,7 @@ def test_missing_and_garbled_records_fail(tmp_path):
         offset.offsets(str(tmp_path / "absent.txt"), VDD)
     path = str(tmp_path / "garbled.txt")
     with open(path, "w") as handle:
-        handle.write("time hold dac latch cmp_r\n0 0 0 0 0\n1e-9 0 0 nan? 0\n2e-9 0 0 0 0\n")
+        handle.write("time hold latch cmp_r\n0 0 0 0\n1e-9 0 nan? 0\n2e-9 0 0 0\n")
     with pytest.raises(offset.BenchError):
         offset.offsets(path, VDD)
 
