@@ -40,9 +40,9 @@ SEARCH_SETTLE = 2
 # Tester timing for the bench: the production search with a shorter start, no
 # settling clock and one vote a bit where production takes seven. The decks
 # carry no noise, so every vote of a bit reads the same decision. Samples 1 to
-# 8 gave the same codes with three votes and with one, and all 16 samples the
-# same codes with no settling clock as with one (hand runs of the trim deck,
-# schematic). The output equaliser fires at the edge that sets each trial bit,
+# 8 gave the same codes with three votes and with one, and all 16 samples gave
+# the same codes with no settling clock at trtol 3 as with one at trtol 1
+# (hand runs of the trim deck, schematic). The output equaliser fires at the edge that sets each trial bit,
 # so the strobe half a clock later sees the new code. The first strobe only
 # settles the latch. The tester is compiled into the run folder. Every deck
 # starts from the operating point rather than uic, so the bias has settled
@@ -56,7 +56,9 @@ TESTER_EDGES = TESTER_START + 5 * (TESTER_SETTLE + TESTER_VOTES)
 # at 3, which takes a quarter less time. At 7 the large-residue thresholds
 # moved by up to 139 uV (samples 1 to 4 at 85 C and 1.08 V, schematic), and at
 # 3 every threshold of samples 1 to 4 at 85 C and 1.08 V and of samples 1 and
-# 2 at 0 C and 1.08 V stayed within 6 uV of trtol 1, with the same codes.
+# 2 at 0 C and 1.08 V stayed within 6 uV of trtol 1, with the same codes. Note
+# that sample 1 trims within about 20 uV of the tie between codes 13 and 14,
+# and trtol 7 moved it to 14.
 TRTOL = 3
 
 # A 2 ns step limit in the search decks moved no threshold of sample 4 at
