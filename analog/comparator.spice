@@ -68,8 +68,14 @@ xsink D NBIAS VSSA VSSA sg13_lv_nmos w=0.15u l=2.62u ng=1
 * the other pair, the last of that pair's control nets to fall, so one pair
 * is off before the other starts to turn on. The drivers run at minimum
 * length on VDDA, where a longer channel would leak more in power-down.
-xflipb FLIP flip_b VDDA VSSA comparator_inv
-xstraightnor FLIP dac_cross straight_req VDDA VSSA comparator_nor2
+* FLIP rises with the end of the d7 strobe, and two slow stages hold the swap
+* back until the equaliser has pulled the saturated outputs together. A gate
+* that changes plates while its output still sits low carries the
+* gate-drain charge over, which left 2.7 mV on the top plates at tt.
+xflipd1 FLIP flipd VDDA VSSA comparator_slow_inv
+xflipd2 flipd flip_late VDDA VSSA comparator_slow_inv
+xflipb flip_late flip_b VDDA VSSA comparator_inv
+xstraightnor flip_late dac_cross straight_req VDDA VSSA comparator_nor2
 xstraightoff straight_req dac_straight_b VDDA VSSA comparator_drive
 xstraighton dac_straight_b dac_straight VDDA VSSA comparator_drive
 xcrossnor flip_b dac_straight cross_req VDDA VSSA comparator_nor2

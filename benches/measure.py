@@ -193,14 +193,16 @@ def settled_after(time, values, start, end, target, band):
 # each level through the 500 ohm source, settled to 0.1 LSB a side
 # (0.234 mV). The time constant is the settling time over
 # ln(10 / 0.234) = 3.75. Then the MSB-1 DAC step, settled to 0.1 LSB
-# differential (0.47 mV) of its value 39.5 ns later. The exchange window runs
-# from just before FLIP rises to just before C6 switches a cycle later.
+# differential (0.47 mV) of its value 39.5 ns later. The exchange shift
+# compares the two large samples just before their C6 steps, both 124.5 ns
+# after their sampling edges, with the preamplifier saturated the same way in
+# the comparator's frame.
 TRACK_STEPS = [("low", 50.05e-9, 150e-9, 0.31), ("mid", 200.05e-9, 300e-9, 0.61), ("high", 350.05e-9, 400e-9, 0.89)]
 TRACK_BAND = 0.234e-3
 TRACK_LOG = 3.75
 DAC_STEP = (563.0e-9, 602.5e-9)
 DAC_BAND = 0.47e-3
-EXCHANGE = (1374.5e-9, 1437.0e-9)
+EXCHANGE = (999.5e-9, 1437.0e-9)
 
 
 def tracking(table, steps=TRACK_STEPS):
@@ -219,10 +221,21 @@ def dac_settling(table, step=DAC_STEP):
 
 
 def exchange_shift(table, window=EXCHANGE):
-    """Change of the DAC top-plate difference across the rail exchange, signed."""
+    """Top-plate difference left by the rail exchange, signed: the flipped
+    sample's against the plain sample's at the same point of the cycle.
+
+    The saturated preamplifier outputs pull the DAC top plates through the
+    DAC devices' gate-drain capacitance, by about 1.5 mV, and the pull goes
+    to whichever plate holds the gate beside the low output. The exchange
+    moves that gate to the other plate, so a reading across the exchange in
+    one sample counts the pull twice, although it vanishes once the outputs
+    balance near a decision. After the exchange the gate beside the low
+    output sits on the same plate in both samples, so the pull cancels in
+    the difference.
+    """
     time, dac = table["time"], table["dac"]
-    before, after = window
-    return value_at(time, dac, after) - value_at(time, dac, before)
+    plain, flipped = window
+    return value_at(time, dac, flipped) - value_at(time, dac, plain)
 
 
 # command line

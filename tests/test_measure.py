@@ -217,21 +217,33 @@ def test_wake_without_enable_fails(tmp_path):
 
 # settling of the sampling deck
 
-# The exchange stretch of the synthetic record: the d7 strobe kicks the top
-# plates by -0.5 mV at 1344 ns, FLIP moves them by shift at 1375.5 ns, and
-# the C6 step adds 150 mV at 1438 ns.
-KICK = -0.5e-3
+# The two large samples of the synthetic record. The d7 strobe pulls the top
+# plates by +PULL after the plain sample (906.5 ns) and by -PULL after the
+# flipped one (1344 ns). FLIP reverses the pull and adds the lasting shift at
+# 1375.5 ns, and each C6 step adds 150 mV a cycle later.
+PULL = 1.5e-3
+PLAIN_STROBE = 906.5e-9
+PLAIN_C6_STEP = 1000.5e-9
 STROBE = 1344e-9
 FLIP = 1375.5e-9
 C6_STEP = 1438e-9
 
 
+def plain_dac(t):
+    dac = 0.0
+    if t >= PLAIN_STROBE:
+        dac += PULL * (1 - math.exp(-(t - PLAIN_STROBE) / 1e-9))
+    if t >= PLAIN_C6_STEP:
+        dac += 0.15 * (1 - math.exp(-(t - PLAIN_C6_STEP) / 3e-9))
+    return dac
+
+
 def exchange_dac(t, shift):
     dac = 0.0
     if t >= STROBE:
-        dac += KICK * (1 - math.exp(-(t - STROBE) / 1e-9))
+        dac -= PULL * (1 - math.exp(-(t - STROBE) / 1e-9))
     if t >= FLIP:
-        dac += shift * (1 - math.exp(-(t - FLIP) / 2e-9))
+        dac += (2 * PULL + shift) * (1 - math.exp(-(t - FLIP) / 2e-9))
     if t >= C6_STEP:
         dac += 0.15 * (1 - math.exp(-(t - C6_STEP) / 3e-9))
     return dac
@@ -255,6 +267,8 @@ def settling_table(path, taus=(2.5e-9, 2.5e-9, 2.5e-9), dac_tau=3e-9, step=0.2e-
         if 563.0e-9 <= t < 625e-9:
             elapsed = t - 563.0e-9
             dac = 0.15 * (1 - math.exp(-elapsed / dac_tau)) + dac_ring * math.exp(-elapsed / 5e-9) * math.sin(elapsed / 1e-9)
+        elif 870e-9 <= t < 1060e-9:
+            dac = plain_dac(t)
         elif t >= 1300e-9:
             dac = exchange_dac(t, shift)
         rows.append((t, plate, dac))
@@ -338,10 +352,11 @@ def test_settling_refuses_a_missing_or_garbled_record(tmp_path):
 
 # shift across the exchange
 
-def test_exchange_shift_reads_the_step_at_flip_alone(tmp_path, capsys):
+def test_exchange_shift_reads_the_lasting_shift_alone(tmp_path, capsys):
     path = tmp_path / "sampling.txt"
     settling_table(path)
-    # 0.2 mV, not the strobe's kick before FLIP (0.3 mV from before it) nor the C6 step after
+    # 0.2 mV: not 3.2 mV, the flipped sample across its own exchange, which
+    # counts the reversed pull twice, nor anything of the C6 steps
     assert settling(path, capsys)["flip_shift_mv"] == pytest.approx(0.2, abs=0.005)
 
 
@@ -352,6 +367,15 @@ def test_exchange_shift_scales_and_keeps_its_sign(tmp_path, capsys):
         assert settling(path, capsys)["flip_shift_mv"] == pytest.approx(abs(shift) * 1e3, abs=0.005)
         table = measure.read_table(str(path), ["time", "plate", "dac"])
         assert measure.exchange_shift(table) == pytest.approx(shift, abs=5e-6)
+
+
+def test_exchange_shift_takes_the_plain_sample_before_the_flipped_one(tmp_path):
+    path = tmp_path / "sampling.txt"
+    settling_table(path, shift=0.4e-3)
+    table = measure.read_table(str(path), ["time", "plate", "dac"])
+    # the window in the other order gives the opposite sign
+    reversed_window = (measure.EXCHANGE[1], measure.EXCHANGE[0])
+    assert measure.exchange_shift(table, reversed_window) == pytest.approx(-0.4e-3, abs=5e-6)
 
 
 def test_exchange_shift_needs_the_whole_window(tmp_path):
