@@ -348,14 +348,14 @@ def switch_key(device):
 # net spans four columns and each hold net meets the same neighbours as its
 # DAC counterpart. The crossbar's control gates flank them, the straight
 # pair's on the left and the cross pair's on the right.
-INTERCHANGE_ORDER = ["xflipd1", "xflipd2", "xflipb", "xstraightnor", "xstraightoff", "xstraighton",
+INTERCHANGE_ORDER = ["xflipb", "xstraightnor", "xstraightoff", "xstraighton",
                      "xswhold/xstraighta", "xswhold/xcrossa", "xswdac/xstraighta", "xswdac/xcrossa",
                      "xswhold/xcrossb", "xswhold/xstraightb", "xswdac/xcrossb", "xswdac/xstraightb",
                      "xcrosson", "xcrossoff", "xcrossnor"]
 
 GROUPS = [
     ("input", re.compile(r"^xm(inp|inn|dacl|dacr)$"), cross_quad),
-    ("interchange", re.compile(r"^x(sw(hold|dac)|flip(b|d1|d2)|(straight|cross)(nor|off|on))$"),
+    ("interchange", re.compile(r"^x(sw(hold|dac)|flipb|(straight|cross)(nor|off|on))$"),
      lambda devices: columns(devices, switch_key, INTERCHANGE_ORDER, limit=2 * ROW_WIDTH)),
     ("tail", re.compile(r"^xm(tail|bleedref)"), None),
     ("load", re.compile(r"^xm(diode[lr]|cross[lr]|bleed[lr]|eq)$"), mirrored_row),
