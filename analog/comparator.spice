@@ -90,7 +90,7 @@ xmdacl outl gate_dacl cs VSSA sg13_lv_nmos w=16u l=6u ng=2
 xmdacr outr gate_dacr cs VSSA sg13_lv_nmos w=16u l=6u ng=2
 
 * tail, 32 copies of the bias reference
-* The drawing's wiring puts about 34 fF on each output, so the gain comes
+* The drawing's wiring puts about 37 fF on each output, so the gain comes
 * down to about 4 and the tail up for a time constant under 5 ns at ss_cold.
 xmtail1 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmtail2 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
