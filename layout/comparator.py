@@ -708,6 +708,11 @@ def track_map(order, first, step):
 # DAC gain ratio by 0.14%.
 FLANKS = {"outl": ("gate_inp", "gate_dacl")}
 
+# Jumpers that keep 4.8 um from every other one. The DACP jumper at 1.3 um
+# from dac_straight took 1.4 fF more from it than DACN, and the swap moved the
+# DAC top-plate difference by 0.48 mV.
+QUIET = {"INP", "INN", "DACP", "DACN"}
+
 # A net that switches under both halves of a mirrored cluster gets two
 # jumpers, mirrored. With one jumper the strobe coupled 0.53 fF to xl against
 # 0.12 fF to xr, and the latch at ff_hot decided 0.25 LSB the wrong way.
@@ -724,6 +729,8 @@ def jumper_columns(nets, drop_xs, track_ys):
     flanking = {net for sides in FLANKS.values() for side in sides for pair in PAIRS if side in pair for net in pair}
 
     def space(net, name):
+        if net in QUIET or name in QUIET:
+            return 8 * PITCH
         if net in flanking or name in flanking:
             return 4 * PITCH
         return PITCH * (2 if net in SENSITIVE or name in SENSITIVE else 1)
