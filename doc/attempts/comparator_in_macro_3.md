@@ -13,6 +13,7 @@ the extracted comparator.
 | 867f559 | break-before-make crossbar, slow flip stages removed, control gates in the interchange rows |
 | 894619f | the comparator's layout key in signoff/sar_adc.toml |
 | c1c39b5 | two mirrored LATCH jumpers in the latch cluster |
+| 4d65cda | the four input jumpers kept 4.8 um from every other jumper |
 
 ## Preamplifier
 
@@ -118,74 +119,113 @@ the jumpers that made room for it moved (vddp 3.1 fF less, the equaliser
 stages, held and EN within 2 fF). The preamplifier outputs and the
 interchange nets changed by at most 0.23 fF.
 
+## Top-plate shift across the swap (4d65cda)
+
+The transfer bench at tt on the extraction of c1c39b5 (`taskset -c 6,7
+signoff sim signoff/sar_adc.toml transfer --corner tt -j 2`, the four parts
+on two cores) read 2 LSB against 1. No level read 13 codes low, so the
+delayed-flip failure of the second attempt is gone. The positive levels read
+as on the schematic of 278233f (exact up to +0.24 V, one code low from +0.30 V
+up). Of the 16 negative levels, converted with the crossbar flipped, 12 read
+one or two codes low, among them -0.049 V and -0.1 V (105 against 106).
+
+The sampling bench of the same commit showed the swap moving the DAC
+top-plate difference by -0.481 mV (flip_rail_mv) at tt, against the 0.3 mV
+that the architecture allows (Blocks and budgets, comparator). The DACP jumper
+ran 1.3 um beside the dac_straight jumper, which took 1.54 fF from DACP
+against 0.16 fF from DACN, so the falling gate net pulled DACP down at every
+swap. The four input jumpers now keep 4.8 um from every other jumper. At
+4d65cda DACP carries 0.52 fF to dac_straight and 0.49 fF to dac_cross,
+against 0.16 and 0.35 fF on DACN, and the same sampling run reads:
+
+| figure | limit | c1c39b5 | 4d65cda |
+|---|---|---|---|
+| flip_rail_mv | at most 0.3 in size | -0.481 | -0.082 |
+| gain_ratio | 0.998 to 1.002 | 1.00092 | 1.00073 |
+| hold_gain | | 0.6723 | 0.6724 |
+| dac_gain | | 0.6717 | 0.6719 |
+| flip_gain_ratio | 0.999 to 1.001 | 1.00016 | 1.00018 |
+| cm_match_mv | at most 0.2 | 0.054 | 0.058 |
+| tracking_ns | at most 3 | 2.520 | 2.520 |
+| settle_ns | at most 8 | 6.20 | 6.20 |
+
+Both are `signoff sim signoff/sar_adc.toml sampling --corner tt --at
+cm_offset=0 -j 1` with the extracted comparator and the sampler, CDAC and bias
+on their schematics.
+
+TRANSFER2
+
 ## Extracted wiring capacitance
 
 In fF, from `signoff extract signoff/comparator.toml comparator`. A net's
 figure is the sum of every extracted capacitance on it, to ground or to
 another net. The c273cc4 column is the second attempt's record.
 
-| net or pair | c273cc4 | 5fa28f7 | c1c39b5 |
-|---|---|---|---|
-| INP | 32.6 | 34.77 | 35.45 |
-| INN | 33.4 | 35.00 | 35.54 |
-| DACP | 32.6 | 34.79 | 36.02 |
-| DACN | 33.9 | 36.65 | 36.18 |
-| gate_inp | 69.0 | 70.96 | 71.24 |
-| gate_inn | 68.6 | 68.68 | 69.29 |
-| gate_dacl | 70.3 | 70.83 | 72.25 |
-| gate_dacr | 69.9 | 67.20 | 68.38 |
-| INP to gate_inp, INN to gate_inn | 14.3, 14.6 | 15.26, 14.19 | 15.26, 14.33 |
-| INP to gate_inn, INN to gate_inp | 14.5, 14.3 | 13.84, 15.24 | 13.83, 15.25 |
-| DACN to gate_dacl, DACP to gate_dacr | 14.6, 13.9 | 15.80, 13.85 | 15.83, 13.82 |
-| DACN to gate_dacr, DACP to gate_dacl | 13.9, 13.8 | 13.77, 15.70 | 13.78, 15.74 |
-| gate_inp to gate_dacl, gate_inn to gate_dacr | 1.6, 1.7 | 6.28, 6.34 | 6.11, 6.04 |
-| gate_inp to gate_dacr, gate_inn to gate_dacl | 4.1, 4.7 | 3.91, 4.13 | 3.60, 4.02 |
-| gate_inp to outl, gate_inn to outr | 2.4, 2.4 | 2.06, 2.00 | 2.37, 2.30 |
-| gate_dacl to outl, gate_dacr to outr | 1.8, 1.9 | 2.12, 1.95 | 2.44, 2.26 |
-| outl, outr | 36.9, 37.8 | 36.25, 37.37 | 37.36, 38.85 |
-| dac_straight, dac_straight_b | | | 31.54, 24.26 |
-| dac_cross, dac_cross_b | | | 27.04, 19.49 |
-| straight_req, cross_req, flip_b | | | 13.44, 17.10, 42.50 |
-| whole cell | 1146 | 1154 | 1228 |
+| net or pair | c273cc4 | 5fa28f7 | c1c39b5 | 4d65cda |
+|---|---|---|---|---|
+| INP | 32.6 | 34.77 | 35.45 | 35.39 |
+| INN | 33.4 | 35.00 | 35.54 | 35.46 |
+| DACP | 32.6 | 34.79 | 36.02 | 35.22 |
+| DACN | 33.9 | 36.65 | 36.18 | 35.78 |
+| gate_inp | 69.0 | 70.96 | 71.24 | 71.21 |
+| gate_inn | 68.6 | 68.68 | 69.29 | 68.72 |
+| gate_dacl | 70.3 | 70.83 | 72.25 | 72.10 |
+| gate_dacr | 69.9 | 67.20 | 68.38 | 68.29 |
+| INP to gate_inp, INN to gate_inn | 14.3, 14.6 | 15.26, 14.19 | 15.26, 14.33 | 15.25, 14.18 |
+| INP to gate_inn, INN to gate_inp | 14.5, 14.3 | 13.84, 15.24 | 13.83, 15.25 | 13.84, 15.24 |
+| DACN to gate_dacl, DACP to gate_dacr | 14.6, 13.9 | 15.80, 13.85 | 15.83, 13.82 | 15.86, 13.86 |
+| DACN to gate_dacr, DACP to gate_dacl | 13.9, 13.8 | 13.77, 15.70 | 13.78, 15.74 | 13.79, 15.75 |
+| gate_inp to gate_dacl, gate_inn to gate_dacr | 1.6, 1.7 | 6.28, 6.34 | 6.11, 6.04 | 6.11, 6.04 |
+| gate_inp to gate_dacr, gate_inn to gate_dacl | 4.1, 4.7 | 3.91, 4.13 | 3.60, 4.02 | 3.61, 4.02 |
+| gate_inp to outl, gate_inn to outr | 2.4, 2.4 | 2.06, 2.00 | 2.37, 2.30 | 2.37, 2.30 |
+| gate_dacl to outl, gate_dacr to outr | 1.8, 1.9 | 2.12, 1.95 | 2.44, 2.26 | 2.45, 2.26 |
+| outl, outr | 36.9, 37.8 | 36.25, 37.37 | 37.36, 38.85 | 37.49, 38.73 |
+| dac_straight, dac_straight_b |  |  | 31.54, 24.26 | 31.83, 24.04 |
+| dac_cross, dac_cross_b |  |  | 27.04, 19.49 | 27.92, 19.64 |
+| straight_req, cross_req, flip_b |  |  | 13.44, 17.10, 42.50 | 13.44, 17.10, 42.50 |
+| whole cell | 1146 | 1154 | 1228 | 1261 |
 
 At 5fa28f7 the crossbar controls were flipb 50.4 and flip_late 43.2 fF, and
 the slow stage's output flipd2 8.4 fF, as in the second attempt. Hold less
 DAC, in fF:
 
-| pair | 5fa28f7 | c1c39b5 |
-|---|---|---|
-| INP - DACN | -1.89 | -0.74 |
-| INN - DACP | 0.21 | -0.48 |
-| gate_inp - gate_dacl | 0.13 | -1.01 |
-| gate_inn - gate_dacr | 1.48 | 0.91 |
+| pair | 5fa28f7 | c1c39b5 | 4d65cda |
+|---|---|---|---|
+| INP - DACN | -1.89 | -0.74 | -0.39 |
+| INN - DACP | 0.21 | -0.48 | 0.24 |
+| gate_inp - gate_dacl | 0.13 | -1.01 | -0.89 |
+| gate_inn - gate_dacr | 1.48 | 0.91 | 0.43 |
 
-Every pair is within 2 fF at both commits. At 5fa28f7 most of the DACN excess
+Every pair is within 2 fF at every commit. Of the 33 fF that the whole cell
+gained at 4d65cda, 40 fF is between VDDA and VSSA, whose jumpers the wider
+spacing brought side by side, and the signal nets lost a few fF. At 5fa28f7 most of the DACN excess
 is 1.8 fF to the flip_late jumper, which the break-before-make drive removed.
 The gate nets now couple to each other across the empty tracks (6 fF between
 gate_inp and gate_dacl). That coupling adds to both nets of a pair alike.
 
 ## Comparator sign-off
 
-`signoff run signoff/comparator.toml` ended SIGNOFF PASS at each of the three
+`signoff run signoff/comparator.toml` ended SIGNOFF PASS at each of the four
 layout commits: no DRC errors, LVS matched, layout/rules.py clean, and the
 planted fault (ntap_via_missing) caught by LVS. Its preamp bench runs on the
 extraction. The residue is held to 0.34 mV, the budget that the architecture
 (Blocks and budgets, comparator) sets at the comparator for a = 0.73, below
 the 0.47 mV of the locked row.
 
-| figure | limit | corner | 5fa28f7 | 867f559 | c1c39b5 |
-|---|---|---|---|---|---|
-| hysteresis_mv | at most 0.5 | tt | 0.0071 | 0.0072 | 0.0072 |
-| | | ss_cold | 0.0081 | 0.0082 | 0.0082 |
-| | | ff_hot | 0.0068 | 0.0069 | 0.0069 |
-| tau_ns | at most 5 | tt | 3.95 | 3.99 | 3.99 |
-| | | ss_cold | 4.43 | 4.48 | 4.48 |
-| | | ff_hot | 3.46 | 3.49 | 3.49 |
-| residue_mv | at most 0.34 | tt | 0.128 | 0.138 | 0.134 |
-| | | ss_cold | 0.105 | 0.098 | 0.113 |
-| | | ff_hot | 0.040 | 0.047 | 0.043 |
-| gain | | tt, ss_cold, ff_hot | 4.31, 4.14, 3.45 | same | same |
-| supply_ua | | tt, ss_cold, ff_hot | 41.0, 36.7, 46.2 | 41.0, 36.7, 46.1 | 41.0, 36.7, 46.1 |
+| figure | limit | corner | 5fa28f7 | 867f559 | c1c39b5 | 4d65cda |
+|---|---|---|---|---|---|---|
+| hysteresis_mv | at most 0.5 | tt | 0.0071 | 0.0072 | 0.0072 | 0.0072 |
+| | | ss_cold | 0.0081 | 0.0082 | 0.0082 | 0.0082 |
+| | | ff_hot | 0.0068 | 0.0069 | 0.0069 | 0.0069 |
+| tau_ns | at most 5 | tt | 3.95 | 3.99 | 3.99 | 3.99 |
+| | | ss_cold | 4.43 | 4.48 | 4.48 | 4.48 |
+| | | ff_hot | 3.46 | 3.49 | 3.49 | 3.49 |
+| residue_mv | at most 0.34 | tt | 0.128 | 0.138 | 0.134 | 0.124 |
+| | | ss_cold | 0.105 | 0.098 | 0.113 | 0.119 |
+| | | ff_hot | 0.040 | 0.047 | 0.043 | 0.038 |
+| gain | | tt, ss_cold, ff_hot | 4.31, 4.14, 3.45 | same | same | same |
+| supply_ua | | tt, ss_cold, ff_hot | 41.0, 36.7, 46.2 | 41.0, 36.7, 46.1 | 41.0, 36.7, 46.1 | 41.0, 36.7, 46.1 |
+| wiring_fF | | | 1154 | 1227 | 1228 | 1261 |
 
 ## The macro on this extraction
 
