@@ -212,3 +212,117 @@ done the same way, by reading and calculating against the measured figures.
 The FlipDAC table itself was worked through and holds: -0.1 V gives 106,
 +-0.5 LSB gives 127 and 128, and both ends give 0 and 255. So do the
 reference charge (about 0.4 uW), the capacitor area, CDAC mismatch and kT/C.
+
+A fourth reading, after the third cut's measurements and its two attempts at
+the macro on the drawn comparator, added S1 to S10. S1 to S5 came from reading
+the netlists, benches, attempt records and CI run of the third cut, and S6 to
+S10 from a fresh reading of the revised plan. Each was checked by
+recomputing it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - S1
+     - FLIP rose on the same clock edge as the C6 step, so the crossbar had
+       to swap within the CDAC's bit 6 delay (2.6 against 3.9 ns at tt). On
+       the drawn comparator the crossbar's control wiring doubled and every
+       flipped conversion read 12 to 13 codes low, while the sampling bench,
+       which toggled FLIP on its own, saw nothing.
+     - serious
+     - FLIP has cycle 5 to itself, with a strobe whose decision is not used,
+       and the result moves to cycle 13. The crossbar swaps break-before-make
+       with its drivers beside its switches. Two slow stages hold the swap
+       back until the equaliser has pulled the saturated outputs together,
+       because a gate that changes plates with its output still low carries
+       its gate-drain charge across (2.7 mV at tt without them). The bit 6
+       delay chain of the CDAC is gone.
+     - A waveform of a -0.1 V conversion on the extraction (doc/design-notes.md).
+       transfer_typical and twelve_codes on the extracted comparator. The
+       sampling bench runs the controller's cycles, and the project's row
+       flip_shift holds the top-plate difference left by the exchange
+       (doc/attempts/flip_shift_1.md to _3.md). tb_sar_ctrl checks the
+       sequence.
+   * - S2
+     - The drawn interchanges put about 40 fF more wiring on the hold pair than
+       on the DAC pair (gain ratio 0.987), and the balanced redrawing stayed
+       on a branch that a stop does not keep.
+     - serious
+     - The interchanges are their own row pair under the quad, with the hold
+       and DAC nets in matched tracks. Every hold net now carries the same
+       wiring as its DAC counterpart within about 1 fF on the extraction
+       (doc/attempts/comparator_in_macro_3.md). The drawing is on the main
+       line.
+     - hold_dac_gain and rail_exchange on the extracted comparator at every
+       corner and input common mode.
+   * - S3
+     - The SNDR budget asked for a of at least 0.74, which three attempts
+       could not reach within the tracking budget. It bound a quantity that
+       matters only through d/a and noise/a.
+     - moderate
+     - The budget is set on d/a and noise/a. On the extraction a is 0.672,
+       0.692 and 0.641 at tt, ss_cold and ff_hot (sampling bench), below the
+       schematic's 0.711, 0.730 and 0.677, because the drawn input nets add
+       capacitance.
+     - The model's sndr row, which comes with the model (signoff/pending).
+   * - S4
+     - The bleeders carry about 90% of each side's current, so the
+       preamplifier's gain, time constant and residue follow bleeder
+       mismatch, and no row saw it.
+     - serious
+     - ``make preamp-mismatch`` measures the time constant and residue over
+       the offset row's 16 samples at ss_cold, each at its own trimmed code.
+       Its result is recorded in doc/preamp_mismatch.md.
+     - ``make preamp-mismatch`` (outside CI); signoff/pending
+       (preamp_mismatch) while samples miss.
+   * - S5
+     - CI took up to 2127 s and 184 CPU minutes, 101 of them in the offset
+       row, against a two-hour landing limit on a machine that may have only
+       two cores.
+     - serious
+     - The offset bench trims and searches with fewer simulated clocks (about
+       57 s a run against 95 s on the schematic), and .ci/run prints its user
+       time.
+     - .ci/run's wall and user time, stated in the README.
+   * - S6
+     - With every term of d at its limit at ff_hot, d/a comes to 0.86 LSB
+       against the 0.77 LSB of the 45 dB line, and the exchange shift was in
+       no term.
+     - serious
+     - offset_d tightens to 1.6 mV. The exchange shift s enters d as s/2 and
+       has its own row (flip_shift, 0.3 mV).
+     - offset_d at 1.6 mV; flip_shift; the model's sndr row.
+   * - S7
+     - The noise bench held all four inputs at mid-scale, but most decisions
+       of a near-full-scale sine are made where two devices conduct, and the
+       noise there is 1.25 to 1.6 times larger.
+     - moderate
+     - The noise bench also runs .noise at +0.45 V (FLIP low) and -0.45 V
+       (FLIP high), prints each level, and holds the largest.
+     - comparator_noise (out of reach, signoff/pending).
+   * - S8
+     - offset_d and the preamplifier residue were set at a = 0.74, but a is
+       0.73 at ss_cold, so 0.47 mV is 0.137 LSB at the input.
+     - moderate
+     - Residue at most 0.34 mV, |d| at most 1.6 mV.
+     - preamp_residue and offset_d at those limits.
+   * - S9
+     - Break-before-make needs more crossbar drivers, and the power-down
+       current had 30 nA of room, with longer channels leaking more at
+       ff_hot.
+     - moderate
+     - The crossbar drivers are minimum length. The two delay stages are
+       0.3 um wide.
+     - powerdown_current at ff_hot on the extracted comparator.
+   * - S10
+     - Trimmed transient runs for the model's d draws would add 76 CPU
+       minutes.
+     - moderate
+     - The draws are to be short DC runs of the four input devices, and the
+       model trims each draw itself.
+     - Comes with the model (signoff/pending).

@@ -544,6 +544,58 @@ decision is not used, and the crossbar switches break-before-make. The CDAC's
 bit 6 delay chain and the comparator's slow flip stages guarded that race
 only, and are taken out.
 
+## Fourth cut: FLIP in its own cycle and the macro on the drawn comparator
+
+**One flip flop too many.** Keeping d7 for a cycle before it becomes the
+switch state of C6 took a 31st flip-flop. Test mode is now held in the cycle
+counter (counter at zero with run low, a state the wake never reaches), and
+LATCH comes from a clock gate on the inverted clock, which freed the strobe
+enable's flop. Synthesis gives 30 flip-flops and 3 clock-gate cells.
+
+**The mid-conversion trim entered TEST a cycle early.** The harness's clock
+edge at 0 ns counts as the first clock in d_cosim, so "clock 19" was the start
+of cycle 6, in the third cut too (TEST rose at 1125.85 ns in a d_cosim run).
+The trim_macro bench now enters TEST at clock 20, the start of cycle 7.
+
+**The held gain drifts after a large sample at ss_cold.** The hold
+difference read -218.50, -218.99 and -219.47 mV 25, 40 and 125 ns after a
+0.3 V sample (sampling bench, schematic). Read at 25 ns the gain ratio was
+0.99721, so the sampling bench keeps its 40 ns reading. The strobe that ends
+then kicks the hold difference by about 8 mV for a few nanoseconds.
+
+**The exchange carried the output pull across.** With the crossbar switching
+0.5 to 1.0 ns after FLIP, the lasting top-plate shift of a flipped sample was
+-2.7 mV at tt on the extraction, and the transfer bench read most flipped
+levels one code low. The saturated outputs pull the top plates by about
+1.5 mV through the DAC devices' gate-drain capacitance. In a plain sample the
+pull vanishes while the equaliser holds the outputs together. In the flipped
+sample the swap came before the outputs had closed, and the gates took their
+charge to the other plates. Two slow stages now delay the swap by about 2 ns
+into the equaliser pulse, and the DACP jumper keeps away from the crossbar's
+control jumpers (it took 1.54 fF from dac_straight against 0.16 fF on DACN).
+At ss_cold the 2 um equaliser still left the outputs 0.15 V apart against
+the hold pair's full tail current, and the shift 0.31 mV, so the equaliser
+switch is 4 um wide (doc/attempts/flip_shift_1.md to _3.md).
+
+**The strobe jumper beside a supply jumper.** Adding the delay stages moved
+one of LATCH's two mirrored jumpers next to the vddp jumper, which shielded
+it from decl (0.68 fF against 1.30 fF on decr, and 12.6 fF from LATCH to
+vddp). The latch bench at ff_hot then found no rising decision for 0.25 LSB.
+LATCH's jumpers now keep the same distance from every other jumper as the
+input nets do, and take 0.49 and 0.44 fF from decl and decr.
+
+**No operating point at ss_cold.** With the extracted comparator the sampling
+deck's operating point failed every gmin and source step at ss_cold and
+ended in NaN on every node, though the same netlist converged through
+ngspice's transient operating point in an op analysis. A 1 Tohm shunt on
+every node (rshunt) lets dynamic gmin stepping finish.
+
+**DAC settling.** Without the bit 6 delay chain and with the preamplifier
+sized for its wiring, the MSB-1 step settles in 3.58, 7.84 and 3.03 ns at
+tt, ss_cold and ff_hot with the input common mode at VCM (sampling bench,
+extracted comparator), against 9.6, 22.4 and 8.1 ns for the third cut. At
+ss_cold 25 mV below VCM it still takes 8.8 ns.
+
 ## Sign-off time
 
 **Power run split again, on the decisions themselves.** The power bench is
