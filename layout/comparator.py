@@ -361,7 +361,7 @@ GROUPS = [
     ("load", re.compile(r"^xm(diode[lr]|cross[lr]|bleed[lr]|eq)$"), mirrored_row),
     ("trim", re.compile(r"^xu"), None),
     ("steer", re.compile(r"^xsteer"), mirrored_row),
-    ("switch", re.compile(r"^x(trimb|testb)"), lambda devices: columns(devices, lambda device: device.top)),
+    ("switch", re.compile(r"^x(trimb|testb|flipd)"), lambda devices: columns(devices, lambda device: device.top)),
     ("latch", re.compile(r"^x(ml|set|reset|nor|out)"),
      lambda devices: columns(devices, logic_key, LATCH_ORDER, symmetric=True)),
     ("logic", re.compile(r""), lambda devices: columns(devices, logic_key, logic_order(devices))),
