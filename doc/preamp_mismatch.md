@@ -30,46 +30,53 @@ stimulus and its strobes:
 | residue_mv | output 23 ns after the +-0.3 V steps back to 1 mV, against the settled output, over the gain |
 | tau_ns | decay of the 1 mV to -1 mV step between 5 and 15 ns |
 
-As a check, sample 13, whose trimmed code is 16, was also run through the
-preamp bench's own deck with that sample's header (hand run, schematic). It
-gave a gain of 7.867, 4.490 ns and 0.256 mV, the same as the table below.
+As a check on the second-cut preamplifier's schematic, sample 13, whose
+trimmed code was 16, was also run through the preamp bench's own deck with
+that sample's header (hand run). It gave a gain of 7.867, 4.490 ns and
+0.256 mV, the same as the bench.
 
 `make preamp-mismatch` runs `signoff sim benches/preamp_mismatch.toml
 preamp_mismatch --samples 16 -j 2` and then writes the table below to
 build/sim/preamp_mismatch/table.md with `python3 benches/preamp_mismatch.py
-table`. The configuration holds ss_cold alone, and CI does not run it. It
-takes 17 CPU minutes, 8.5 minutes on 2 cores.
+table`. The configuration holds ss_cold alone and gives the comparator its
+layout, so the runs use its extraction. CI does not run it. It takes about
+17 CPU minutes.
 
 ## Result
 
-Schematic, commit b3192a0: the 16 runs of `make preamp-mismatch` (on that
-commit make stopped after signoff sim, and the table was written by the
-target's second command by hand).
+Extracted comparator of commit d2b269b (the preamplifier sized for its
+wiring, bias on its schematic): the 16 runs of `make preamp-mismatch`. Make
+stopped at the table step, because two samples gave no figure.
 
 | sample | trim code | tau_ns | residue_mv | gain |
 |---|---|---|---|---|
-| 1 | 12 | 4.45 | 0.866 | 8.05 |
-| 2 | 17 | 4.80 | 2.364 | 8.67 |
-| 3 | 15 | 4.80 | 2.556 | 8.48 |
-| 4 | 14 | 5.04 | 0.193 | 8.97 |
-| 5 | 15 | 4.95 | 0.841 | 9.09 |
-| 6 | 17 | 4.51 | 0.715 | 8.04 |
-| 7 | 12 | 4.12 | 4.242 | 7.17 |
-| 8 | 18 | 5.25 | 3.435 | 9.68 |
-| 9 | 12 | 4.68 | 2.845 | 8.07 |
-| 10 | 14 | 4.49 | 2.483 | 7.89 |
-| 11 | 22 | 4.15 | 4.130 | 6.62 |
-| 12 | 15 | 4.30 | 0.543 | 7.76 |
-| 13 | 16 | 4.49 | 0.256 | 7.87 |
-| 14 | 15 | 5.07 | 0.558 | 9.11 |
-| 15 | 14 | 4.72 | 0.347 | 8.34 |
-| 16 | 15 | 6.36 | 2.358 | 12.47 |
+| 1 | 12 | 4.42 | 0.965 | 4.21 |
+| 2 | 21 | 5.36 | 0.314 | 4.61 |
+| 3 | 18 | 4.74 | 0.384 | 4.05 |
+| 4 | 9 | | | |
+| 5 | 16 | 3.89 | 0.371 | 3.44 |
+| 6 | 13 | 4.93 | 0.213 | 4.55 |
+| 7 | 14 | 4.92 | 0.334 | 4.81 |
+| 8 | 14 | 4.41 | 0.360 | 3.95 |
+| 9 | 12 | 4.43 | 0.323 | 3.82 |
+| 10 | 16 | 4.45 | 0.041 | 4.07 |
+| 11 | 13 | 4.98 | 1.197 | 4.28 |
+| 12 | 18 | 4.13 | 0.463 | 3.50 |
+| 13 | 19 | 5.29 | 0.474 | 4.74 |
+| 14 | 5 | | | |
+| 15 | 14 | 4.46 | 0.337 | 3.92 |
+| 16 | 16 | 4.83 | 0.233 | 4.90 |
 
-The worst time constant is 6.36 ns (sample 16), and 4 of the 16 samples are
-over 5 ns (4, 8, 14 and 16). The worst residue is 4.24 mV (sample 7), and 14
-of the 16 are over 0.34 mV. Only samples 4 and 13 meet it, and sample 15
-misses it by 7 uV. The gain spans 6.6 to 12.5 and the time constant 4.1 to
-6.4 ns, much as in the earlier runs at code 16 (6.6 to 12.5 and 3.8 to
-6.3 ns), but the residue at the trimmed codes reaches 4.2 mV against 2.9 mV
-at code 16. At a = 0.73, 4.24 mV at the comparator is about 1.2 LSB at the
-converter input, left in the decision after a full-scale step.
+Samples 4 and 14 trim to codes 9 and 5. The trim also cancels the
+StrongARM's offset, which the preamplifier's gain of about 4 refers to the
+input four times larger than before, so at those codes the preamplifier's own
+threshold lies beyond the +-6 mV of the bench's DC sweep, and the gain
+measure found no crossing. Of the other 14, the time constant spans 3.89 to
+5.36 ns (samples 2 and 13 over 5 ns) and the residue 0.04 to 1.20 mV (10 of
+14 over 0.34 mV, worst sample 11). The gain spans 3.4 to 4.9, much narrower
+than the 6.6 to 12.5 of the second-cut preamplifier, but the residue at the
+trimmed codes still misses on most samples.
+
+The same target on the second-cut preamplifier's schematic (commit b3192a0)
+gave 4.12 to 6.36 ns and 0.19 to 4.24 mV, with 4 and 14 of 16 samples over
+the two limits.
