@@ -22,7 +22,10 @@ LARGE = 0.45
 WINDOWS = [("zero", 0.0, 0.0, 0), ("top", LARGE, LARGE, 0), ("bottom", -LARGE, LARGE, 1)]
 
 # Threshold search about each window's hold differential: 62.5 uV a code over
-# +-16 mV, so that d can add several millivolts to the offset. The first
+# +-32 mV. At 1.08 V the large-residue thresholds of the mismatch samples lie
+# up to 17 mV from the window's centre, both in the same direction, because
+# the StrongARM's own offset is referred to the input through the
+# preamplifier's low gain at a large residue. The first
 # window starts at the first clock edge, whose strobe only settles the
 # set-reset latch that the operating point leaves metastable, and each window
 # gives the preamplifier 1.5 clocks after FLIP and the DAC inputs change. A
@@ -31,7 +34,7 @@ WINDOWS = [("zero", 0.0, 0.0, 0), ("top", LARGE, LARGE, 0), ("bottom", -LARGE, L
 # within a millivolt or so of their thresholds, so they search +-4 mV at the
 # same resolution.
 SEARCH_CODE = 62.5e-6
-SEARCH_BITS = 9
+SEARCH_BITS = 10
 SEARCH_SPAN = SEARCH_CODE * (1 << SEARCH_BITS)
 UNTRIMMED_BITS = 7
 SEARCH_START = 1

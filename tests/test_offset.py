@@ -105,9 +105,10 @@ def test_sign_of_offset_and_d_follow_the_record(tmp_path):
     assert found["d"] == pytest.approx(-2.0e-3, abs=CODE)
 
 
-@pytest.mark.parametrize("zero", [17e-3, -17e-3])
-def test_offset_beyond_the_search_fails(tmp_path, zero):
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_beyond_the_search_fails(tmp_path, sign):
     path = str(tmp_path / "far.txt")
+    zero = sign * (offset.SEARCH_SPAN / 2 + 1e-3)
     write(path, search_record(thresholds(zero, 0.0, 0.0)))
     with pytest.raises(offset.BenchError, match="outside the search"):
         offset.offsets(path, VDD)
