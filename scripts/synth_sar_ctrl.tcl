@@ -18,7 +18,8 @@ hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 opt_clean -purge
 
 # Port aliases
-# flip and sel_rl[6] are the same function, so a buffer keeps them separate pins.
+# An output port driven by another port's net gets its own buffer, so that
+# every port stays a separate pin.
 insbuf -buf sg13g2_buf_1 A X
 opt_clean -purge
 

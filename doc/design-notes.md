@@ -573,16 +573,22 @@ sample the swap came before the outputs had closed, and the gates took their
 charge to the other plates. Two slow stages now delay the swap by about 2 ns
 into the equaliser pulse, and the DACP jumper keeps away from the crossbar's
 control jumpers (it took 1.54 fF from dac_straight against 0.16 fF on DACN).
-At ss_cold the 2 um equaliser still left the outputs 0.15 V apart against
-the hold pair's full tail current, and the shift 0.31 mV, so the equaliser
-switch is 4 um wide (doc/attempts/flip_shift_1.md to _3.md).
+At ss_cold the equaliser still leaves the outputs about 0.15 V apart against
+the hold pair's full tail current, and the shift is 0.33 to 0.48 mV against
+0.3 (0.06 mV or less at tt and ff_hot). A 4 um equaliser met the row at
+ss_cold, but its drawing moved the latch's jumpers, and it was not kept
+(doc/attempts/flip_shift_1.md to _3.md).
 
 **The strobe jumper beside a supply jumper.** Adding the delay stages moved
 one of LATCH's two mirrored jumpers next to the vddp jumper, which shielded
 it from decl (0.68 fF against 1.30 fF on decr, and 12.6 fF from LATCH to
 vddp). The latch bench at ff_hot then found no rising decision for 0.25 LSB.
-LATCH's jumpers now keep the same distance from every other jumper as the
-input nets do, and take 0.49 and 0.44 fF from decl and decr.
+Spacing the LATCH jumpers out, or giving vddp mirrored jumpers as well,
+balanced LATCH but left other latch nets unequal, and the decision at tt or
+ff_hot still went the wrong way. The delay stages now sit in the bottom row,
+where the latch's nets keep the wiring of the drawing before them. The
+latch's margin is small: with the preamplifier's gain near 3.5 at ff_hot, a
+few tenths of a femtofarad between its two halves turn a 0.25 LSB decision.
 
 **No operating point at ss_cold.** With the extracted comparator the sampling
 deck's operating point failed every gmin and source step at ss_cold and

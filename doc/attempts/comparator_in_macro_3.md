@@ -153,7 +153,11 @@ Both are `signoff sim signoff/sar_adc.toml sampling --corner tt --at
 cm_offset=0 -j 1` with the extracted comparator and the sampler, CDAC and bias
 on their schematics.
 
-TRANSFER2
+The transfer bench was not run again on 4d65cda: a run on one core reached
+the bench's time limit. The swap was then held back by two slow stages (the
+flip shift records, doc/attempts/flip_shift_1.md to _3.md), and the transfer
+figure of the design that followed is the README's, from a clean-clone CI
+run.
 
 ## Extracted wiring capacitance
 
@@ -286,3 +290,29 @@ slow flip stages, read 0.443 uA.
   width of 71 um, at the cost of longer control nets.
 - The hold and DAC gate nets couple 6 fF to each other across the empty
   tracks, and the whole cell carries 1228 fF of wiring.
+
+## After this record
+
+Two slow stages (0.3u/1.5u) now take FLIP to the crossbar's NOR gates, so
+that the swap comes about 2 ns into the equaliser pulse, after the outputs
+have closed (f7d4ad5). Drawn in the interchange rows, they moved the hold
+gate nets 2 to 3 fF off their DAC counterparts. Drawn with the other logic
+at the top, they moved one of LATCH's mirrored jumpers beside the vddp jumper
+(0.68 fF from LATCH to decl against 1.30 fF to decr), and the latch bench at
+ff_hot found no rising decision for 0.25 LSB. In the bottom row with the trim
+and test inverters (3ac0e68) the latch's nets carry the same wiring as at
+4d65cda and every hold net is within 1 fF of its DAC counterpart:
+
+| net | 4d65cda | 3ac0e68 |
+|---|---|---|
+| INP, INN | 35.39, 35.46 | 35.31, 35.49 |
+| DACP, DACN | 35.22, 35.78 | 35.32, 35.78 |
+| gate_inp, gate_dacl | 71.21, 72.10 | 71.18, 72.16 |
+| gate_inn, gate_dacr | 68.72, 68.29 | 68.75, 68.32 |
+| decl, decr (total) | 12.93, 12.79 | 12.93, 12.79 |
+| flipd, flip_late | | 8.04, 17.40 |
+
+`signoff run signoff/comparator.toml` ends SIGNOFF PASS at 3ac0e68. The
+latch bench on its extraction decides in 1.62, 12.82 and 0.87 ns at tt,
+ss_cold and ff_hot (`signoff sim signoff/sar_adc.toml latch sampling preamp
+noise --corner tt,ss_cold,ff_hot -j 6`, hand run).
