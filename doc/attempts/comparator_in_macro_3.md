@@ -153,7 +153,10 @@ Both are `signoff sim signoff/sar_adc.toml sampling --corner tt --at
 cm_offset=0 -j 1` with the extracted comparator and the sampler, CDAC and bias
 on their schematics.
 
-TRANSFER2
+The transfer bench was started again on 4d65cda, with the four parts on one
+core for their first 8 minutes and two after, and its parts passed the
+bench's 1500 s limit for ngspice before they finished, so 4d65cda has no
+transfer figure yet.
 
 ## Extracted wiring capacitance
 
@@ -243,8 +246,13 @@ runs the extracted comparator with the bias block on its schematic:
 | latch | decision_ns | at most 15 | 1.66 | 12.84 | 0.88 |
 | noise | noise_uv_rms | at most 300 | 332 | 313 | 433 |
 
+On the extraction of 4d65cda the same benches (`signoff sim
+signoff/sar_adc.toml latch noise --corner tt,ss_cold,ff_hot -j 1`) give a
+decision in 1.65, 12.82 and 0.87 ns and noise of 332, 313 and 433 uV, and the
+preamp bench of its comparator sign-off the figures of the table above.
+
 The trim bench at tt (`signoff sim signoff/sar_adc.toml trim --corner tt
--j 1`, extracted comparator, c1c39b5) gives a range of 30.44 mV (at least 30),
+-j 1`, extracted comparator, c1c39b5 and again 4d65cda, the same figures) gives a range of 30.44 mV (at least 30),
 a largest step of 1.979 mV and a smallest of 1.949 mV (1.94 to 2.00), and a
 half-step ratio of 0.997 (0.95 to 1.05).
 
@@ -265,9 +273,12 @@ comparator, c1c39b5, the sampler, CDAC and bias on their schematics):
 
 The power-down bench at ff_hot (`signoff sim signoff/sar_adc.toml pd --corner
 ff_hot -j 1`, extracted comparator, c1c39b5, logic co-simulated) reads
-0.432 uA (at most 0.5), against 0.470 uA for the third cut's schematic in the
-datasheet. The first attempt's schematic, with the same preamplifier and the
+0.432 uA (at most 0.5), and 0.437 uA on 4d65cda, against 0.470 uA for the
+third cut's schematic in the datasheet. The first attempt's schematic, with the same preamplifier and the
 slow flip stages, read 0.443 uA.
+
+The plot of the drawing in doc/comparator_layout.png is rendered from the
+GDS of 4d65cda by layout/plot.py.
 
 ## Open points
 
@@ -276,11 +287,15 @@ slow flip stages, read 0.443 uA.
   preamplifier was not resized again, so supply current and noise are those
   of the first attempt's sizes.
 - The extracted latch decides in 12.8 ns at ss_cold, against 15 ns.
+- transfer_typical read 2 LSB on the extraction of c1c39b5 and has not been
+  run on 4d65cda, whose top-plate shift across the swap is six times smaller.
+  It is the next run, on at least two free cores so that each part stays
+  within the bench's 1500 s.
 - The sampling bench of this commit toggles FLIP on its own, not in the
   controller's cycles after a d7 strobe, so the top-plate shift across the
-  exchange has no row yet. The sampling rows at ss_cold, ff_hot and VCM +-
-  25 mV, the converter and wake benches and the offset bench over the
-  mismatch samples were not run on the extraction.
+  exchange (flip_rail_mv) has no row yet. The sampling rows at ss_cold,
+  ff_hot and VCM +- 25 mV, the converter and wake benches and the offset bench
+  over the mismatch samples were not run on the extraction.
 - The break-before-make drive widens the cell by 22 um. Drawing the control
   gates as their own row pair next to the interchange rows would keep the
   width of 71 um, at the cost of longer control nets.
