@@ -10,8 +10,8 @@ control is synthesisable SystemVerilog. This is the fourth cut. The
 comparator with its trim DAC is drawn by a script, and every macro row runs
 its extracted netlist, with the sampler, CDAC and bias on their schematics.
 FLIP has a clock cycle of its own, after the d7 decision and before C6
-moves, and the DAC crossbar swaps break-before-make about 2 ns into the
-equaliser pulse. The real-number model, its logic bench and the logic's flow
+moves, and the DAC crossbar swaps break-before-make inside the equaliser
+pulse, after the preamplifier outputs have closed. The real-number model, its logic bench and the logic's flow
 come next.
 
 ```

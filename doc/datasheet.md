@@ -1,11 +1,11 @@
-# SAR ADC macro on IHP SG13G2: datasheet (third cut)
+# SAR ADC macro on IHP SG13G2: datasheet (fourth cut)
 
 The macro converts a differential input of +-(REFP - REFM) around VCM into an
 8-bit offset-binary code, one conversion every 16 clocks of a 16 MHz clock.
-Every figure below comes from a schematic simulation of the transistor
-netlists in this repository, in the sign-off run named below. The comparator
-is drawn and passes DRC and LVS, but the macro figures do not use its
-extracted netlist yet (see Layout), and nothing comes from a model yet.
+Every figure below comes from a transistor simulation in the sign-off run
+named with it. The comparator is drawn, and its extracted netlist
+(capacitance only) stands in every macro figure, with the sampler, CDAC and
+bias on their schematics. Nothing comes from a model yet.
 
 ## Pins
 
@@ -29,19 +29,23 @@ extracted netlist yet (see Layout), and nothing comes from a model yet.
 | cycle | action |
 |---|---|
 | 0-3 | SAMPLE and DACRST high: the sampler tracks, the DAC top plates sit at VCM and the bottom plates sample the input common mode |
-| 4 | the rising edge ends SAMPLE and DACRST (the sampling instant), the bottom plates go to VCM; LATCH fires on the falling edge and decides d7 |
-| 5 | FLIP rises if d7 = 0; C6 switches, d6 is decided |
-| 6-11 | C5 to C0 switch one a cycle, d5 to d0 are decided |
-| 12 | DOUT takes d7..d0, DVALID is high |
-| 13-15 | idle |
+| 4 | the rising edge ends SAMPLE and DACRST (the sampling instant), the bottom plates go to VCM; LATCH fires on the falling edge and decides d7 with the DAC at zero |
+| 5 | FLIP rises if d7 = 0: the reference rails exchange and the comparator's DAC crossbar swaps, while no bottom plate is on a rail; LATCH fires and its decision is not used |
+| 6 | C6 switches, d6 is decided |
+| 7-12 | C5 to C0 switch one a cycle, d5 to d0 are decided |
+| 13 | DOUT takes d7..d0, DVALID is high |
+| 14-15 | idle |
 
 After each strobe the comparator shorts its preamplifier outputs for about
-10 ns (9.5 ns at tt, 11.3 ns at ss_cold) while FLIP and the next DAC step
-arrive, and the preamplifier then has about 20 ns to amplify before the next
-strobe.
+8 ns (eight slow stages) while FLIP or the next DAC step arrives, and the
+preamplifier then has about 20 ns to amplify before the next strobe. FLIP
+reaches the crossbar through two slow stages, so the crossbar swaps inside
+that pulse, after the outputs have closed, and break-before-make:
+one switch pair is off before the other turns on. The strobe in cycle 5 gives
+the C6 step of cycle 6 an equaliser pulse of its own.
 
 After EN rises, a 2-clock synchroniser and an 8-clock wake delay come
-first, so the first DVALID is high in the 23rd clock cycle after EN.
+first, so the first DVALID is high in the 24th clock cycle after EN.
 
 TEST is used directly by the logic and must change away from the rising
 clock edge. The production trim (tb/trim_tester.sv) raises TEST with the
@@ -49,14 +53,16 @@ inputs at VCM and searches TRIM from the MSB, by a majority of 7 decisions a
 bit, then writes the code. While TEST is high the comparator adds half a
 trim step against the search, so the search ends within half a step of zero
 instead of up to one step below it. With TEST low the end codes stay at
-+-15.5 steps from the untrimmed offset.
++-15.5 steps from the untrimmed offset. Because the preamplifier's gain is
+about 4, the StrongARM's own offset takes a large share of the trim range
+(untrimmed offsets up to 12.9 mV over the 16 mismatch samples, below).
 
 ## Input and reference common mode
 
 The CDAC samples the input common mode with the input, so the hold nodes and
 the DAC top plates move together. Over VCM +- 25 mV of input common mode the
-difference c between them stays at or under 0.054 mV at every corner
-(sampling bench, CI run 278233f), against the 0.2 mV that the SNDR budget
+difference c between them stays at or under 0.059 mV at every corner
+(sampling bench, CI run 0b88c97), against the 0.2 mV that the SNDR budget
 allows. VCM itself is not
 derived inside the macro, and a difference m between VCM and (REFP + REFM)/2
 adds to the comparator's large-signal error d as 2 a m f, about 0.4 LSB a
@@ -67,11 +73,12 @@ VCM should come from the same ladder as the references.
 
 Corners are tt (27 C, 1.2 V), ss_cold (0 C, 1.08 V) and ff_hot (85 C,
 1.32 V), with REFP, REFM and VCM at 0.9, 0.3 and 0.6 V from 200 ohm sources and
-the input from 500 ohm. All figures are schematic, from one run: `.ci/run` in
-a clean clone of commit 278233f (CI run 278233f). Power, trim and transfer are
-specified at tt, and power-down current at ff_hot; an empty cell was not run.
-The range crossings and the run at +25 mV input common mode are in
-doc/crossings.md.
+the input from 500 ohm. All figures are from one run, `.ci/run` in a clean
+clone of commit 0b88c97 (CI run 0b88c97), on the extracted comparator with
+the other blocks on their schematics. Power, trim and transfer are specified
+at tt, and power-down current at ff_hot; an empty cell was not run. The range
+crossings and the run at +25 mV input common mode in doc/crossings.md are
+from the third cut's schematic and were not run again.
 
 | parameter | condition | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|---|
@@ -80,53 +87,58 @@ doc/crossings.md.
 | conversion rate | 16 MHz clock | 1 MS/s | | | |
 | largest code error, 32 DC levels | | 1 LSB | | | at most 1 LSB |
 | largest code error, 5/12 fs sine | twelve conversions | 2 LSB | 2 LSB | 1 LSB | at most 2 LSB |
-| first valid conversion after EN | DC input | 1.375 us | 1.375 us | 1.375 us | at most 2 us |
+| first valid conversion after EN | DC input | 1.438 us | 1.438 us | 1.438 us | at most 2 us |
 | first code after EN against steady state | | 0 LSB | 0 LSB | 0 LSB | at most 1 LSB |
-| power at 1 MS/s | logic as standard cells | 53.4 uW | | | at most 80 uW |
+| power at 1 MS/s | logic as standard cells | 69.8 uW | | | at most 80 uW |
 | production trim on the macro, TEST entered mid-conversion | distance of the code from 15.5 | 0.5 | | | budget 2.5 |
-| power-down current, VDDA and references | EN low | | | 0.470 uA | at most 0.5 uA |
-| trim range from untrimmed | | 30.35 mV | | | at least 30 mV |
-| trim step, largest (smallest) | | 1.975 (1.943) mV | | | at most 2 mV |
-| test-mode half step | over half the 15 to 16 step | 0.998 | | | 0.95 to 1.05 |
-| preamplifier hysteresis | slow sweep | 0.008 mV | 0.009 mV | 0.007 mV | at most 0.5 mV |
-| preamplifier gain | | 8.57 | 8.81 | 6.70 | |
-| preamplifier time constant | 2 mV step, nominal devices | 4.27 ns | 4.88 ns | 3.76 ns | budget 5 ns |
-| residue at the strobe | after a full-scale step, nominal devices | 0.016 mV | 0.25 mV | 0.033 mV | budget 0.47 mV |
-| preamplifier noise, input-referred | .noise estimate | 347 uV | 316 uV | 453 uV | budget 300 uV (missed) |
-| latch decision, 0.25 LSB | | 0.55 ns | 2.19 ns | 0.32 ns | budget 15 ns |
-| attenuation a | hold gain, input common mode VCM (VCM +- 25 mV) | 0.711 (0.710 to 0.712) | 0.730 (0.724 to 0.735) | 0.677 (0.676 to 0.678) | budget 0.74 (missed) |
-| hold-to-DAC gain ratio | VCM (VCM +- 25 mV) | 1.00064 (1.00061 to 1.00062) | 0.99988 (0.99971 to 0.99994) | 1.00055 (1.00038 to 1.00071) | 0.998 to 1.002 |
-| hold-to-DAC common mode c | input common mode VCM, VCM +- 25 mV | 0.046 to 0.054 mV | 0.018 mV | 0.011 to 0.018 mV | at most 0.2 mV |
+| power-down current, VDDA and references | EN low | | | 0.400 uA | at most 0.5 uA |
+| trim range from untrimmed | | 30.44 mV | | | at least 30 mV |
+| trim step, largest (smallest) | | 1.979 (1.948) mV | | | at most 2 mV |
+| test-mode half step | over half the 15 to 16 step | 0.997 | | | 0.95 to 1.05 |
+| preamplifier hysteresis | slow sweep | 0.007 mV | 0.008 mV | 0.007 mV | at most 0.5 mV |
+| preamplifier gain | | 4.31 | 4.14 | 3.45 | |
+| preamplifier supply current | | 41.0 uA | 36.7 uA | 46.2 uA | |
+| preamplifier time constant | 2 mV step, nominal devices | 4.01 ns | 4.50 ns | 3.51 ns | budget 5 ns |
+| residue at the strobe | after a full-scale step, nominal devices | 0.119 mV | 0.124 mV | 0.033 mV | budget 0.34 mV |
+| preamplifier noise, input-referred, mid-scale | .noise estimate | 332 uV | 313 uV | 432 uV | |
+| same at +0.45 V (FLIP low), -0.45 V (FLIP high) | .noise estimate | 450, 451 uV | 416, 418 uV | 555, 556 uV | budget 300 uV (missed) |
+| latch decision, 0.25 LSB | | 1.65 ns | 12.82 ns | 0.87 ns | budget 15 ns |
+| attenuation a | hold gain, input common mode VCM (VCM +- 25 mV) | 0.672 (0.672 to 0.673) | 0.692 (0.687 to 0.696) | 0.641 (0.640 to 0.642) | |
+| hold-to-DAC gain ratio | VCM (VCM +- 25 mV) | 1.00069 (1.00061 to 1.00072) | 0.99958 (0.99902 to 0.99965) | 1.00065 (1.00054 to 1.00074) | 0.998 to 1.002 |
+| rail exchange gain ratio | VCM (VCM +- 25 mV) | 1.00038 (1.00038 to 1.00039) | 1.00017 (1.00014 to 1.00020) | 1.00037 | 0.999 to 1.001 |
+| top-plate shift left by the exchange | VCM (VCM +- 25 mV) | 0.053 mV (0.043 to 0.064) | 0.400 mV (0.333 to 0.476) | 0.012 mV (0.002 to 0.021) | budget 0.3 mV (missed at ss_cold) |
+| hold-to-DAC common mode c | input common mode VCM, VCM +- 25 mV | 0.053 to 0.059 mV | 0.016 to 0.029 mV | 0.026 to 0.034 mV | at most 0.2 mV |
 | sampler tracking time constant | 0.3 to 0.9 V, input common mode VCM (VCM +- 25 mV) | 2.52 ns (2.52) | 2.90 ns (2.86 to 2.96) | 2.29 ns (2.29) | budget 3 ns |
-| DAC settling to 0.1 LSB | MSB-1 step, 200 ohm reference, comparator as the load, VCM (VCM +- 25 mV) | 9.62 ns (9.50 to 9.84) | 22.4 ns (19.7 to 22.5) | 8.12 ns (8.06 to 8.17) | budget 8 ns (missed) |
-| sampling aperture delay | against the falling edge of SAMPLE, VCM | -2.41 ns | -3.11 ns | -2.20 ns | |
+| DAC settling to 0.1 LSB | MSB-1 step, 200 ohm reference, comparator as the load, VCM (VCM +- 25 mV) | 3.58 ns (3.57 to 3.59) | 7.84 ns (6.57 to 8.80) | 3.03 ns (3.03 to 3.04) | budget 8 ns (missed at ss_cold, VCM - 25 mV) |
+| sampling aperture delay | against the falling edge of SAMPLE, VCM | -2.46 ns | -3.18 ns | -2.23 ns | |
 
 The DAC settling figure is read on the top plates, which the comparator's
-input gates load. What the row sees is the preamplifier's recovery from
-saturation after the MSB-1 step, which moves the floating plates by 0.5 to
-1 mV for tens of nanoseconds at ss_cold. In a trial that kept that recovery
-off the low side (doc/attempts/dac_settling_2.md, not kept) the plates
-settled 5.8 ns after the clock edge, so the array alone would meet the
-budget (doc/design-notes.md). Every sampling row holds over the input
-common-mode range. The CDAC input switches have their wells on VCM, because
-on VDDA their body effect slowed the tracking at ss_cold to 3.09 ns with the
-input common mode 25 mV below VCM (doc/attempts/tracking_common_mode_1.md).
+input gates load, so it follows the preamplifier's recovery from saturation
+after the MSB-1 step. Without the CDAC's bit 6 delay chain, which the old
+sequence needed, and with the faster preamplifier, it fell from 22.5 to
+8.8 ns at its worst. The top-plate shift left by the exchange is the
+flipped sample's top-plate difference against the plain sample's at the same
+point of the cycle (doc/attempts/flip_shift_1.md). At ss_cold the equaliser
+leaves the saturated outputs about 0.15 V apart through the swap, and the
+DAC gates carry some gate-drain charge to the other plates.
 
 The time constant and residue rows hold on nominal devices. Over the 16
-mismatch samples at ss_cold (trim code 16, hand run on commit 001c315) the
-time constant spans 3.80 to 6.33 ns and the residue 0.08 to 2.86 mV, because
-the preamplifier's gain follows the bleed ratio (signoff/pending,
-preamp_mismatch).
+mismatch samples at ss_cold, each at its own trimmed code (make
+preamp-mismatch, doc/preamp_mismatch.md, extracted comparator), the time
+constant spans 3.89 to 5.36 ns and the residue 0.04 to 1.20 mV on 14 samples,
+and two samples trim so far from code 16 that the bench's sweep finds no
+preamplifier threshold (signoff/pending, preamp_mismatch).
 
 The power run is two runs on one stimulus. The analog run, with the logic
-co-simulated, gives 40.6 uW from VDDA (the comparator's 24 uA tail is most of
-it), 1.19 uW for the front's standard-cell receivers and drivers on VDDD,
+co-simulated, gives 55.4 uW from VDDA (the comparator's preamplifier takes
+41 uA), 1.57 uW for the front's standard-cell receivers and drivers on VDDD,
 0.21 uW of reference charge, and 1.2 uW counted for the 1 uA of IBIAS at the
 supply. The conversion control, as standard-cell transistors driven by the
-same clock and by the analog run's decisions, adds 10.2 uW, so the logic is
-11.4 uW in all and the total 53.4 uW. The 40 uW stretch figure is missed
-because the preamplifier's current was doubled in the second cut to meet its
-time constant and noise.
+same clock and by the analog run's decisions, adds 11.4 uW, so the logic is
+12.9 uW in all and the total 69.8 uW. The 40 uW stretch figure is missed
+because the preamplifier, sized for its drawn wiring, runs 32 tail copies.
+The logic's Liberty leakage is not stated yet, because the flow is not set
+up.
 
 ## Offset before and after trim
 
@@ -137,39 +149,43 @@ mean of the thresholds at codes 15 and 16 (TEST low), once a sample, in the
 run of the 0 C and 1.08 V condition. The trimmed comparator is then measured
 at 0 and 85 C and 1.08 and 1.32 V, at zero residue and near +0.45 V (FLIP low)
 and -0.45 V (FLIP high) as a conversion sees them. Each threshold is found by
-a successive-approximation search of 9 bits over +-16 mV, 62.5 uV a code. d is
+a successive-approximation search of 10 bits over +-32 mV, 62.5 uV a code. d is
 half the difference of the two large-residue thresholds. The table is printed
-by doc/plots.py from the run folders of CI run 278233f.
+by doc/plots.py from the run folders of CI run 0b88c97 (extracted comparator).
 
 | | over 16 samples |
 |---|---|
-| untrimmed offset, 27 C, 1.2 V | -7.61 to +5.08 mV (3.10 mV rms) |
-| trimmed offset, 0 to 85 C, 1.08 to 1.32 V | -1.97 to +1.41 mV (offset_trimmed, limit 5 mV) |
-| d, 0 to 85 C, 1.08 to 1.32 V | largest magnitude 1.40 mV (offset_d, limit 2.1 mV) |
+| untrimmed offset, 27 C, 1.2 V | -9.33 to +12.92 mV (6.86 mV rms) |
+| trimmed offset, 0 to 85 C, 1.08 to 1.32 V | -4.36 to +3.35 mV (offset_trimmed, limit 5 mV) |
+| d, 0 to 85 C, 1.08 to 1.32 V | largest magnitude 2.29 mV (offset_d, limit 1.6 mV, missed) |
 
 | sample | trim code | untrimmed (mV) | trimmed, 4 conditions (mV) | d, 4 conditions (mV) |
 |---|---|---|---|---|
-| 1 | 13 | +3.92 | -1.91 to +0.03 | -0.15 to -0.04 |
-| 2 | 17 | -2.33 | +0.34 to +0.91 | -0.93 to -0.91 |
-| 3 | 15 | +0.86 | -0.66 to -0.22 | -0.91 to -0.87 |
-| 4 | 15 | +1.64 | +0.34 to +0.97 | -0.67 to -0.56 |
-| 5 | 15 | +1.61 | +0.40 to +0.72 | -0.90 to -0.87 |
-| 6 | 17 | -1.70 | +0.59 to +1.41 | -0.90 to -0.87 |
-| 7 | 13 | +4.64 | -0.91 to +1.41 | +1.19 to +1.22 |
-| 8 | 17 | -3.39 | -0.91 to +0.34 | +0.14 to +0.19 |
-| 9 | 13 | +5.08 | -0.41 to +0.90 | -0.06 to +0.03 |
-| 10 | 14 | +1.70 | -1.16 to +0.09 | +0.50 to +0.53 |
-| 11 | 19 | -7.61 | -1.90 to +0.88 | -0.72 to -0.21 |
-| 12 | 15 | -0.05 | -1.97 to -1.53 | -0.74 to -0.62 |
-| 13 | 16 | -0.67 | +0.47 to +1.09 | -0.28 to -0.23 |
-| 14 | 15 | +0.83 | -0.41 to +0.59 | +0.82 to +0.90 |
-| 15 | 15 | +1.55 | +0.47 to +1.03 | +0.76 to +0.83 |
-| 16 | 16 | -1.05 | +0.53 to +1.21 | -1.40 to -1.34 |
+| 1 | 14 | +1.86 | -1.85 to -0.53 | -0.39 to -0.26 |
+| 2 | 11 | +7.39 | -3.10 to +1.13 | +0.00 to +0.50 |
+| 3 | 12 | +7.17 | -2.98 to +2.51 | +1.47 to +2.29 |
+| 4 | 18 | -6.61 | -3.71 to +1.41 | +1.60 to +2.17 |
+| 5 | 10 | +10.61 | -1.47 to +1.40 | +0.16 to +0.55 |
+| 6 | 19 | -6.89 | -2.78 to +2.85 | -0.65 to -0.17 |
+| 7 | 10 | +9.67 | -2.61 to +0.88 | +0.82 to +1.40 |
+| 8 | 15 | +0.83 | -0.29 to +0.22 | +0.16 to +0.24 |
+| 9 | 21 | -9.33 | -0.96 to +3.35 | -0.68 to -0.39 |
+| 10 | 15 | +1.04 | -0.53 to +1.15 | +0.04 to +0.22 |
+| 11 | 16 | -0.17 | -0.85 to +1.65 | +1.01 to +1.06 |
+| 12 | 19 | -8.17 | -3.14 to +2.04 | -0.53 to +0.01 |
+| 13 | 13 | +4.29 | -1.72 to +2.02 | +0.16 to +0.63 |
+| 14 | 16 | -0.14 | -0.09 to +0.66 | -0.65 to -0.57 |
+| 15 | 8 | +12.92 | -4.36 to +2.50 | -0.78 to +0.48 |
+| 16 | 17 | -2.11 | +0.05 to +1.35 | -0.09 to +0.23 |
 
-The trimmed offsets straddle zero, because of the half step in test mode, and
-stay within about one trim step (1.98 mV) of it over temperature and supply.
-Each threshold is known to one search code (62.5 uV), so each d to about
-+-0.06 mV.
+The trimmed offsets straddle zero, because of the half step in test mode,
+but drift by up to about two trim steps over temperature and supply, more
+than on the third cut, because the StrongARM's offset, which the trim
+cancels at 27 C and 1.2 V, reaches the input through a gain of about 4 and
+moves with it. At 1.08 V the thresholds near +-0.45 V lie up to 17 mV from
+their nominal values, both the same way, and d on samples 3 and 4 exceeds
+1.6 mV. Each threshold is known to one search code (62.5 uV), so each d to
+about +-0.06 mV.
 
 ## Layout
 
@@ -177,39 +193,24 @@ Each threshold is known to one search code (62.5 uV), so each d to about
 
 The comparator with its trim DAC is drawn by layout/comparator.py from the
 netlist in analog/comparator.spice, with the kit's PCells. The rows run, from
-the bottom: the crossbar switches with the FLIP chain, the trim array, the
-tails, the input cross-quad (each device split into halves on diagonal
-corners, the two devices of an output side by side with their drains facing),
-the steering pairs, the loads mirrored about the equaliser switch, the
+the bottom: the trim and test inverters with the two flip delay stages, the
+tails, the trim array, the steering pairs, the interchange switches as their
+own NMOS and PMOS rows with the crossbar's NOR gates and drivers beside them,
+the input cross-quad, the loads mirrored about the equaliser switch, the
 mirror-symmetric StrongARM latch, and the equaliser delay chain with the rest
-of the logic. Every row sits inside its own tie ring, nets that span rows are
-joined by short Metal4 jumpers near their terminals, complementary nets take
-mirrored tracks, and every port is labelled on Metal4. The cell is
-68.5 x 335.6 um (23,003 um^2).
+of the logic. The hold and DAC nets run in matched tracks, and every hold net
+carries the same wiring as its DAC counterpart within about 1 fF (INP 35.31,
+DACP 35.32, INN 35.49, DACN 35.78, gate_inp 71.18 against gate_dacl 72.16,
+gate_inn 68.75 against gate_dacr 68.32 fF; `signoff extract` on commit
+3ac0e68, whose drawing 0b88c97 keeps). The cell is 93.1 x 338.8 um
+(31,540 um^2), with about 1250 fF of wiring in all.
 
-In CI run 278233f, `signoff run signoff/comparator.toml` passes DRC (the kit's
-KLayout deck), LVS (Magic and netgen, 176 devices and 17 ports), extraction
-(1324 fF of wiring in all) and the preamplifier hysteresis row on the
-extracted netlist at all three corners (at most 0.015 mV), and catches the
+In CI run 0b88c97, `signoff run signoff/comparator.toml` passes DRC (the kit's
+KLayout deck), LVS (Magic and netgen), extraction and the preamplifier
+hysteresis row on the extracted netlist at all three corners, and catches the
 planted missing n-well via. The project's own LU.b and wide-metal spacing
-script finds no violation.
-
-The extracted comparator is not yet used in the macro rows. Each
-preamplifier output carries 35 and 38 fF of wiring against an own node
-capacitance of about 45 fF, and on the extraction the preamp bench reads a time
-constant of 10.3 ns at tt and 11.0 ns at ss_cold, and a residue of 1.14 mV at
-ss_cold (same run). On an earlier drawing (commit c9ce703) the extracted latch
-decided correctly (1.29 ns at tt, 5.06 ns at ss_cold) and the macro's transfer
-bench read 2 LSB on the extraction. A trial preamplifier sized for the
-wiring (doc/attempts/comparator_in_macro_1.md) meets its time constant and
-residue on its own extraction (4.34 ns and 0.12 mV at ss_cold), but with it
-in the macro the transfer bench reads 2 LSB and the hold-to-DAC gain ratio
-0.987 at tt (hand runs, extracted comparator), because the drawn
-interchanges put about 40 fF more on the hold pair than on the DAC pair. A
-second trial with the interchanges under the input quad balanced the pairs
-(gain ratio 1.0005 at tt), but every flipped conversion then read 13 codes
-low (doc/attempts/comparator_in_macro_2.md). The macro rows therefore run on
-the comparator schematic, and the item is listed in signoff/pending.
+script finds no violation. doc/attempts/comparator_in_macro_1.md to _3.md
+record how the drawing reached this point.
 
 ## Plots
 
@@ -221,5 +222,5 @@ the comparator schematic, and the item is listed in signoff/pending.
 
 ![Offsets over the mismatch samples](offsets.png)
 
-The plots are drawn by doc/plots.py from the run folders of CI run 278233f
-(schematic).
+The plots are drawn by doc/plots.py from the run folders of CI run 0b88c97
+(extracted comparator).

@@ -570,8 +570,8 @@ levels one code low. The saturated outputs pull the top plates by about
 1.5 mV through the DAC devices' gate-drain capacitance. In a plain sample the
 pull vanishes while the equaliser holds the outputs together. In the flipped
 sample the swap came before the outputs had closed, and the gates took their
-charge to the other plates. Two slow stages now delay the swap by about 2 ns
-into the equaliser pulse, and the DACP jumper keeps away from the crossbar's
+charge to the other plates. Two slow stages now delay the swap into the
+equaliser pulse, after the outputs have closed, and the DACP jumper keeps away from the crossbar's
 control jumpers (it took 1.54 fF from dac_straight against 0.16 fF on DACN).
 At ss_cold the equaliser still leaves the outputs about 0.15 V apart against
 the hold pair's full tail current, and the shift is 0.33 to 0.48 mV against

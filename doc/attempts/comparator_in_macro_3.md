@@ -308,8 +308,8 @@ GDS of 4d65cda by layout/plot.py.
 ## After this record
 
 Two slow stages (0.3u/1.5u) now take FLIP to the crossbar's NOR gates, so
-that the swap comes about 2 ns into the equaliser pulse, after the outputs
-have closed (f7d4ad5). Drawn in the interchange rows, they moved the hold
+that the swap comes inside the equaliser pulse, after the outputs have
+closed (f7d4ad5). Drawn in the interchange rows, they moved the hold
 gate nets 2 to 3 fF off their DAC counterparts. Drawn with the other logic
 at the top, they moved one of LATCH's mirrored jumpers beside the vddp jumper
 (0.68 fF from LATCH to decl against 1.30 fF to decr), and the latch bench at

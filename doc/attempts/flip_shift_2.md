@@ -1,7 +1,7 @@
 # flip_shift, attempt 2
 
 Two slow stages (0.3u/1.5u) between FLIP and the crossbar's NOR gates, so
-that the swap comes about 2 ns into the equaliser pulse (f7d4ad5, placed with
+that the swap comes inside the equaliser pulse (f7d4ad5, placed with
 the other logic in 9442839), and the four input jumpers kept 4.8 um from every
 other jumper (4d65cda), because the dac_straight jumper beside DACP took
 1.54 fF from DACP against 0.16 fF from DACN.
