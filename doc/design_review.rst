@@ -35,7 +35,8 @@ cover yet are listed in ``signoff/pending``.
      - The DAC settles within 8 ns and the preamplifier's output time
        constant is at most 5 ns. The outputs are also equalised for about
        10 ns after each strobe, while the DAC steps. The DAC settling on the
-       top plates is still missed (22.4 ns at ss_cold): they follow the
+       top plates is still missed (8.8 ns at ss_cold 25 mV below VCM in CI run
+       0b88c97, 22.4 ns on the third cut): they follow the
        preamplifier's recovery from saturation (signoff/pending).
      - transfer_typical has levels 0.3 LSB either side of the 63/64 and
        191/192 transitions (1 LSB, met). The preamp bench prints the residue
@@ -198,7 +199,7 @@ done the same way, by reading and calculating against the measured figures.
        ratio is 0.987 at tt (doc/attempts/comparator_in_macro_1.md). Drawn
        under the input quad the interchanges balance to 1.0005, but the
        flipped conversions then read 13 codes low (_2.md), so the macro
-       rows stay on the schematic.
+       rows stayed on the schematic until the fourth cut (S1, S2).
    * - Q7
      - The first cut's sign-off took 46 minutes, and the layout checks come
        on top.

@@ -134,7 +134,7 @@ needs nothing from HOME.
 | layout/ | the comparator's layout script, its plot, and the LU.b and wide-metal rule measurement |
 | rtl/ | sar_ctrl and its clock gate, and the logic's Makefile |
 | tb/ | the trim tester, the logic testbenches and the d_cosim smoke deck |
-| benches/ | ngspice decks, the offset, power and transfer command benches, the measurement code and the crossings configuration |
+| benches/ | ngspice decks, the offset, power, transfer and preamplifier-mismatch command benches, the measurement code, and the crossings and mismatch configurations |
 | scripts/ | synthesis and the netlist converter for the power bench |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | doc/ | datasheet, design review, design notes and plots |

@@ -5,7 +5,10 @@ temperature and passive ranges, outside CI, by `make crossings` (the corners are
 in benches/crossings.toml). The runs are schematic runs on commit e6a1a86,
 which holds the design of CI run 278233f (the retuned second-cut
 preamplifier, and the CDAC input wells on VCM), and none of them stopped. The sampling bench loads the hold nodes and
-the DAC top plates with the comparator itself.
+the DAC top plates with the comparator itself. They were not run again on
+the fourth cut, whose preamplifier is sized for its drawn wiring and whose
+sequence gives FLIP a cycle of its own, so the figures below are the third
+cut's. The residue limit was 0.47 mV then and is 0.34 mV now.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
