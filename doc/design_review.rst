@@ -40,7 +40,8 @@ cover yet are listed in ``signoff/pending``.
        preamplifier's recovery from saturation (signoff/pending).
      - transfer_typical has levels 0.3 LSB either side of the 63/64 and
        191/192 transitions (1 LSB, met). The preamp bench prints the residue
-       left at the strobe after a full-scale step (0.25 mV at ss_cold, met).
+       left at the strobe after a full-scale step (0.124 mV at ss_cold in CI
+       run 0b88c97, met).
    * - R3
      - The trim follows 4nUT atanh(dI/I0), so its steps grow toward the end
        codes, and no code gives zero correction. A 1.96 mV centre step gives
