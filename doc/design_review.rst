@@ -289,8 +289,10 @@ recomputing it.
      - serious
      - The offset bench trims and searches with fewer simulated clocks (about
        57 s a run against 95 s on the schematic), and .ci/run prints its user
-       time.
-     - .ci/run's wall and user time, stated in the README.
+       time. On the extracted comparator the offset runs take 133 s on
+       average, and the whole run 330.8 CPU minutes, so this is not met yet.
+     - .ci/run's wall and user time, stated in the README (3050 s and 330.8
+       CPU minutes in CI run 0b88c97); signoff/pending, ci_time.
    * - S6
      - With every term of d at its limit at ff_hot, d/a comes to 0.86 LSB
        against the 0.77 LSB of the 45 dB line, and the exchange shift was in
