@@ -196,6 +196,17 @@ echo "tester_code = $&code"
 """
 
 
+def production_trim(header, netlist, root, folder):
+    """Runs the production trim tester in the trim deck and returns the code it wrote."""
+    tester = tester_build(folder, root)
+    log = run_ngspice(trim_deck(header, netlist, root, tester), folder, "trim")
+    if printed(log, "tester_done") < TRIM_VDD / 2:
+        raise BenchError("the trim tester did not finish")
+    if printed(log, "tester_test") < TRIM_VDD / 2:
+        raise BenchError("TEST was not high at the end of the trim")
+    return int(round(printed(log, "tester_code")))
+
+
 def window_times(count, bits=SEARCH_BITS):
     """Start and end of each search window, on rising clock edges."""
     first = (SEARCH_START - 1) * PERIOD
@@ -404,15 +415,9 @@ def main(argv=None):
     try:
         with open(header_path) as handle:
             header = handle.read()
-        tester = tester_build(folder, root)
         search = search_build(folder, root)
         trim_condition = trim_header(header)
-        log = run_ngspice(trim_deck(trim_condition, netlist, root, tester), folder, "trim")
-        if printed(log, "tester_done") < TRIM_VDD / 2:
-            raise BenchError("the trim tester did not finish")
-        if printed(log, "tester_test") < TRIM_VDD / 2:
-            raise BenchError("TEST was not high at the end of the trim")
-        code = int(round(printed(log, "tester_code")))
+        code = production_trim(trim_condition, netlist, root, folder)
 
         # The untrimmed thresholds lie at the trim condition, so the other runs
         # of a sample would repeat the same simulation.

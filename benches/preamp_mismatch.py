@@ -97,11 +97,7 @@ def bench():
             header = handle.read()
 
         # the production trim at 27 C and 1.2 V, in the offset bench's own deck
-        tester = offset.tester_build(folder, root)
-        log = run_ngspice(offset.trim_deck(offset.trim_header(header), netlist, root, tester), folder, "trim")
-        if printed(log, "tester_done") < offset.TRIM_VDD / 2:
-            raise BenchError("the trim tester did not finish")
-        code = int(round(printed(log, "tester_code")))
+        code = offset.production_trim(offset.trim_header(header), netlist, root, folder)
 
         log = run_ngspice(preamp_deck(header, netlist, root, code), folder, "preamp")
         found = {name: figure(log, f"preamp_{name}") for name in ("tau_ns", "residue_mv", "gain")}
