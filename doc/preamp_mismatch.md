@@ -77,6 +77,13 @@ measure found no crossing. Of the other 14, the time constant spans 3.89 to
 than the 6.6 to 12.5 of the second-cut preamplifier, but the residue at the
 trimmed codes still misses on most samples.
 
+The draws follow the order of the devices in the extracted netlist, which
+changes with the drawing. On the drawing of 0b88c97 (delay stages in the
+bottom row) samples 1 and 2 trim to codes 14 and 9 and give 5.22 and 5.14 ns
+and 0.83 and 1.04 mV (`signoff sim benches/preamp_mismatch.toml
+preamp_mismatch --samples 2`, hand run on 1243327), both over the two limits.
+The full table was not run again on that drawing.
+
 The same target on the second-cut preamplifier's schematic (commit b3192a0)
 gave 4.12 to 6.36 ns and 0.19 to 4.24 mV, with 4 and 14 of 16 samples over
 the two limits.
