@@ -4,9 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl netlist layout test test-measure test-logic test-layout signoff converter-cm crossings preamp-mismatch clean
+.PHONY: all rtl netlist layout extract test test-measure test-logic test-layout signoff converter-cm crossings preamp-mismatch clean
 
-all: rtl netlist layout
+all: rtl netlist layout extract
 
 rtl:
 	$(MAKE) -f rtl/Makefile rtl
@@ -22,6 +22,15 @@ layout: build/layout/comparator.gds
 
 build/layout/comparator.gds: layout/comparator.py analog/comparator.spice
 	$(KLAYOUT_PYTHON) layout/comparator.py $@
+
+# Magic's extraction of the comparator by signoff, with the fingers of each
+# schematic transistor gathered into one, so that each draws the kit's
+# mismatch once as in the schematic; the macro's rows run this netlist.
+extract: build/extracted/comparator_fingers.spice
+
+build/extracted/comparator_fingers.spice: build/layout/comparator.gds analog/comparator.spice scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/comparator.toml comparator
+	$(PYTHON) scripts/merge_fingers.py build/extracted/comparator.spice analog/comparator.spice comparator $@
 
 # rules.py exits 1 on any LU.b or wide-metal violation, 2 on a missing or unreadable GDS
 test-layout: layout

@@ -106,7 +106,8 @@ failures met on the way doc/design-notes.md.
 
 ## Use
 
-    make                # logic for d_cosim, the standard-cell netlist, and the comparator GDS in build/layout
+    make                # logic for d_cosim, the standard-cell netlist, the comparator GDS in build/layout, and its extraction
+    make extract        # signoff's extraction of the comparator, with each schematic transistor's fingers gathered into one
     make test           # measurement, logic and layout-rule tests, then signoff run on each configuration
     make converter-cm   # twelve codes at tt with the input common mode 25 mV above VCM (outside CI)
     make crossings      # block benches at the range crossings, from benches/crossings.toml (outside CI)
@@ -135,7 +136,7 @@ needs nothing from HOME.
 | rtl/ | sar_ctrl and its clock gate, and the logic's Makefile |
 | tb/ | the trim tester, the logic testbenches and the d_cosim smoke deck |
 | benches/ | ngspice decks, the offset, power, transfer and preamplifier-mismatch command benches, the measurement code, and the crossings and mismatch configurations |
-| scripts/ | synthesis and the netlist converter for the power bench |
+| scripts/ | synthesis, the netlist converter for the power bench, and the gathering of the extraction's fingers |
 | signoff/ | the locked limits, the two configurations and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
 | tests/ | tests of the measurement code, the rule script and the logic, cases and planted faults |

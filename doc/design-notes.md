@@ -712,3 +712,39 @@ noise, so the trim tester's three votes a bit read the same decision three
 times. With one vote the trim deck is 14 clocks instead of 24. Hand runs of
 the trim decks of CI run 84db1fc (schematic) took about 25 s each, against
 about 50 s in CI, and gave the same codes for samples 1 to 8.
+
+**XSPICE's trtol on the whole macro.** The converter, wake, power-down,
+trim_macro, transfer and power decks co-simulate the logic through d_cosim.
+An XSPICE code model in the circuit makes ngspice set trtol to 1 for the whole
+analog part, unless xtrtol is set, so the earlier note that a looser trtol
+made the macro slower measured an option that XSPICE overrides. With
+`set xtrtol=7` (ngspice's analog default) the converter run at tt on Magic's
+extraction took 429 s against 821 s, and xtrtol=3 582 s (hand runs,
+`signoff sim ... converter --corner tt -j 1` on 78b3152 with the change). The
+twelve codes at tt were 158, 159, 41, 244, 10, 212, 96, 95, 213, 10, 243, 42
+with trtol 1; xtrtol 7 and 3 each moved two of them by one code, and the row
+read 2 LSB every time. The decks set xtrtol=7. The offset decks keep their
+own trtol=3, as their threshold search resolves 62.5 uV.
+
+**Fingers gathered into the schematic's transistors.** Magic writes each of
+the drawing's 373 fingers as a transistor of its own, where the schematic
+holds 201 transistors (a 24 um switch is one transistor of twelve fingers).
+Each finger then drew its own mismatch, so the extraction's statistics were
+those of many small devices averaged, not the kit's for the drawn transistor,
+and ngspice evaluated PSP103 373 times a step. scripts/merge_fingers.py gathers
+the fingers of each schematic transistor into one extracted transistor
+(w = fingers x finger width, ng = fingers, diffusion areas and perimeters
+summed, the extracted capacitors unchanged) and stops when the two netlists
+do not hold the same fingers; make extract builds it after signoff's own
+extraction, and every macro row runs it. The offset measurement deck of
+sample 1 at 0 C and 1.08 V took 43.7 s against 83.6 s, and without mismatch
+its thresholds agree with the ungathered netlist within 2 uV at zero residue
+and 22 uV in d (-2.5945 against -2.5947 mV, d 0.0257 against 0.0235 mV;
+hand runs on mos_tt). Merging parallel transistors further into m= instances
+(33.6 s) was not kept, because one instance with m draws one dl and dw for
+all of its copies, which is not the kit's statistic for separate transistors.
+The mismatch draws follow the order of the gathered netlist, which keeps the
+extraction's device order, so the offset samples are other draws than those
+of the ungathered netlist: with both changes the 64 offset runs took 61.7 CPU
+minutes (12 min 41 s with five at once; hand run of the offset bench), against
+about 142 in CI run 0b88c97, and the converter at tt 318 s.
