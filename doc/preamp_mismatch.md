@@ -39,50 +39,58 @@ that sample's header (hand run). It gave a gain of 7.867, 4.490 ns and
 preamp_mismatch --samples 16 -j 2` and then writes the table below to
 build/sim/preamp_mismatch/table.md with `python3 benches/preamp_mismatch.py
 table`. The configuration holds ss_cold alone and gives the comparator its
-layout, so the runs use its extraction. CI does not run it. It takes about
-17 CPU minutes.
+layout, so the runs use the same gathered extraction as the macro's rows
+(make extract). CI does not run it. Its last run took 15 minutes with two
+runs at once, beside other simulations.
 
 ## Result
 
-Extracted comparator of commit d2b269b (the preamplifier sized for its
-wiring, bias on its schematic): the 16 runs of `make preamp-mismatch`. Make
-stopped at the table step, because two samples gave no figure.
+Extracted comparator of commit 9b9e347 (Magic's extraction with each
+schematic transistor's fingers gathered into one, bias on its schematic):
+the 16 runs of `make preamp-mismatch` (hand run on this machine). Make
+stopped at the table step, because two samples gave no figure; the table
+below is typed from the runs' command logs.
 
 | sample | trim code | tau_ns | residue_mv | gain |
 |---|---|---|---|---|
-| 1 | 12 | 4.42 | 0.965 | 4.21 |
-| 2 | 21 | 5.36 | 0.314 | 4.61 |
-| 3 | 18 | 4.74 | 0.384 | 4.05 |
-| 4 | 9 | | | |
-| 5 | 16 | 3.89 | 0.371 | 3.44 |
-| 6 | 13 | 4.93 | 0.213 | 4.55 |
-| 7 | 14 | 4.92 | 0.334 | 4.81 |
-| 8 | 14 | 4.41 | 0.360 | 3.95 |
-| 9 | 12 | 4.43 | 0.323 | 3.82 |
-| 10 | 16 | 4.45 | 0.041 | 4.07 |
-| 11 | 13 | 4.98 | 1.197 | 4.28 |
-| 12 | 18 | 4.13 | 0.463 | 3.50 |
-| 13 | 19 | 5.29 | 0.474 | 4.74 |
-| 14 | 5 | | | |
-| 15 | 14 | 4.46 | 0.337 | 3.92 |
-| 16 | 16 | 4.83 | 0.233 | 4.90 |
+| 1 | 19 | 4.55 | 0.185 | 4.31 |
+| 2 | 17 | 4.90 | 0.540 | 4.72 |
+| 3 | 13 | 4.47 | 0.738 | 4.20 |
+| 4 | 12 | 4.50 | 0.378 | 4.08 |
+| 5 | 14 | 4.26 | 0.569 | 4.12 |
+| 6 | 9 | | | |
+| 7 | 9 | 4.65 | 1.167 | 3.74 |
+| 8 | 19 | 4.23 | 0.316 | 3.82 |
+| 9 | 20 | 4.49 | 0.110 | 3.97 |
+| 10 | 15 | 4.61 | 0.763 | 4.59 |
+| 11 | 17 | 4.22 | 0.534 | 3.91 |
+| 12 | 15 | 5.57 | 0.035 | 6.48 |
+| 13 | 11 | 4.60 | 1.232 | 4.23 |
+| 14 | 17 | 4.65 | 1.109 | 4.52 |
+| 15 | 17 | 4.80 | 0.364 | 4.53 |
+| 16 | 26 | | | |
 
-Samples 4 and 14 trim to codes 9 and 5. The trim also cancels the
+Samples 6 and 16 trim to codes 9 and 26. The trim also cancels the
 StrongARM's offset, which the preamplifier's gain of about 4 refers to the
-input four times larger than before, so at those codes the preamplifier's own
+input about four times larger, so at those codes the preamplifier's own
 threshold lies beyond the +-6 mV of the bench's DC sweep, and the gain
-measure found no crossing. Of the other 14, the time constant spans 3.89 to
-5.36 ns (samples 2 and 13 over 5 ns) and the residue 0.04 to 1.20 mV (10 of
-14 over 0.34 mV, worst sample 11). The gain spans 3.4 to 4.9, much narrower
-than the 6.6 to 12.5 of the second-cut preamplifier, but the residue at the
-trimmed codes still misses on most samples.
+measure found no crossing (sample 7 at code 9 still crossed inside it). Of the
+other 14, the time constant spans 4.22 to 5.57 ns (sample 12 over 5 ns) and
+the residue 0.035 to 1.23 mV (10 of 14 over 0.34 mV, worst sample 13). The
+gain spans 3.7 to 6.5. The residue at the trimmed codes misses on most
+samples, as it did on the drawing before; the lower bleed share that the
+architecture proposes has not been tried.
 
-The draws follow the order of the devices in the extracted netlist, which
-changes with the drawing. On the drawing of 0b88c97 (delay stages in the
-bottom row) samples 1 and 2 trim to codes 14 and 9 and give 5.22 and 5.14 ns
-and 0.83 and 1.04 mV (`signoff sim benches/preamp_mismatch.toml
-preamp_mismatch --samples 2`, hand run on 1243327), both over the two limits.
-The full table was not run again on that drawing.
+The draws follow the order of the devices in the gathered netlist, which
+keeps the extraction's order, so they are other draws than those of the
+earlier records below, and a transistor now draws the kit's mismatch once
+for all its fingers, as in the schematic.
+
+Earlier records. Extracted comparator of commit d2b269b, every finger its own
+transistor: the time constant spanned 3.89 to 5.36 ns (2 of 14 over 5 ns) and
+the residue 0.04 to 1.20 mV (10 of 14 over 0.34 mV); samples 4 and 14 trimmed
+to codes 9 and 5 and gave no figure. On the drawing of 0b88c97 samples 1 and
+2 gave 5.22 and 5.14 ns and 0.83 and 1.04 mV (hand run on 1243327).
 
 The same target on the second-cut preamplifier's schematic (commit b3192a0)
 gave 4.12 to 6.36 ns and 0.19 to 4.24 mV, with 4 and 14 of 16 samples over
