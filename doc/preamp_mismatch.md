@@ -40,7 +40,7 @@ preamp_mismatch --samples 16 -j 2` and then writes the table below to
 build/sim/preamp_mismatch/table.md with `python3 benches/preamp_mismatch.py
 table`. The configuration holds ss_cold alone and gives the comparator its
 layout, so the runs use the same gathered extraction as the macro's rows
-(make extract). CI does not run it. Its last run took 15 minutes with two
+(make extract). CI does not run it. Its last run took about 11 minutes with two
 runs at once, beside other simulations.
 
 ## Result
