@@ -35,13 +35,13 @@ cover yet are listed in ``signoff/pending``.
      - The DAC settles within 8 ns and the preamplifier's output time
        constant is at most 5 ns. The outputs are also equalised for about
        10 ns after each strobe, while the DAC steps. The DAC settling on the
-       top plates is still missed (8.8 ns at ss_cold 25 mV below VCM in CI run
-       0b88c97, 22.4 ns on the third cut): they follow the
+       top plates is still missed (8.5 ns at ss_cold 25 mV below VCM in CI run
+       21d0473, 22.4 ns on the third cut): they follow the
        preamplifier's recovery from saturation (signoff/pending).
      - transfer_typical has levels 0.3 LSB either side of the 63/64 and
        191/192 transitions (1 LSB, met). The preamp bench prints the residue
-       left at the strobe after a full-scale step (0.124 mV at ss_cold in CI
-       run 0b88c97, met).
+       left at the strobe after a full-scale step (0.120 mV at ss_cold in CI
+       run 21d0473, met).
    * - R3
      - The trim follows 4nUT atanh(dI/I0), so its steps grow toward the end
        codes, and no code gives zero correction. A 1.96 mV centre step gives
@@ -148,8 +148,10 @@ done the same way, by reading and calculating against the measured figures.
      - Input devices of 96 um^2 (16u/6u, same W/L), Cs and the CDAC unit
        raised so that a stays at least 0.74.
      - The offset bench prints |d| for every sample and condition, held to
-       2.1 mV by the project's row offset_d (1.40 mV worst in CI run
-       278233f). The model's sndr row follows with the model.
+       1.6 mV (S6) by the project's row offset_d (1.93 mV worst in CI run
+       21d0473, missed; 1.40 mV against the earlier 2.1 mV in CI run 278233f
+       on the third cut's schematic). The model's sndr row follows with the
+       model.
    * - Q2
      - A common-mode difference c between the hold and DAC pairs adds 2c to
        d, not c, and a reference midpoint m off VCM adds 2 a m f_j.
@@ -208,8 +210,9 @@ done the same way, by reading and calculating against the measured figures.
      - A time budget for every bench (offset 60 s a run, power 360 s,
        transfer 720 s, converter 480 s, wake 180 s, others 120 s).
      - .ci/run prints its wall time. The README lists each bench's time.
-       Not met: 2127 s in CI run 278233f after three recorded attempts
-       (doc/attempts/ci_time_1.md to _3.md, signoff/pending, ci_time).
+       Met in CI run 21d0473 (1504 s) at the fourth recorded attempt
+       (doc/attempts/ci_time_1.md to _4.md); the power bench (561 s) and the
+       offset bench's mean (64 s) are still over their own budgets.
 
 The FlipDAC table itself was worked through and holds: -0.1 V gives 106,
 +-0.5 LSB gives 127 and 128, and both ends give 0 and 255. So do the
@@ -289,10 +292,13 @@ recomputing it.
      - serious
      - The offset bench trims and searches with fewer simulated clocks (about
        57 s a run against 95 s on the schematic), and .ci/run prints its user
-       time. On the extracted comparator the offset runs take 133 s on
-       average, and the whole run 330.8 CPU minutes, so this is not met yet.
-     - .ci/run's wall and user time, stated in the README (3050 s and 330.8
-       CPU minutes in CI run 0b88c97); signoff/pending, ci_time.
+       time. On Magic's extraction the offset runs took 133 s on average and
+       the whole run 330.8 CPU minutes (CI run 0b88c97). The extraction's
+       fingers are now gathered into the schematic's transistors, and the
+       decks that co-simulate the logic set xtrtol, which XSPICE had held at
+       1 (doc/attempts/ci_time_4.md).
+     - .ci/run's wall and user time, stated in the README: 1504 s and 154.3
+       CPU minutes in CI run 21d0473, met.
    * - S6
      - With every term of d at its limit at ff_hot, d/a comes to 0.86 LSB
        against the 0.77 LSB of the 45 dB line, and the exchange shift was in

@@ -28,75 +28,75 @@ come next.
 ## Results
 
 Every figure below comes from one run: `.ci/run` in a clean clone of commit
-0b88c97 with an empty HOME (CI run 0b88c97), which holds this design. It ended
+21d0473 with an empty HOME (CI run 21d0473), which holds this design. It ended
 SIGNOFF PASS for the drawn comparator and SIGNOFF OPEN for the macro: 20 of
 the macro's 29 rows met, and the rest on the list in signoff/pending. Every
-macro figure is from the extracted comparator (capacitance only) with the
-sampler, CDAC and bias on their schematics. sign-off labels these rows "met on
-the schematic" because the other blocks have no layout. Rows of the
-specification come first, then the project's own budget rows.
+macro figure is from the extracted comparator (Magic's extraction,
+capacitance only, with the fingers of each schematic transistor gathered
+into one by make extract) with the sampler, CDAC and bias on their
+schematics. sign-off labels these rows "met on the schematic" because the
+other blocks have no layout. Rows of the specification come first, then the
+project's own budget rows.
 
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
 | transfer_typical (32 DC levels) | at most 1 LSB | 1 LSB | tt | met, no margin |
-| twelve_codes | at most 2 LSB | 2 LSB | tt and ss_cold (1 at ff_hot) | met, no margin |
+| twelve_codes | at most 2 LSB | 2 LSB | every corner | met, no margin |
 | wake_time | at most 2 us | 1.438 us | ss_cold | met |
 | wake_code | at most 1 LSB | 0 LSB | every corner | met |
-| power (1 MS/s) | at most 80 uW | 69.8 uW | tt | met, stretch 40 uW missed |
-| powerdown_current | at most 0.5 uA | 0.400 uA | ff_hot | met |
-| offset_trimmed (16 samples, 4 conditions) | at most 5 mV | 4.36 mV | sample 15, 0 C, 1.32 V | met |
+| power (1 MS/s) | at most 80 uW | 69.9 uW | tt | met, stretch 40 uW missed |
+| powerdown_current | at most 0.5 uA | 0.399 uA | ff_hot | met |
+| offset_trimmed (16 samples, 4 conditions) | at most 5 mV | 4.04 mV | sample 7, 85 C, 1.32 V | met |
 | trim_range | at least 30 mV | 30.44 mV | tt | met |
-| trim_step | at most 2 mV | 1.979 mV (smallest 1.948) | tt | met |
+| trim_step | at most 2 mV | 1.979 mV | tt | met |
 | preamp_no_latch | at most 0.5 mV | 0.008 mV | ss_cold | met |
 | logic_reset | 0 outputs | 0 | RTL | met |
 | sndr, model_agreement, logic_bench | | | | model not built, pending |
 | flow_slack, flow_violations | | | | flow not set up, pending |
-| offset_d (16 samples, 4 conditions) | at most 1.6 mV | 2.29 mV | sample 3, 85 C, 1.08 V | missed, pending |
-| hold_dac_common_mode (VCM, VCM +- 25 mV) | at most 0.2 mV | 0.059 mV | tt, VCM - 25 mV | met |
-| hold_dac_gain (VCM, VCM +- 25 mV) | 0.998 to 1.002 | 0.99902 to 1.00074 | ss_cold and ff_hot, VCM + 25 mV | met |
-| rail_exchange (VCM, VCM +- 25 mV) | 0.999 to 1.001 | 1.00014 to 1.00039 | tt | met |
-| flip_shift (VCM, VCM +- 25 mV) | at most 0.3 mV | 0.476 mV | ss_cold, VCM - 25 mV (0.064 at tt, 0.021 at ff_hot) | missed, pending |
+| offset_d (16 samples, 4 conditions) | at most 1.6 mV | 1.93 mV | sample 8, 85 C, 1.08 V | missed, pending |
+| hold_dac_common_mode (VCM, VCM +- 25 mV) | at most 0.2 mV | 0.065 mV | tt, VCM - 25 mV | met |
+| hold_dac_gain (VCM, VCM +- 25 mV) | 0.998 to 1.002 | 0.99890 to 1.00080 | ss_cold, VCM - 25 mV, and ff_hot, VCM + 25 mV | met |
+| rail_exchange (VCM, VCM +- 25 mV) | 0.999 to 1.001 | 1.00018 to 1.00038 | tt | met |
+| flip_shift (VCM, VCM +- 25 mV) | at most 0.3 mV | 0.370 mV | ss_cold, VCM - 25 mV (0.085 at tt, 0.034 at ff_hot) | missed, pending |
 | trim_half_step | 0.95 to 1.05 | 0.997 | tt | met |
 | trim_on_macro (TEST entered mid-conversion) | at most 2.5 codes | 0.5 (code 16) | tt | met |
 | latch_decision | at most 15 ns | 12.82 ns | ss_cold | met |
 | sampler_tracking (VCM, VCM +- 25 mV) | at most 3 ns | 2.96 ns | ss_cold, VCM - 25 mV | met |
-| preamp_time_constant | at most 5 ns | 4.50 ns | ss_cold (4.01 at tt) | met on nominal devices; up to 5.36 ns over the mismatch samples |
-| preamp_residue | at most 0.34 mV | 0.124 mV | ss_cold | met on nominal devices; up to 1.20 mV over the mismatch samples |
-| dac_settling (VCM, VCM +- 25 mV) | at most 8 ns | 8.80 ns | ss_cold, VCM - 25 mV (3.58 at tt, 3.04 at ff_hot) | missed, pending |
-| comparator_noise (.noise estimate) | at most 300 uV | 556 uV | ff_hot, at the +-0.45 V levels (451 at tt) | missed, out of reach after three attempts, pending |
+| preamp_time_constant | at most 5 ns | 4.29 ns | ss_cold (3.82 at tt) | met on nominal devices; up to 5.57 ns over the mismatch samples |
+| preamp_residue | at most 0.34 mV | 0.120 mV | ss_cold | met on nominal devices; up to 1.23 mV over the mismatch samples |
+| dac_settling (VCM, VCM +- 25 mV) | at most 8 ns | 8.50 ns | ss_cold, VCM - 25 mV (3.85 at tt, 3.22 at ff_hot) | missed, pending |
+| comparator_noise (.noise estimate) | at most 300 uV | 571 uV | ff_hot, at the +-0.45 V levels (462 at tt) | missed, out of reach after three attempts, pending |
 
-The attenuation a is 0.672 at tt, 0.692 at ss_cold and 0.641 at ff_hot (VCM),
+The attenuation a is 0.678 at tt, 0.698 at ss_cold and 0.647 at ff_hot (VCM),
 lower than on the schematic (0.711, 0.730 and 0.677) because the drawn input
 nets add capacitance. The architecture now budgets d/a and noise/a instead of
-a, and the noise over a at ff_hot (0.185 LSB) misses its 0.15 LSB.
+a, and the noise over a at ff_hot (0.19 LSB) misses its 0.15 LSB.
 
 The planted circuit fault (the rail exchange driven from the wrong phase of
 FLIP) is caught by hold_dac_gain, and the planted layout fault (a missing via
 that leaves the n-wells off VDDA) by LVS, both in the same run.
 
-The macro's signoff spec check took 2554 s and its fault run 218 s, and the
-whole `.ci/run` 3050 s of wall time and 330.8 CPU minutes on 8 cores. That is
-under the hour it must stay under, but over the 30 minutes it aims at and
-over the 200 CPU minutes it must stay under, so on a 2-core machine it would
-not finish within two hours (signoff/pending, ci_time). The bench times below
-are read from the run folders' file times in that run, so they include time
-spent waiting for a core. They are benchmarks of that run, not timed tests.
+The macro's signoff spec check took 1097 s and its fault run 166 s, and the
+whole `.ci/run` 1504 s of wall time and 154.3 CPU minutes on 8 cores, within
+the 30 minutes it aims at and the 200 CPU minutes it must stay under
+(doc/attempts/ci_time_4.md). The bench times below are read from the run
+folders' file times in that run, so they include time spent waiting for a
+core. They are benchmarks of that run, not timed tests.
 
 | bench | time a run | runs | budget a run |
 |---|---|---|---|
-| offset | 133 s on average, up to 252 s | 64 | 60 s |
-| converter | about 1640 s at each corner | 3 | 480 s |
-| transfer | 1055 s (four parallel parts of 8 levels) | 1 | 720 s |
-| power | 983 s | 1 | 360 s |
-| wake | about 690 s at each corner | 3 | 180 s |
-| sampling | 126 s on average (three input common modes a corner) | 9 | 120 s |
-| preamp | about 150 s | 3 | 120 s |
-| trim | 157 s | 1 | 120 s |
-| latch | about 80 s | 3 | 120 s |
-| noise | under 10 s | 3 | 120 s |
-
-The pd and trim_macro folders were written long before their runs started,
-so their file times give no run time, and they are left out.
+| offset | 64 s on average, up to 112 s | 64 | 60 s |
+| converter | 439 to 464 s | 3 | 480 s |
+| transfer | 359 s (four parallel parts of 8 levels) | 1 | 720 s |
+| power | 561 s | 1 | 360 s |
+| wake | 128 to 156 s | 3 | 180 s |
+| trim_macro | 115 s | 1 | 120 s |
+| sampling | 80 s on average (three input common modes a corner) | 9 | 120 s |
+| preamp | 69 to 74 s | 3 | 120 s |
+| trim | 60 s | 1 | 120 s |
+| pd | 36 s | 1 | 120 s |
+| latch | 35 s | 3 | 120 s |
+| noise | under 5 s | 3 | 120 s |
 
 The datasheet is doc/datasheet.md, the design review doc/design_review.rst,
 the runs at the range crossings and at +25 mV input common mode

@@ -748,3 +748,16 @@ extraction's device order, so the offset samples are other draws than those
 of the ungathered netlist: with both changes the 64 offset runs took 61.7 CPU
 minutes (12 min 41 s with five at once; hand run of the offset bench), against
 about 142 in CI run 0b88c97, and the converter at tt 318 s.
+
+**Figures that moved with the gathered fingers.** Between CI run 0b88c97
+(every finger its own transistor, trtol 1) and CI run 21d0473 (fingers
+gathered, xtrtol 7) the attenuation a rose from 0.672 to 0.678 at tt and from
+0.641 to 0.647 at ff_hot, the preamplifier time constant fell from 4.50 to
+4.29 ns at ss_cold, its noise at the +-0.45 V levels rose from 556 to 571 uV
+at ff_hot, the top-plate shift at ss_cold fell from 0.476 to 0.370 mV, and
+the DAC settling there from 8.80 to 8.50 ns. A gathered transistor of twelve
+fingers is one PSP103 instance with ng = 12 instead of twelve narrow ones, so
+the model's width-dependent terms are evaluated at the drawn width; which
+term moved each figure was not looked into. twelve_codes read 2 LSB at all
+three corners (1 at ff_hot before). The offset samples are other draws (see
+above): offset_trimmed 4.04 mV, offset_d 1.93 mV.
