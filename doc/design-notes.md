@@ -756,8 +756,8 @@ gathered, xtrtol 7) the attenuation a rose from 0.672 to 0.678 at tt and from
 4.29 ns at ss_cold, its noise at the +-0.45 V levels rose from 556 to 571 uV
 at ff_hot, the top-plate shift at ss_cold fell from 0.476 to 0.370 mV, and
 the DAC settling there from 8.80 to 8.50 ns. A gathered transistor of twelve
-fingers is one PSP103 instance with ng = 12 instead of twelve narrow ones, so
-the model's width-dependent terms are evaluated at the drawn width; which
-term moved each figure was not looked into. twelve_codes read 2 LSB at all
+fingers is one kit instance with ng = 12 and the summed diffusion, where
+Magic's netlist held twelve instances of one finger each; which of the
+model's terms moved each figure was not looked into. twelve_codes read 2 LSB at all
 three corners (1 at ff_hot before). The offset samples are other draws (see
 above): offset_trimmed 4.04 mV, offset_d 1.93 mV.
