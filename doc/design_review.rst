@@ -282,7 +282,11 @@ recomputing it.
      - serious
      - ``make preamp-mismatch`` measures the time constant and residue over
        the offset row's 16 samples at ss_cold, each at its own trimmed code.
-       Its result is recorded in doc/preamp_mismatch.md.
+       Its result is recorded in doc/preamp_mismatch.md: on commit 9b9e347
+       the time constant misses on 1 of 14 samples and the residue on 10.
+       Attempt 1 (doc/attempts/preamp_mismatch_1.md) finds that residue to
+       be mostly the equaliser's rebuild of the trimmed output, which every
+       decision shares; the bleed share was not changed.
      - ``make preamp-mismatch`` (outside CI); signoff/pending
        (preamp_mismatch) while samples miss.
    * - S5
