@@ -286,7 +286,8 @@ recomputing it.
        the time constant misses on 1 of 14 samples and the residue on 10.
        Attempt 1 (doc/attempts/preamp_mismatch_1.md) finds that residue to
        be mostly the equaliser's rebuild of the trimmed output, which every
-       decision shares; the bleed share was not changed.
+       decision shares. Attempt 2 (_2.md) tried larger bleeders and a
+       smaller bleed share on the samples; neither is kept.
      - ``make preamp-mismatch`` (outside CI); signoff/pending
        (preamp_mismatch) while samples miss.
    * - S5

@@ -78,12 +78,13 @@ measure found no crossing (sample 7 at code 9 still crossed inside it). Of the
 other 14, the time constant spans 4.22 to 5.57 ns (sample 12 over 5 ns) and
 the residue 0.035 to 1.23 mV (10 of 14 over 0.34 mV, worst sample 13). The
 gain spans 3.7 to 6.5. The residue at the trimmed codes misses on most
-samples, as it did on the drawing before; the lower bleed share that the
-architecture proposes has not been tried. doc/attempts/preamp_mismatch_1.md
+samples, as it did on the drawing before. doc/attempts/preamp_mismatch_1.md
 shows that most of this residue is the equaliser's rebuild of each sample's
 trimmed output, which every decision shares: against a strobe with no step
 before it, 13 of the 14 samples are within 0.34 mV (hand runs of these
-decks with one strobe added).
+decks with one strobe added). doc/attempts/preamp_mismatch_2.md tries
+bleeders of twice the area and bleeders a tenth narrower (a smaller bleed
+share) on the same samples; neither is kept.
 
 The draws follow the order of the devices in the gathered netlist, which
 keeps the extraction's order, so they are other draws than those of the

@@ -84,4 +84,4 @@ doc/attempts/preamp_mismatch_1.patch adds the no-step strobe and prints the
 memory figure beside the residue; it is not applied, because whether the
 project's preamp_mismatch rows and the preamp bench's residue row should
 measure against it is a change to what those rows hold, which needs its own
-review and tests. The lower bleed share has still not been tried.
+review and tests. The lower bleed share was not tried here; attempt 2 tries it.
