@@ -112,6 +112,7 @@ failures met on the way doc/design-notes.md.
     make converter-cm   # twelve codes at tt with the input common mode 25 mV above VCM (outside CI)
     make crossings      # block benches at the range crossings, from benches/crossings.toml (outside CI)
     make preamp-mismatch  # preamplifier time constant and residue over the 16 mismatch samples at ss_cold (outside CI)
+    python3 doc/plots.py build/signoff/sar_adc/spec  # the datasheet's plots and offset table from a sign-off run (needs matplotlib; outside CI)
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH. It runs
 `signoff run signoff/comparator.toml` (the drawn comparator: DRC, LVS,
