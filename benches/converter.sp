@@ -17,9 +17,6 @@ bhalf half 0 v={0.5 * amplitude} * sin(2 * pi * fin * (time - tfirst - 1e-6) + p
 
 .control
 set num_threads=1
-* the logic's d_cosim would lower trtol to 1 for the whole macro: ngspice's
-* analog default 7 moved one of the twelve codes at tt by one (design notes)
-set xtrtol=7
 save v(xdut.xfront.sample) dvalid en srcp srcn dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 run
 let sample = v(xdut.xfront.sample)

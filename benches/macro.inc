@@ -1,5 +1,11 @@
 * sar_adc: the whole macro, the analog core with the conversion control
 
+* An XSPICE device such as the logic's d_cosim makes ngspice lower trtol to 1
+* for the whole analog part. Every run of the macro keeps ngspice's analog
+* default of 7 instead, which halves a converter run; at tt it moved one of
+* the twelve codes by one (design notes, sign-off time).
+.options xtrtol=7
+
 .include ../analog/sar_core.spice
 
 * Analog core with the logic's receivers and control drivers. Ports after the

@@ -13,9 +13,6 @@ vhalf half 0 0.1
 
 .control
 set num_threads=1
-* the logic's d_cosim would lower trtol to 1 for the whole macro: ngspice's
-* analog default 7 moved one of the twelve codes at tt by one (design notes)
-set xtrtol=7
 save i(vvdda) i(v.xrefp.vsrc) i(v.xrefm.vsrc) i(v.xvcm.vsrc)
 run
 meas tran ivdda avg i(vvdda) from=2u to=3u

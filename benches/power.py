@@ -50,9 +50,6 @@ vhalf half 0 {{level / 2}}
 
 .control
 set num_threads=1
-* the logic's d_cosim would lower trtol to 1 for the whole macro: ngspice's
-* analog default 7 moved one of the twelve codes at tt by one (design notes)
-set xtrtol=7
 save i(vvdda) i(vvddd) i(v.xrefp.vsrc) i(v.xrefm.vsrc) i(v.xvcm.vsrc) vdda xrefp.src xrefm.src xvcm.src
 save dvalid xdut.cmp_r {dout}
 run

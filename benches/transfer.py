@@ -76,9 +76,6 @@ def deck(header, netlist, root, levels, part):
 
 .control
 set num_threads=1
-* the logic's d_cosim would lower trtol to 1 for the whole macro: ngspice's
-* analog default 7 moved one of the twelve codes at tt by one (design notes)
-set xtrtol=7
 save v(xdut.xfront.sample) dvalid en srcp srcn {dout}
 run
 let sample = v(xdut.xfront.sample)

@@ -53,9 +53,6 @@ rtrimt0 tester0 TRIMT0 100
 
 .control
 set num_threads=1
-* the logic's d_cosim would lower trtol to 1 for the whole macro: ngspice's
-* analog default 7 moved one of the twelve codes at tt by one (design notes)
-set xtrtol=7
 save test_out done TRIMT4 TRIMT3 TRIMT2 TRIMT1 TRIMT0 xfront.holdp xfront.holdn
 run
 meas tran t_test when v(test_out)=0.6 rise=1

@@ -14,9 +14,6 @@ vhalf half 0 {level / 2}
 
 .control
 set num_threads=1
-* the logic's d_cosim would lower trtol to 1 for the whole macro: ngspice's
-* analog default 7 moved one of the twelve codes at tt by one (design notes)
-set xtrtol=7
 save dvalid en dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 run
 set wr_singlescale

@@ -300,7 +300,7 @@ recomputing it.
        time. On Magic's extraction the offset runs took 133 s on average and
        the whole run 330.8 CPU minutes (CI run 0b88c97). The extraction's
        fingers are now gathered into the schematic's transistors, and the
-       decks that co-simulate the logic set xtrtol, which XSPICE had held at
+       runs that co-simulate the logic set xtrtol, which XSPICE had held at
        1 (doc/attempts/ci_time_4.md).
      - .ci/run's wall and user time, stated in the README: 1504 s and 154.3
        CPU minutes in CI run 21d0473, met.

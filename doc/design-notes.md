@@ -723,7 +723,11 @@ extraction took 429 s against 821 s, and xtrtol=3 582 s (hand runs,
 `signoff sim ... converter --corner tt -j 1` on 78b3152 with the change). The
 twelve codes at tt were 158, 159, 41, 244, 10, 212, 96, 95, 213, 10, 243, 42
 with trtol 1; xtrtol 7 and 3 each moved two of them by one code, and the row
-read 2 LSB every time. The decks set xtrtol=7. The offset decks keep their
+read 2 LSB every time. benches/macro.inc, which brings the logic into every
+macro run, sets `.options xtrtol=7` (CI run 21d0473 had the same setting as
+`set xtrtol=7` in each of the six decks; a pd run at ff_hot gives the same
+0.399057 uA either way, and its log reads "Override trtol to 7 for xspice 'A'
+devices"). The offset decks keep their
 own trtol=3, as their threshold search resolves 62.5 uV.
 
 **Fingers gathered into the schematic's transistors.** Magic writes each of

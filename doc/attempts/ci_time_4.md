@@ -9,10 +9,12 @@ comparator. Two changes, both in the design notes (sign-off time):
   fingers of each schematic transistor into one, so the macro evaluates 201
   transistors a step instead of 373, and each transistor draws the kit's
   mismatch once, as in the schematic.
-- **XSPICE's trtol.** The decks that co-simulate the logic through d_cosim
+- **XSPICE's trtol.** The runs that co-simulate the logic through d_cosim
   (converter, wake, pd, trim_macro, transfer, power) set xtrtol=7, ngspice's
   analog default, where the code model had lowered trtol to 1 for the whole
-  circuit. The offset decks keep their own trtol of 3.
+  circuit. The offset decks keep their own trtol of 3. In CI run 21d0473
+  each deck set it; it now stands once, in benches/macro.inc beside the
+  logic that causes it.
 
 Hand runs (`signoff sim ... -j 1` on this machine, otherwise idle unless
 said):
