@@ -42,8 +42,9 @@ vflip FLIP 0 0
 .control
 set num_threads=1
 
-* gain at the zero crossing
-dc vdiff -6m 6m 0.01m
+* gain at the zero crossing; at its trimmed code a sample's preamplifier
+* threshold also carries the StrongARM's offset, up to about 15 mV off
+dc vdiff -32m 32m 0.01m
 let vo = v(xcmp.outr) - v(xcmp.outl)
 let slope = deriv(vo)
 meas dc gain_dc find slope when vo=0

@@ -283,7 +283,7 @@ recomputing it.
      - ``make preamp-mismatch`` measures the time constant and residue over
        the offset row's 16 samples at ss_cold, each at its own trimmed code.
        Its result is recorded in doc/preamp_mismatch.md: on commit 9b9e347
-       the time constant misses on 1 of 14 samples and the residue on 10.
+       the time constant misses on 1 of 16 samples and the residue on 12.
        Attempt 1 (doc/attempts/preamp_mismatch_1.md) finds that residue to
        be mostly the equaliser's rebuild of the trimmed output, which every
        decision shares. Attempt 2 (_2.md) tried larger bleeders and a

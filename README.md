@@ -63,7 +63,7 @@ project's own budget rows.
 | latch_decision | at most 15 ns | 12.82 ns | ss_cold | met |
 | sampler_tracking (VCM, VCM +- 25 mV) | at most 3 ns | 2.96 ns | ss_cold, VCM - 25 mV | met |
 | preamp_time_constant | at most 5 ns | 4.29 ns | ss_cold (3.82 at tt) | met on nominal devices; up to 5.57 ns over the mismatch samples |
-| preamp_residue | at most 0.34 mV | 0.120 mV | ss_cold | met on nominal devices; up to 1.23 mV over the mismatch samples |
+| preamp_residue | at most 0.34 mV | 0.120 mV | ss_cold | met on nominal devices; up to 2.27 mV over the mismatch samples |
 | dac_settling (VCM, VCM +- 25 mV) | at most 8 ns | 8.50 ns | ss_cold, VCM - 25 mV (3.85 at tt, 3.22 at ff_hot) | missed, pending |
 | comparator_noise (.noise estimate) | at most 300 uV | 571 uV | ff_hot, at the +-0.45 V levels (462 at tt) | missed, out of reach after three attempts, pending |
 

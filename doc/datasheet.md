@@ -126,9 +126,11 @@ DAC gates carry some gate-drain charge to the other plates.
 The time constant and residue rows hold on nominal devices. Over the 16
 mismatch samples at ss_cold, each at its own trimmed code (make
 preamp-mismatch, doc/preamp_mismatch.md, extracted comparator), the time
-constant spans 4.22 to 5.57 ns and the residue 0.035 to 1.23 mV on 14
-samples (commit 9b9e347), and two samples trim so far from code 16 that the
-bench's sweep finds no preamplifier threshold (signoff/pending,
+constant spans 4.22 to 5.57 ns (1 of 16 over 5 ns) and the residue 0.035 to
+2.27 mV (12 of 16 over 0.34 mV; commit 9b9e347). Most of that residue is the
+equaliser's rebuild of each sample's trimmed output, which every decision
+shares; against a strobe with no step before it 13 of 16 samples are within
+0.34 mV (doc/attempts/preamp_mismatch_1.md, signoff/pending,
 preamp_mismatch).
 
 The power run is two runs on one stimulus. The analog run, with the logic

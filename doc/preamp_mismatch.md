@@ -26,7 +26,7 @@ stimulus and its strobes:
 
 | figure | taken from |
 |---|---|
-| gain | slope of the output differential at its zero crossing, DC sweep of +-6 mV |
+| gain | slope of the output differential at its zero crossing, DC sweep of +-32 mV |
 | residue_mv | output 23 ns after the +-0.3 V steps back to 1 mV, against the settled output, over the gain |
 | tau_ns | decay of the 1 mV to -1 mV step between 5 and 15 ns |
 
@@ -47,9 +47,8 @@ runs at once, beside other simulations.
 
 Extracted comparator of commit 9b9e347 (Magic's extraction with each
 schematic transistor's fingers gathered into one, bias on its schematic):
-the 16 runs of `make preamp-mismatch` (hand run on this machine). Make
-stopped at the table step, because two samples gave no figure; the table
-below is typed from the runs' command logs.
+the table that `make preamp-mismatch` writes, from its 16 runs with the DC
+sweep at +-32 mV (hand run on this machine).
 
 | sample | trim code | tau_ns | residue_mv | gain |
 |---|---|---|---|---|
@@ -58,7 +57,7 @@ below is typed from the runs' command logs.
 | 3 | 13 | 4.47 | 0.738 | 4.20 |
 | 4 | 12 | 4.50 | 0.378 | 4.08 |
 | 5 | 14 | 4.26 | 0.569 | 4.12 |
-| 6 | 9 | | | |
+| 6 | 9 | 4.56 | 2.267 | 3.98 |
 | 7 | 9 | 4.65 | 1.167 | 3.74 |
 | 8 | 19 | 4.23 | 0.316 | 3.82 |
 | 9 | 20 | 4.49 | 0.110 | 3.97 |
@@ -68,21 +67,25 @@ below is typed from the runs' command logs.
 | 13 | 11 | 4.60 | 1.232 | 4.23 |
 | 14 | 17 | 4.65 | 1.109 | 4.52 |
 | 15 | 17 | 4.80 | 0.364 | 4.53 |
-| 16 | 26 | | | |
+| 16 | 26 | 4.85 | 0.620 | 4.28 |
 
-Samples 6 and 16 trim to codes 9 and 26. The trim also cancels the
-StrongARM's offset, which the preamplifier's gain of about 4 refers to the
-input about four times larger, so at those codes the preamplifier's own
-threshold lies beyond the +-6 mV of the bench's DC sweep, and the gain
-measure found no crossing (sample 7 at code 9 still crossed inside it). Of the
-other 14, the time constant spans 4.22 to 5.57 ns (sample 12 over 5 ns) and
-the residue 0.035 to 1.23 mV (10 of 14 over 0.34 mV, worst sample 13). The
-gain spans 3.7 to 6.5. The residue at the trimmed codes misses on most
-samples, as it did on the drawing before. doc/attempts/preamp_mismatch_1.md
+Worst time constant 5.57 ns (sample 12), worst residue 2.267 mV (sample 6).
+
+The trim also cancels the StrongARM's offset, which the preamplifier's gain
+of about 4 refers to the input about four times larger, so at codes far from
+16 the preamplifier's own threshold lies several millivolts off. With a
++-6 mV sweep samples 6 and 16 (codes 9 and 26) found no crossing and gave no
+figure; the sweep now spans +-32 mV, the offset search's range, and the
+other 14 samples' figures are unchanged by it. The time constant spans 4.22 to 5.57 ns
+(sample 12 over 5 ns) and the residue 0.035 to 2.27 mV (12 of 16 over
+0.34 mV, worst sample 6). The gain spans 3.7 to 6.5. The residue at the
+trimmed codes misses on most samples, as it did on the drawing before.
+doc/attempts/preamp_mismatch_1.md
 shows that most of this residue is the equaliser's rebuild of each sample's
 trimmed output, which every decision shares: against a strobe with no step
-before it, 13 of the 14 samples are within 0.34 mV (hand runs of these
-decks with one strobe added). doc/attempts/preamp_mismatch_2.md tries
+before it, 13 of the 16 samples are within 0.34 mV, and samples 14, 6 and 16
+give 0.55, 0.42 and 0.38 mV (hand runs of the +-6 mV decks with one strobe
+added, samples 6 and 16 over the gains above). doc/attempts/preamp_mismatch_2.md tries
 bleeders of twice the area and bleeders a tenth narrower (a smaller bleed
 share) on the same samples; neither is kept.
 

@@ -57,9 +57,10 @@ The same added strobe on every sample's deck (one run each, six at once):
 
 Against the no-step strobe, 13 of the 14 samples with a gain are within
 0.34 mV and sample 14 is not (0.55 mV). Samples 6 and 16, whose preamplifier
-thresholds lie outside the bench's +-6 mV sweep, leave about 1.6 mV of
-output, about 0.4 mV at the input at a gain near 4, so they would most
-likely miss too. The bench's figure is not a bound on the other: sample 12
+thresholds lay outside the bench's +-6 mV sweep then, leave 1.67 and 1.61 mV
+of output. The target now sweeps +-32 mV and gives their gains as 3.98 and
+4.28 (doc/preamp_mismatch.md), so they leave 0.42 and 0.38 mV at the input
+and miss too: 13 of 16 within 0.34 mV. The bench's figure is not a bound on the other: sample 12
 reads 0.035 mV against its settled output and 0.237 mV against the no-step
 strobe, because there the rebuild and the step's memory cancel.
 
@@ -79,7 +80,7 @@ Not met and not changed: the make target's figures stand as recorded in
 doc/preamp_mismatch.md. The record shows that the target measures the
 equaliser's rebuild of each sample's trimmed output, which the production
 trim and every decision share, together with the step's memory, and that
-the memory alone misses on sample 14 and most likely on samples 6 and 16.
+the memory alone misses on samples 14, 6 and 16 (0.55, 0.42, 0.38 mV).
 doc/attempts/preamp_mismatch_1.patch adds the no-step strobe and prints the
 memory figure beside the residue; it is not applied, because whether the
 project's preamp_mismatch rows and the preamp bench's residue row should

@@ -8,7 +8,10 @@ so that each sample also prints the residue against a strobe with no step
 before it, here called the memory). Each trial edited the bleeders' widths in
 analog/comparator.spice and the same transistors in the gathered extraction,
 whose diffusion and wiring stayed as drawn; the drawing was not redone, and
-no other row was run. Neither is kept.
+no other row was run. Neither is kept. The target's DC sweep was then +-6 mV,
+so the table counts samples with no threshold inside it; it now sweeps
++-32 mV, which gives the design's samples 6 and 16 a figure as well
+(doc/preamp_mismatch.md).
 
 | | bleeders | gain | time constant (ns) | bench residue (mV) | memory (mV) | samples with no threshold in +-6 mV | trim codes |
 |---|---|---|---|---|---|---|---|
