@@ -733,9 +733,12 @@ own trtol=3, as their threshold search resolves 62.5 uV.
 **Fingers gathered into the schematic's transistors.** Magic writes each of
 the drawing's 373 fingers as a transistor of its own, where the schematic
 holds 201 transistors (a 24 um switch is one transistor of twelve fingers).
-Each finger then drew its own mismatch, so the extraction's statistics were
-those of many small devices averaged, not the kit's for the drawn transistor,
-and ngspice evaluated PSP103 373 times a step. scripts/merge_fingers.py gathers
+Each finger then drew its own mismatch. The kit's mismatch library draws
+delvto and factuo with a spread over the square root of m x w x l, which
+averages out the same over twelve fingers as over one transistor of twelve,
+but dl and dw once an instance at a fixed spread, so twelve one-finger
+instances averaged their dl and dw where the schematic's transistor draws
+them once. ngspice also evaluated PSP103 373 times a step. scripts/merge_fingers.py gathers
 the fingers of each schematic transistor into one extracted transistor
 (w = fingers x finger width, ng = fingers, diffusion areas and perimeters
 summed, the extracted capacitors unchanged) and stops when the two netlists
@@ -746,7 +749,7 @@ its thresholds agree with the ungathered netlist within 2 uV at zero residue
 and 22 uV in d (-2.5945 against -2.5947 mV, d 0.0257 against 0.0235 mV;
 hand runs on mos_tt). Merging parallel transistors further into m= instances
 (33.6 s) was not kept, because one instance with m draws one dl and dw for
-all of its copies, which is not the kit's statistic for separate transistors.
+all of its copies, where the schematic's separate transistors draw one each.
 The mismatch draws follow the order of the gathered netlist, which keeps the
 extraction's device order, so the offset samples are other draws than those
 of the ungathered netlist: with both changes the 64 offset runs took 61.7 CPU
