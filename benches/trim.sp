@@ -50,9 +50,11 @@ ccmp cmp 0 5f
 set num_threads=1
 
 * The offset of a code is the held-input difference at which the two
-* preamplifier outputs are equal, found by a DC sweep around the expected
-* value and interpolated between 20 uV points.
+* preamplifier outputs are equal. A 1 mV sweep over +-100 mV finds it
+* whatever the step, and a 20 uV sweep over +-1.5 mV around that point
+* interpolates it.
 let offset = vector(32)
+let window = vector(2)
 foreach b4 0 1
 foreach b3 0 1
 foreach b2 0 1
@@ -65,9 +67,14 @@ foreach b0 0 1
   alterparam t0=$b0
   reset
   let code = 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
-  let centre = (code - 15.5)*2e-3
-  let start = centre - 5e-3
-  let stop = centre + 5e-3
+  dc vdiff -100m 100m 1m
+  let vo = v(xdut.outr) - v(xdut.outl)
+  meas dc coarse find v(diff) when vo=0
+  let window[0] = coarse - 1.5e-3
+  let window[1] = coarse + 1.5e-3
+  destroy
+  let start = window[0]
+  let stop = window[1]
   dc vdiff $&start $&stop 20u
   let vo = v(xdut.outr) - v(xdut.outl)
   meas dc zero find v(diff) when vo=0
@@ -90,9 +97,14 @@ foreach b4 0 1
   alterparam t1=1-$b4
   alterparam t0=1-$b4
   reset
-  let centre = (0.5*$b4 - 0.5)*2e-3
-  let start = centre - 5e-3
-  let stop = centre + 5e-3
+  dc vdiff -100m 100m 1m
+  let vo = v(xdut.outr) - v(xdut.outl)
+  meas dc coarse find v(diff) when vo=0
+  let window[0] = coarse - 1.5e-3
+  let window[1] = coarse + 1.5e-3
+  destroy
+  let start = window[0]
+  let stop = window[1]
   dc vdiff $&start $&stop 20u
   let vo = v(xdut.outr) - v(xdut.outl)
   meas dc zero find v(diff) when vo=0
