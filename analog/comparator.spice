@@ -56,9 +56,8 @@ xcrossa INA GATEB CROSS CROSS_B VDDA VSSA comparator_tg
 xcrossb INB GATEA CROSS CROSS_B VDDA VSSA comparator_tg
 .ends comparator_interchange
 
-* The length sets the step near 1.97 mV at tt with the 32-copy tail.
-.subckt comparator_trim_unit D NBIAS VSSA
-xsink D NBIAS VSSA VSSA sg13_lv_nmos w=0.15u l=2.62u ng=1
+.subckt comparator_trim_unit D G VSSA
+xsink D G VSSA VSSA sg13_lv_nmos w=0.15u l=2.62u ng=1
 .ends comparator_trim_unit
 
 .subckt comparator VDDA VSSA INP INN DACP DACN FLIP LATCH TEST EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 NBIAS CMP
@@ -97,7 +96,7 @@ xmdacr outr gate_dacr cs VSSA sg13_lv_nmos w=16u l=6u ng=2
 
 * tail, 32 copies of the bias reference
 * The drawing's wiring puts about 37 fF on each output, so the gain comes
-* down to about 4 and the tail up for a time constant under 5 ns at ss_cold.
+* down to 4 to 5.5 and the tail up for a time constant under 5 ns.
 xmtail1 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmtail2 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmtail3 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
@@ -145,7 +144,7 @@ xmcrossl outl outr vddp VDDA sg13_lv_pmos w=0.5u l=0.3u ng=2
 xmcrossr outr outl vddp VDDA sg13_lv_pmos w=0.5u l=0.3u ng=2
 
 * Bleeders carry most of each side's current so that the loads run near
-* 2 uA. Their bias is three tail copies into a 0.875u/1u diode. They are 1 um
+* 1.3 uA. Their bias is three tail copies into a 0.875u/1u diode. They are 1 um
 * long because at 2 um the equaliser pulled the saturated side's bleeder out
 * of triode, its gate charge kicked pbias down, and the output common mode
 * stayed high for tens of nanoseconds (0.80 mV of residue at ss_cold). In
@@ -156,11 +155,17 @@ xmbleedref2 pbias NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmbleedref3 pbias NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmbleeddiode pbias pbias vddp VDDA sg13_lv_pmos w=0.875u l=1u ng=1
 xmbleedoff pbias EN vddp VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmbleedl outl pbias vddp VDDA sg13_lv_pmos w=3.78u l=1u ng=7
-xmbleedr outr pbias vddp VDDA sg13_lv_pmos w=3.78u l=1u ng=7
+* 3.99u rather than 3.78u because the trim units now sink their full share
+* on slow transistors too. With 3.78u the gain at ss_cold fell to 3.6 and the
+* latch took 16.4 ns for 0.25 LSB.
+xmbleedl outl pbias vddp VDDA sg13_lv_pmos w=3.99u l=1u ng=7
+xmbleedr outr pbias vddp VDDA sg13_lv_pmos w=3.99u l=1u ng=7
 
 * trim DAC
-* A set bit steers its units to outr, which raises the threshold.
+* A set bit steers its units to outr, which raises the threshold. The units
+* are mirrored from a bank of five like them, fed from one tail copy, so the
+* step follows the tail's current over process and not the narrow unit's
+* own threshold. A unit carries about 0.10 of a tail copy.
 xtrimb4 TRIM4 trimb4 VDDA VSSA comparator_inv
 xtrimb3 TRIM3 trimb3 VDDA VSSA comparator_inv
 xtrimb2 TRIM2 trimb2 VDDA VSSA comparator_inv
@@ -180,37 +185,73 @@ xsteerl1 outl trimb1 unit1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 xsteerr0 outr TRIM0 unit0 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsteerl0 outl trimb0 unit0 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-xu4_1 unit4 NBIAS VSSA comparator_trim_unit
-xu4_2 unit4 NBIAS VSSA comparator_trim_unit
-xu4_3 unit4 NBIAS VSSA comparator_trim_unit
-xu4_4 unit4 NBIAS VSSA comparator_trim_unit
-xu4_5 unit4 NBIAS VSSA comparator_trim_unit
-xu4_6 unit4 NBIAS VSSA comparator_trim_unit
-xu4_7 unit4 NBIAS VSSA comparator_trim_unit
-xu4_8 unit4 NBIAS VSSA comparator_trim_unit
-xu4_9 unit4 NBIAS VSSA comparator_trim_unit
-xu4_10 unit4 NBIAS VSSA comparator_trim_unit
-xu4_11 unit4 NBIAS VSSA comparator_trim_unit
-xu4_12 unit4 NBIAS VSSA comparator_trim_unit
-xu4_13 unit4 NBIAS VSSA comparator_trim_unit
-xu4_14 unit4 NBIAS VSSA comparator_trim_unit
-xu4_15 unit4 NBIAS VSSA comparator_trim_unit
-xu4_16 unit4 NBIAS VSSA comparator_trim_unit
-xu3_1 unit3 NBIAS VSSA comparator_trim_unit
-xu3_2 unit3 NBIAS VSSA comparator_trim_unit
-xu3_3 unit3 NBIAS VSSA comparator_trim_unit
-xu3_4 unit3 NBIAS VSSA comparator_trim_unit
-xu3_5 unit3 NBIAS VSSA comparator_trim_unit
-xu3_6 unit3 NBIAS VSSA comparator_trim_unit
-xu3_7 unit3 NBIAS VSSA comparator_trim_unit
-xu3_8 unit3 NBIAS VSSA comparator_trim_unit
-xu2_1 unit2 NBIAS VSSA comparator_trim_unit
-xu2_2 unit2 NBIAS VSSA comparator_trim_unit
-xu2_3 unit2 NBIAS VSSA comparator_trim_unit
-xu2_4 unit2 NBIAS VSSA comparator_trim_unit
-xu1_1 unit1 NBIAS VSSA comparator_trim_unit
-xu1_2 unit1 NBIAS VSSA comparator_trim_unit
-xu0_1 unit0 NBIAS VSSA comparator_trim_unit
+* Cascodes hold every unit's drain at the bank's drain voltage, because the
+* narrow units lose a few percent of current per 0.1 V of drain voltage and
+* the steering nodes move against the bank's over process. One 0.5u/0.5u
+* finger a unit, as in the bank's own cascode.
+xcasc4 unit4 ycasc unit4_low VSSA sg13_lv_nmos w=8u l=0.5u ng=16
+xcasc3 unit3 ycasc unit3_low VSSA sg13_lv_nmos w=4u l=0.5u ng=8
+xcasc2 unit2 ycasc unit2_low VSSA sg13_lv_nmos w=2u l=0.5u ng=4
+xcasc1 unit1 ycasc unit1_low VSSA sg13_lv_nmos w=1u l=0.5u ng=2
+xcasc0 unit0 ycasc unit0_low VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
+xcaschalf unithalf ycasc unithalf_low VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* trim bias
+* One tail copy feeds a 5:2 PMOS mirror into the bank, 0.4 of a copy over
+* five units. The copy's drain sits near 0.7 V, far above the tail's, and
+* carries about 25% more current, which the mirror ratio allows for. The
+* PMOS are 4 um long so that the bank's cascode voltage, which moves with
+* process, hardly changes the mirror ratio. Wider PMOS held more charge
+* against the n-well, and the power-down current was still settling 2 us
+* after EN fell.
+xmtrimref ptrim NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
+xmtrimdiode ptrim ptrim vddp VDDA sg13_lv_pmos w=7u l=4u ng=5
+xmtrimmirror ycasc ptrim vddp VDDA sg13_lv_pmos w=2.8u l=4u ng=2
+xcascbank ycasc ycasc ntrim VSSA sg13_lv_nmos w=2.5u l=0.5u ng=5
+xubank1 ntrim ntrim VSSA comparator_trim_unit
+xubank2 ntrim ntrim VSSA comparator_trim_unit
+xubank3 ntrim ntrim VSSA comparator_trim_unit
+xubank4 ntrim ntrim VSSA comparator_trim_unit
+xubank5 ntrim ntrim VSSA comparator_trim_unit
+
+* power-down: every trim bias node to its off rail
+* An NMOS ties ptrim to vddp, because vddp sinks to about 0.25 V in
+* power-down, where a PMOS switch would barely conduct.
+xmtrimoff ptrim enb vddp VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
+xmcascoff ycasc enb VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
+xmunitoff ntrim enb VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+xu4_1 unit4_low ntrim VSSA comparator_trim_unit
+xu4_2 unit4_low ntrim VSSA comparator_trim_unit
+xu4_3 unit4_low ntrim VSSA comparator_trim_unit
+xu4_4 unit4_low ntrim VSSA comparator_trim_unit
+xu4_5 unit4_low ntrim VSSA comparator_trim_unit
+xu4_6 unit4_low ntrim VSSA comparator_trim_unit
+xu4_7 unit4_low ntrim VSSA comparator_trim_unit
+xu4_8 unit4_low ntrim VSSA comparator_trim_unit
+xu4_9 unit4_low ntrim VSSA comparator_trim_unit
+xu4_10 unit4_low ntrim VSSA comparator_trim_unit
+xu4_11 unit4_low ntrim VSSA comparator_trim_unit
+xu4_12 unit4_low ntrim VSSA comparator_trim_unit
+xu4_13 unit4_low ntrim VSSA comparator_trim_unit
+xu4_14 unit4_low ntrim VSSA comparator_trim_unit
+xu4_15 unit4_low ntrim VSSA comparator_trim_unit
+xu4_16 unit4_low ntrim VSSA comparator_trim_unit
+xu3_1 unit3_low ntrim VSSA comparator_trim_unit
+xu3_2 unit3_low ntrim VSSA comparator_trim_unit
+xu3_3 unit3_low ntrim VSSA comparator_trim_unit
+xu3_4 unit3_low ntrim VSSA comparator_trim_unit
+xu3_5 unit3_low ntrim VSSA comparator_trim_unit
+xu3_6 unit3_low ntrim VSSA comparator_trim_unit
+xu3_7 unit3_low ntrim VSSA comparator_trim_unit
+xu3_8 unit3_low ntrim VSSA comparator_trim_unit
+xu2_1 unit2_low ntrim VSSA comparator_trim_unit
+xu2_2 unit2_low ntrim VSSA comparator_trim_unit
+xu2_3 unit2_low ntrim VSSA comparator_trim_unit
+xu2_4 unit2_low ntrim VSSA comparator_trim_unit
+xu1_1 unit1_low ntrim VSSA comparator_trim_unit
+xu1_2 unit1_low ntrim VSSA comparator_trim_unit
+xu0_1 unit0_low ntrim VSSA comparator_trim_unit
 
 * test-mode half step
 * One more unit goes to outl while TEST is high, which lowers the threshold
@@ -220,7 +261,7 @@ xu0_1 unit0 NBIAS VSSA comparator_trim_unit
 xtestb TEST testb VDDA VSSA comparator_inv
 xsteerhalf outl TEST unithalf VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsteerhalfoff VDDA testb unithalf VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
-xuhalf unithalf NBIAS VSSA comparator_trim_unit
+xuhalf unithalf_low ntrim VSSA comparator_trim_unit
 
 * output equaliser
 * A pulse after LATCH falls, eight slow stages long, shorts outl to outr while

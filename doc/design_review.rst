@@ -341,3 +341,9 @@ recomputing it.
      - The draws are to be short DC runs of the four input devices, and the
        model trims each draw itself.
      - Comes with the model (signoff/pending).
+   * - S11
+     - Trim units unlike tail copies: 16.9 mV range on slow, 3.3 mV
+       steps on fast transistors at 27 C, 1.2 V.
+     - serious
+     - Units mirrored from a cascoded unit bank fed by a tail copy.
+     - trim_range, trim_step on each process.

@@ -61,18 +61,23 @@ def twelve_codes(folder, out):
 
 
 def trim_steps(folder, out):
-    log = os.path.join(folder, "trim", "tt", "run.log")
-    with open(log) as handle:
-        text = handle.read()
-    offsets = [float(value) for _, value in sorted(
-        re.findall(r"(?m)^offset_(\d\d)_mv = (\S+)", text), key=lambda pair: int(pair[0]))]
-    if len(offsets) != 32:
-        raise SystemExit(f"{log}: {len(offsets)} trim codes, expected 32")
     figure, axes = plt.subplots(figsize=(6, 3.2))
-    axes.plot(range(32), offsets, "o-", ms=3)
+    for corner, process, marker in (("tt", "tt", "o"), ("ss_cold", "ss", "s"), ("ff_hot", "ff", "^")):
+        log = os.path.join(folder, "trim", f"{corner}_temp_27_vdd_1.2", "run.log")
+        with open(log) as handle:
+            text = handle.read()
+        offsets = [float(value) for _, value in sorted(
+            re.findall(r"(?m)^offset_(\d\d)_mv = (\S+)", text), key=lambda pair: int(pair[0]))]
+        if len(offsets) != 32:
+            raise SystemExit(f"{log}: {len(offsets)} trim codes, expected 32")
+        steps = [high - low for low, high in zip(offsets, offsets[1:])]
+        axes.plot(range(1, 32), steps, marker=marker, ms=3, lw=0.8, label=process)
+    axes.axhline(2, color="r", lw=0.8, ls="--")
     axes.set_xlabel("TRIM code")
-    axes.set_ylabel("comparator threshold (mV)")
-    axes.set_title("Trim DAC, tt, 27 C, 1.2 V (extracted comparator)")
+    axes.set_ylabel("step from the code below (mV)")
+    axes.set_ylim(1.85, 2.05)
+    axes.set_title("Trim steps at 27 C, 1.2 V on each process (extracted comparator)")
+    axes.legend(loc="lower right", fontsize=8)
     axes.grid(True, lw=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(out, "trim_steps.png"), dpi=90)

@@ -357,9 +357,12 @@ GROUPS = [
     ("input", re.compile(r"^xm(inp|inn|dacl|dacr)$"), cross_quad),
     ("interchange", re.compile(r"^x(sw(hold|dac)|flipb|(straight|cross)(nor|off|on))$"),
      lambda devices: columns(devices, switch_key, INTERCHANGE_ORDER, limit=2 * ROW_WIDTH)),
-    ("tail", re.compile(r"^xm(tail|bleedref)"), None),
+    ("tail", re.compile(r"^xm(tail|bleedref|trimref)"), None),
     ("load", re.compile(r"^xm(diode[lr]|cross[lr]|bleed[lr]|eq)$"), mirrored_row),
+    ("trimbias", re.compile(r"^xm(trimdiode|trimmirror|trimoff|cascoff|unitoff)$"),
+     lambda devices: columns(devices, lambda device: device.top)),
     ("trim", re.compile(r"^xu"), None),
+    ("cascode", re.compile(r"^xcasc"), None),
     ("steer", re.compile(r"^xsteer"), mirrored_row),
     ("switch", re.compile(r"^x(trimb|testb|flipd)"), lambda devices: columns(devices, lambda device: device.top)),
     ("latch", re.compile(r"^x(ml|set|reset|nor|out)"),
@@ -367,10 +370,10 @@ GROUPS = [
     ("logic", re.compile(r""), lambda devices: columns(devices, logic_key, logic_order(devices))),
 ]
 
-MIXED = ("interchange", "switch", "latch", "logic")
+MIXED = ("interchange", "trimbias", "switch", "latch", "logic")
 
 # bottom to top, so that the preamplifier outputs cross the fewest rows
-STACK = ["switch", "tail", "trim", "steer", "interchange", "input", "load", "latch", "logic"]
+STACK = ["switch", "tail", "trimbias", "trim", "cascode", "steer", "interchange", "input", "load", "latch", "logic"]
 
 
 def plan_rows(devices):
@@ -389,7 +392,7 @@ def plan_rows(devices):
             if rule is not None:
                 rows += [(name, kind, row) for row in rule(group)]
             else:
-                dummies = name in ("trim", "tail")
+                dummies = name in ("trim", "tail", "cascode")
                 rows += [(name, kind, row) for row in wrap([device_item(device) for device in group], dummies)]
     return sorted(rows, key=lambda row: STACK.index(row[0]))
 

@@ -768,3 +768,74 @@ Magic's netlist held twelve instances of one finger each; which of the
 model's terms moved each figure was not looked into. twelve_codes read 2 LSB at all
 three corners (1 at ff_hot before). The offset samples are other draws (see
 above): offset_trimmed 4.04 mV, offset_d 1.93 mV.
+
+## Trim DAC over process
+
+**Trim range and step held at tt only.** Each trim unit was a 0.15u/2.62u
+NMOS on NBIAS beside the 2u/2u tail copies, all in weak inversion, and the
+trim bench ran at tt alone with sweep windows that followed 2 mV a code. With
+windows that find any step (a 1 mV sweep over +-100 mV, then 20 uV over
++-1.5 mV about the crossing) and each corner's process at 27 C and 1.2 V,
+the extracted comparator gave a range of 30.44, 16.9 and 50.4 mV and a
+largest step of 1.979, 1.106 and 3.316 mV on tt, ss and ff (signoff sim of
+the trim bench, before the change). A unit carried 0.101 of a tail copy on
+tt, 0.056 on ss and 0.166 on ff (hand runs, schematic), while the input
+pair's current over its transconductance moved by under 0.5%. The narrow,
+long unit's threshold follows process differently from the wide tail's, and
+the step follows the ratio.
+
+The units now mirror a bank of five like them, fed from one tail copy
+through a 5:2 PMOS mirror. The middle step against tt, hand runs on the
+schematic at 27 C and 1.2 V, on the way there:
+
+| bank and units | ss | ff |
+|---|---|---|
+| plain bank, 0.15u/2.62u units | -2.0% | +2.3% |
+| plain bank, 0.15u/20u units | -0.7% | +0.7% |
+| cascoded bank and units, 0.15u/0.13u a unit, 3u/6u PMOS | -0.6% | +0.1% |
+| cascodes 0.5u/0.5u a unit, 1.4u/4u PMOS (kept) | -0.5% | +0.4% |
+
+Without cascodes the units' drains sit at 0.63 to 0.74 V under the steering
+switches and the bank's at 0.22 to 0.37 V, moving against each other over
+process, and a narrow unit gains about 20% of its current a volt. Long
+units cure that, but a 20 um unit would have added about ten rows to the
+drawing. The cascodes put every unit's drain at the bank's within 10 mV.
+What remains is the PMOS mirror, whose output follows the cascode voltage,
+and the reference copy, whose drain sits near 0.7 V where the tail's sits
+near 0.27 V, so it carries 25% more than a tail copy; the two move
+against each other over process. On the extracted comparator (signoff sim
+of the trim bench at each corner) the range is 30.48, 30.31 and 30.61 mV
+and the largest step 1.977, 1.967 and 1.986 mV on tt, ss and ff.
+
+**Power-down current still settling.** With 3u/8u PMOS in the mirror,
+powerdown_current read 0.493 uA at ff_hot (pd bench, extracted) against
+0.399 before, although after 20 us the comparator and bias drew no more than
+before (hand run of the two blocks alone). The bench averages from 2 to 3 us
+after the start, and vddp and ptrim were still falling against the n-well
+through the wide PMOS. 1.4u/4u PMOS read 0.425 uA. A PMOS switch could not
+hold ptrim at vddp once vddp sank to 0.25 V in power-down, so an NMOS does.
+
+**Latch slower at ss_cold.** The old units carried about half their tt
+share of current at ss_cold, so the loads ran lighter there. With the units
+tracking the tail, the gain at ss_cold fell from 4.14 to 3.59 and the latch
+took 16.35 ns for 0.25 LSB against 15 (latch and noise benches, extracted).
+Bleeders of 3.99u instead of 3.78u give 12.40 ns, with a gain of 5.41 at
+tt, 4.22 at ss_cold and 4.23 at ff_hot, and a time constant of 4.45, 3.99
+and 3.86 ns (preamp bench). 3.92u gave 13.61 ns. A trial that returned
+0.75 uA of the trim's common-mode current to each output from a PMOS on
+ptrim, with the old bleeders, gave 21.68 ns and was not kept.
+
+**DAC settling over its band edge.** After the MSB-1 step the top-plate
+difference at ss_cold, 25 mV above VCM, undershoots its final value by
+0.43 mV on the old comparator, 0.46 mV with the tracking trim and 3.78u
+bleeders, and 0.48 mV with 3.99u bleeders, against the 0.47 mV band. The
+last undershoot leaves the band, so dac_settling there reads 11.67 ns where
+it read 5.91 ns (sampling bench, extracted). It was already missed at 25 mV
+below VCM.
+
+**Other draws of the mismatch samples.** The gathered netlist follows the
+extraction's device order, which the new devices change, so the 16 offset
+samples are other draws again. On a trial drawing with 3u/8u PMOS
+offset_d read 1.37 mV, and on the kept one 2.31 mV (sigma 0.8 mV over the
+samples), with offset_trimmed at 3.79 and 2.83 mV (offset bench, 16
+samples, hand runs).
