@@ -18,8 +18,8 @@ offset bench's fixture, so the kit devices come in the same order as in the
 offset row's decks (the IBIAS mirror, bias, comparator, output load) and a
 sample draws the same mismatch from the same seed. The trim runs on the
 corner's process, as a slow die is trimmed in production, so a code can differ
-from the one the offset row finds for that sample at tt (sample 1: 12 at ss,
-13 at tt).
+from the one the offset row finds for that sample at tt (sample 2: 18 at ss,
+17 at tt).
 
 The measurement is that of benches/preamp.sp, with its 500 ohm sources, its
 stimulus and its strobes:
@@ -40,59 +40,60 @@ preamp_mismatch --samples 16 -j 2` and then writes the table below to
 build/sim/preamp_mismatch/table.md with `python3 benches/preamp_mismatch.py
 table`. The configuration holds ss_cold alone and gives the comparator its
 layout, so the runs use the same gathered extraction as the macro's rows
-(make extract). CI does not run it. Its last run took about 11 minutes with two
-runs at once, beside other simulations.
+(make extract). CI does not run it. Its last run took 3.5 minutes with eight
+runs at once (`make preamp-mismatch SIM_JOBS=8`).
 
 ## Result
 
-Extracted comparator of commit 9b9e347 (Magic's extraction with each
+Extracted comparator of commit ccbaa23 (Magic's extraction with each
 schematic transistor's fingers gathered into one, bias on its schematic):
 the table that `make preamp-mismatch` writes, from its 16 runs with the DC
 sweep at +-32 mV (hand run on this machine).
 
 | sample | trim code | tau_ns | residue_mv | gain |
 |---|---|---|---|---|
-| 1 | 19 | 4.55 | 0.185 | 4.31 |
-| 2 | 17 | 4.90 | 0.540 | 4.72 |
-| 3 | 13 | 4.47 | 0.738 | 4.20 |
-| 4 | 12 | 4.50 | 0.378 | 4.08 |
-| 5 | 14 | 4.26 | 0.569 | 4.12 |
-| 6 | 9 | 4.56 | 2.267 | 3.98 |
-| 7 | 9 | 4.65 | 1.167 | 3.74 |
-| 8 | 19 | 4.23 | 0.316 | 3.82 |
-| 9 | 20 | 4.49 | 0.110 | 3.97 |
-| 10 | 15 | 4.61 | 0.763 | 4.59 |
-| 11 | 17 | 4.22 | 0.534 | 3.91 |
-| 12 | 15 | 5.57 | 0.035 | 6.48 |
-| 13 | 11 | 4.60 | 1.232 | 4.23 |
-| 14 | 17 | 4.65 | 1.109 | 4.52 |
-| 15 | 17 | 4.80 | 0.364 | 4.53 |
-| 16 | 26 | 4.85 | 0.620 | 4.28 |
+| 1 | 14 | 4.09 | 0.941 | 4.11 |
+| 2 | 18 | 4.77 | 1.201 | 5.07 |
+| 3 | 16 | 4.03 | 0.371 | 4.18 |
+| 4 | 16 | 3.92 | 0.464 | 4.04 |
+| 5 | 17 | 4.05 | 0.075 | 4.13 |
+| 6 | 13 | 4.20 | 0.883 | 4.34 |
+| 7 | 11 | 3.93 | 0.226 | 3.78 |
+| 8 | 15 | 3.82 | 0.550 | 4.12 |
+| 9 | 16 | 3.76 | 0.438 | 3.74 |
+| 10 | 16 | 3.89 | 0.572 | 4.03 |
+| 11 | 16 | 4.36 | 0.588 | 4.80 |
+| 12 | 17 | 4.19 | 0.324 | 4.30 |
+| 13 | 17 | 4.32 | 0.188 | 4.49 |
+| 14 | 18 | 4.74 | 0.256 | 4.76 |
+| 15 | 16 | 3.95 | 0.059 | 3.93 |
+| 16 | 17 | 3.56 | 0.241 | 3.50 |
 
-Worst time constant 5.57 ns (sample 12), worst residue 2.267 mV (sample 6).
+Worst time constant 4.77 ns (sample 2), worst residue 1.201 mV (sample 2).
 
-The trim also cancels the StrongARM's offset, which the preamplifier's gain
-of about 4 refers to the input about four times larger, so at codes far from
-16 the preamplifier's own threshold lies several millivolts off. With a
-+-6 mV sweep samples 6 and 16 (codes 9 and 26) found no crossing and gave no
-figure; the sweep now spans +-32 mV, the offset search's range, and the
-other 14 samples' figures are unchanged by it. The time constant spans 4.22 to 5.57 ns
-(sample 12 over 5 ns) and the residue 0.035 to 2.27 mV (12 of 16 over
-0.34 mV, worst sample 6). The gain spans 3.7 to 6.5. The residue at the
-trimmed codes misses on most samples, as it did on the drawing before.
-doc/attempts/preamp_mismatch_1.md
-shows that most of this residue is the equaliser's rebuild of each sample's
-trimmed output, which every decision shares: against a strobe with no step
-before it, 13 of the 16 samples are within 0.34 mV, and samples 14, 6 and 16
-give 0.55, 0.42 and 0.38 mV (hand runs of the +-6 mV decks with one strobe
-added, samples 6 and 16 over the gains above). doc/attempts/preamp_mismatch_2.md tries
-bleeders of twice the area and bleeders a tenth narrower (a smaller bleed
-share) on the same samples; neither is kept.
+The time constant spans 3.56 to 4.77 ns, within 5 ns on every sample, and
+the residue 0.059 to 1.20 mV (9 of 16 over 0.34 mV, worst sample 2). The gain
+spans 3.5 to 5.1. The trim also cancels the StrongARM's offset, which the
+preamplifier's gain refers to the input several times larger, so at codes
+far from 16 the preamplifier's own threshold lies several millivolts off;
+the DC sweep spans +-32 mV, the offset search's range, so that every sample
+gives a figure. The residue at the trimmed codes misses on most samples.
 
 The draws follow the order of the devices in the gathered netlist, which
-keeps the extraction's order, so they are other draws than those of the
-earlier records below, and a transistor now draws the kit's mismatch once
-for all its fingers, as in the schematic.
+keeps the extraction's order, so they change whenever the drawing gains or
+loses devices. The records below and the two attempts were made on other
+draws.
+
+Drawing of commit 9b9e347, whose trim units sat on NBIAS, with 3.78u
+bleeders: the time constant spanned 4.22 to 5.57 ns (sample 12 over 5 ns)
+and the residue 0.035 to 2.27 mV (12 of 16 over 0.34 mV, worst sample 6),
+with a gain of 3.7 to 6.5. doc/attempts/preamp_mismatch_1.md shows that most
+of that residue is the equaliser's rebuild of each sample's trimmed output,
+which every decision shares: against a strobe with no step before it, 13 of
+the 16 samples were within 0.34 mV, and samples 14, 6 and 16 gave 0.55, 0.42
+and 0.38 mV. doc/attempts/preamp_mismatch_2.md tries bleeders of twice the
+area and bleeders a tenth narrower (a smaller bleed share) on those samples;
+neither is kept.
 
 Earlier records. Extracted comparator of commit d2b269b, every finger its own
 transistor: the time constant spanned 3.89 to 5.36 ns (2 of 14 over 5 ns) and
