@@ -3,8 +3,6 @@ trim: input-referred offset of the comparator at every trim code
 .include ../analog/bias.spice
 .include sources.inc
 
-.param t4=0 t3=0 t2=0 t1=0 t0=0 test=0
-
 vsupply vdda 0 {vdd}
 xibias vdda ibias bench_ibias
 xvcm vcm_pin bench_ref value={vcm}
@@ -29,17 +27,17 @@ vflip flip_src 0 0
 rflip flip_src flip 100
 vlatch latch_src 0 0
 rlatch latch_src latch 100
-vt4 t4_src 0 {t4*vdd}
-vt3 t3_src 0 {t3*vdd}
-vt2 t2_src 0 {t2*vdd}
-vt1 t1_src 0 {t1*vdd}
-vt0 t0_src 0 {t0*vdd}
+vt4 t4_src 0 0
+vt3 t3_src 0 0
+vt2 t2_src 0 0
+vt1 t1_src 0 0
+vt0 t0_src 0 0
 rt4 t4_src t4 100
 rt3 t3_src t3 100
 rt2 t2_src t2 100
 rt1 t1_src t1 100
 rt0 t0_src t0 100
-vtest test_src 0 {test*vdd}
+vtest test_src 0 0
 rtest test_src test 100
 
 xdut vdda 0 inp inn dacp dacn flip latch test en t4 t3 t2 t1 t0 nbias cmp comparator
@@ -50,68 +48,63 @@ ccmp cmp 0 5f
 set num_threads=1
 
 * The offset of a code is the held-input difference at which the two
-* preamplifier outputs are equal. A 1 mV sweep over +-100 mV finds it
-* whatever the step, and a 20 uV sweep over +-1.5 mV around that point
-* interpolates it.
+* preamplifier outputs are equal, interpolated in a 20 uV sweep over +-1 mV.
+* Codes 0 and 1 find the window with a 2 mV sweep over +-100 mV, whatever the
+* step, and each later code centres it on the line through the two codes
+* below. A step that differs from the last by more than 1 mV leaves the
+* window, and the failed measure voids the run. The trim inputs are set with
+* alter, which needs no reset.
 let offset = vector(32)
+let test_offset = vector(2)
 let window = vector(2)
-foreach b4 0 1
-foreach b3 0 1
-foreach b2 0 1
-foreach b1 0 1
-foreach b0 0 1
-  alterparam t4=$b4
-  alterparam t3=$b3
-  alterparam t2=$b2
-  alterparam t1=$b1
-  alterparam t0=$b0
-  reset
-  let code = 16*$b4 + 8*$b3 + 4*$b2 + 2*$b1 + $b0
-  dc vdiff -100m 100m 1m
-  let vo = v(xdut.outr) - v(xdut.outl)
-  meas dc coarse find v(diff) when vo=0
-  let window[0] = coarse - 1.5e-3
-  let window[1] = coarse + 1.5e-3
-  destroy
-  let start = window[0]
-  let stop = window[1]
+let high = @vsupply[dc]
+let code = 0
+while code < 34
+  let trim = code
+  if code > 31
+    let trim = code - 17
+  end
+  let level = floor(trim/16)*high
+  alter vt4 dc = $&level
+  let level = (floor(trim/8) - 2*floor(trim/16))*high
+  alter vt3 dc = $&level
+  let level = (floor(trim/4) - 2*floor(trim/8))*high
+  alter vt2 dc = $&level
+  let level = (floor(trim/2) - 2*floor(trim/4))*high
+  alter vt1 dc = $&level
+  let level = (trim - 2*floor(trim/2))*high
+  alter vt0 dc = $&level
+  if code eq 32
+    alter vtest dc = $&high
+  end
+  if code < 2
+    dc vdiff -100m 100m 2m
+    let vo = v(xdut.outr) - v(xdut.outl)
+    meas dc coarse find v(diff) when vo=0
+    let window[0] = coarse
+    destroy
+  else
+    if code < 32
+      let window[0] = 1e-3*(2*offset[code - 1] - offset[code - 2])
+    else
+      let window[0] = 1e-3*(offset[trim] - (offset[16] - offset[15])/2)
+    end
+  end
+  let start = window[0] - 1e-3
+  let stop = window[0] + 1e-3
   dc vdiff $&start $&stop 20u
   let vo = v(xdut.outr) - v(xdut.outl)
   meas dc zero find v(diff) when vo=0
-  let offset[code] = 1000*zero
+  if code < 32
+    let offset[code] = 1000*zero
+  else
+    let test_offset[code - 32] = 1000*zero
+  end
   destroy
-end
-end
-end
-end
+  let code = code + 1
 end
 
 * half step of test mode, at codes 15 and 16
-let test_offset = vector(2)
-let k = 0
-foreach b4 0 1
-  alterparam test=1
-  alterparam t4=$b4
-  alterparam t3=1-$b4
-  alterparam t2=1-$b4
-  alterparam t1=1-$b4
-  alterparam t0=1-$b4
-  reset
-  dc vdiff -100m 100m 1m
-  let vo = v(xdut.outr) - v(xdut.outl)
-  meas dc coarse find v(diff) when vo=0
-  let window[0] = coarse - 1.5e-3
-  let window[1] = coarse + 1.5e-3
-  destroy
-  let start = window[0]
-  let stop = window[1]
-  dc vdiff $&start $&stop 20u
-  let vo = v(xdut.outr) - v(xdut.outl)
-  meas dc zero find v(diff) when vo=0
-  let test_offset[k] = 1000*zero
-  destroy
-  let k = k + 1
-end
 let half_low = offset[15] - test_offset[0]
 let half_high = offset[16] - test_offset[1]
 let half_step_mv = (half_low + half_high)/2
