@@ -774,8 +774,7 @@ above): offset_trimmed 4.04 mV, offset_d 1.93 mV.
 **Trim range and step held at tt only.** Each trim unit was a 0.15u/2.62u
 NMOS on NBIAS beside the 2u/2u tail copies, all in weak inversion, and the
 trim bench ran at tt alone with sweep windows that followed 2 mV a code. With
-windows that find any step (a 1 mV sweep over +-100 mV, then 20 uV over
-+-1.5 mV about the crossing) and each corner's process at 27 C and 1.2 V,
+windows that find any step and each corner's process at 27 C and 1.2 V,
 the extracted comparator gave a range of 30.44, 16.9 and 50.4 mV and a
 largest step of 1.979, 1.106 and 3.316 mV on tt, ss and ff (signoff sim of
 the trim bench, before the change). A unit carried 0.101 of a tail copy on
@@ -839,3 +838,12 @@ samples are other draws again. On a trial drawing with 3u/8u PMOS
 offset_d read 1.37 mV, and on the kept one 2.31 mV (sigma 0.8 mV over the
 samples), with offset_trimmed at 3.79 and 2.83 mV (offset bench, 16
 samples, hand runs).
+
+**Trim bench time.** The first bench that found any step swept +-100 mV at
+1 mV and then +-1.5 mV at 20 uV for each of its 34 codes, with a reset
+between codes, and took about 95 s of CPU a run against 60 s before; the
+rows now run it at four conditions. The wide sweep now runs for codes 0 and
+1 only, each later window is centred on the line through the two codes below,
+and alter sets the trim inputs without a reset: about 32 s a run, with the
+figures within 0.002 mV of the slower bench's (signoff sim at ss_cold, hand
+runs).
