@@ -76,7 +76,7 @@ def trim_steps(folder, out):
     axes.set_xlabel("TRIM code")
     axes.set_ylabel("step from the code below (mV)")
     axes.set_ylim(1.85, 2.05)
-    axes.set_title("Trim steps at 27 C, 1.2 V on each process (extracted comparator)")
+    axes.set_title("Trim steps, 27 C, 1.2 V, each process (extracted)")
     axes.legend(loc="lower right", fontsize=8)
     axes.grid(True, lw=0.3)
     figure.tight_layout()

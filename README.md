@@ -5,7 +5,9 @@ multichannel neural-recording chip. Transmission gates sample the input onto
 dedicated cap_cmim capacitors, flipped around, and a separate binary CDAC
 with FlipDAC switching makes the trial levels. A four-input preamplifier with
 partial positive-feedback loads and a 5-bit offset trim compares the held
-input with the DAC directly, and a StrongARM latch decides. The conversion
+input with the DAC directly, and a StrongARM latch decides. The trim units
+mirror a cascoded bank of units fed from a tail copy, so the trim step
+follows the tail's current on every process. The conversion
 control is synthesisable SystemVerilog. This is the fourth cut. The
 comparator with its trim DAC is drawn by a script, and every macro row runs
 its extracted netlist, with the sampler, CDAC and bias on their schematics.
@@ -28,7 +30,7 @@ come next.
 ## Results
 
 Every figure below comes from one run: `.ci/run` in a clean clone of commit
-21d0473 with an empty HOME (CI run 21d0473), which holds this design. It ended
+54b92b3 with an empty HOME (CI run 54b92b3), which holds this design. It ended
 SIGNOFF PASS for the drawn comparator and SIGNOFF OPEN for the macro: 20 of
 the macro's 29 rows met, and the rest on the list in signoff/pending. Every
 macro figure is from the extracted comparator (Magic's extraction,
@@ -41,62 +43,71 @@ project's own budget rows.
 | row | limit | figure | worst at | status |
 |---|---|---|---|---|
 | transfer_typical (32 DC levels) | at most 1 LSB | 1 LSB | tt | met, no margin |
-| twelve_codes | at most 2 LSB | 2 LSB | every corner | met, no margin |
+| twelve_codes | at most 2 LSB | 2 LSB | ss_cold (1 at tt and ff_hot) | met, no margin at ss_cold |
 | wake_time | at most 2 us | 1.438 us | ss_cold | met |
 | wake_code | at most 1 LSB | 0 LSB | every corner | met |
-| power (1 MS/s) | at most 80 uW | 69.9 uW | tt | met, stretch 40 uW missed |
-| powerdown_current | at most 0.5 uA | 0.399 uA | ff_hot | met |
-| offset_trimmed (16 samples, 4 conditions) | at most 5 mV | 4.04 mV | sample 7, 85 C, 1.32 V | met |
-| trim_range | at least 30 mV | 30.44 mV | tt | met |
-| trim_step | at most 2 mV | 1.979 mV | tt | met |
+| power (1 MS/s) | at most 80 uW | 72.0 uW | tt | met, stretch 40 uW missed |
+| powerdown_current | at most 0.5 uA | 0.425 uA | ff_hot | met |
+| offset_trimmed (16 samples, 4 conditions) | at most 5 mV | 2.83 mV | sample 14, 85 C, 1.08 V | met |
+| trim_range (27 C, 1.2 V, each process) | at least 30 mV | 30.31 mV | ss (30.48 at tt, 30.61 at ff) | met |
+| trim_step (27 C, 1.2 V, each process) | at most 2 mV | 1.986 mV | ff (1.977 at tt, 1.966 at ss) | met |
 | preamp_no_latch | at most 0.5 mV | 0.008 mV | ss_cold | met |
 | logic_reset | 0 outputs | 0 | RTL | met |
 | sndr, model_agreement, logic_bench | | | | model not built, pending |
 | flow_slack, flow_violations | | | | flow not set up, pending |
-| offset_d (16 samples, 4 conditions) | at most 1.6 mV | 1.93 mV | sample 8, 85 C, 1.08 V | missed, pending |
-| hold_dac_common_mode (VCM, VCM +- 25 mV) | at most 0.2 mV | 0.065 mV | tt, VCM - 25 mV | met |
-| hold_dac_gain (VCM, VCM +- 25 mV) | 0.998 to 1.002 | 0.99890 to 1.00080 | ss_cold, VCM - 25 mV, and ff_hot, VCM + 25 mV | met |
-| rail_exchange (VCM, VCM +- 25 mV) | 0.999 to 1.001 | 1.00018 to 1.00038 | tt | met |
-| flip_shift (VCM, VCM +- 25 mV) | at most 0.3 mV | 0.370 mV | ss_cold, VCM - 25 mV (0.085 at tt, 0.034 at ff_hot) | missed, pending |
-| trim_half_step | 0.95 to 1.05 | 0.997 | tt | met |
+| offset_d (16 samples, 4 conditions) | at most 1.6 mV | 2.31 mV | sample 16, 85 C, 1.32 V | missed, pending |
+| hold_dac_common_mode (VCM, VCM +- 25 mV) | at most 0.2 mV | 0.064 mV | tt, VCM - 25 mV | met |
+| hold_dac_gain (VCM, VCM +- 25 mV) | 0.998 to 1.002 | 0.99905 to 1.00082 | ss_cold, VCM - 25 mV, and ff_hot, VCM + 25 mV | met |
+| rail_exchange (VCM, VCM +- 25 mV) | 0.999 to 1.001 | 1.00024 to 1.00044 | tt | met |
+| flip_shift (VCM, VCM +- 25 mV) | at most 0.3 mV | 0.356 mV | ss_cold, VCM - 25 mV (0.100 at tt, 0.042 at ff_hot) | missed, pending |
+| trim_half_step | 0.95 to 1.05 | 0.9999 | tt | met |
 | trim_on_macro (TEST entered mid-conversion) | at most 2.5 codes | 0.5 (code 16) | tt | met |
-| latch_decision | at most 15 ns | 12.82 ns | ss_cold | met |
+| latch_decision | at most 15 ns | 12.40 ns | ss_cold | met |
 | sampler_tracking (VCM, VCM +- 25 mV) | at most 3 ns | 2.96 ns | ss_cold, VCM - 25 mV | met |
-| preamp_time_constant | at most 5 ns | 4.29 ns | ss_cold (3.82 at tt) | met on nominal devices; up to 5.57 ns over the mismatch samples |
-| preamp_residue | at most 0.34 mV | 0.120 mV | ss_cold | met on nominal devices; up to 2.27 mV over the mismatch samples |
-| dac_settling (VCM, VCM +- 25 mV) | at most 8 ns | 8.50 ns | ss_cold, VCM - 25 mV (3.85 at tt, 3.22 at ff_hot) | missed, pending |
-| comparator_noise (.noise estimate) | at most 300 uV | 571 uV | ff_hot, at the +-0.45 V levels (462 at tt) | missed, out of reach after three attempts, pending |
+| preamp_time_constant | at most 5 ns | 4.45 ns | tt (3.99 at ss_cold) | met on nominal devices; 3.56 to 4.77 ns over the mismatch samples at ss_cold |
+| preamp_residue | at most 0.34 mV | 0.148 mV | tt | met on nominal devices; up to 1.20 mV over the mismatch samples |
+| dac_settling (VCM, VCM +- 25 mV) | at most 8 ns | 11.67 ns | ss_cold, VCM + 25 mV (3.85 at tt, 3.22 at ff_hot) | missed, pending |
+| comparator_noise (.noise estimate) | at most 300 uV | 497 uV | ff_hot, at the +-0.45 V levels (435 at tt) | missed, out of reach after three attempts, pending |
 
-The attenuation a is 0.678 at tt, 0.698 at ss_cold and 0.647 at ff_hot (VCM),
+The attenuation a is 0.679 at tt, 0.697 at ss_cold and 0.647 at ff_hot (VCM),
 lower than on the schematic (0.711, 0.730 and 0.677) because the drawn input
 nets add capacitance. The architecture now budgets d/a and noise/a instead of
-a, and the noise over a at ff_hot (0.19 LSB) misses its 0.15 LSB.
+a, and the noise over a at ff_hot (0.16 LSB) misses its 0.15 LSB.
+
+The offset samples are other draws than in earlier runs, because the
+gathered netlist follows the extraction's device order and the drawing
+gained the trim bank and its bias. offset_d read 1.93 mV on the drawing whose
+trim units sat on NBIAS, 1.37 mV on a trial drawing of the tracking trim and
+2.31 mV on this one (doc/design-notes.md, Trim DAC over process).
 
 The planted circuit fault (the rail exchange driven from the wrong phase of
 FLIP) is caught by hold_dac_gain, and the planted layout fault (a missing via
 that leaves the n-wells off VDDA) by LVS, both in the same run.
 
-The macro's signoff spec check took 1097 s and its fault run 166 s, and the
-whole `.ci/run` 1504 s of wall time and 154.3 CPU minutes on 8 cores, within
-the 30 minutes it aims at and the 200 CPU minutes it must stay under
-(doc/attempts/ci_time_4.md). The bench times below are read from the run
-folders' file times in that run, so they include time spent waiting for a
-core. They are benchmarks of that run, not timed tests.
+The macro's signoff spec check took 1726 s and its fault run 231 s, and the
+whole `.ci/run` 2355 s of wall time and 239.5 CPU minutes on 8 cores. That
+misses the 30 minutes it aims at and the 200 CPU minutes it must stay under,
+and stands in signoff/pending (ci_time). The same design, with the slower
+trim bench of commit ccbaa23 (123 s a run against 55 s), ran in 2021 s and
+204.1 CPU minutes on this machine half an hour earlier (CI run ccbaa23), and
+every other bench ran 8 to 30% slower in the later run. The bench times below are read from
+the run folders' file times in CI run 54b92b3, so they include time spent
+waiting for a core. They are benchmarks of that run, not timed tests.
 
 | bench | time a run | runs | budget a run |
 |---|---|---|---|
-| offset | 64 s on average, up to 112 s | 64 | 60 s |
-| converter | 439 to 464 s | 3 | 480 s |
-| transfer | 359 s (four parallel parts of 8 levels) | 1 | 720 s |
-| power | 561 s | 1 | 360 s |
-| wake | 128 to 156 s | 3 | 180 s |
-| trim_macro | 115 s | 1 | 120 s |
-| sampling | 80 s on average (three input common modes a corner) | 9 | 120 s |
-| preamp | 69 to 74 s | 3 | 120 s |
-| trim | 60 s | 1 | 120 s |
-| pd | 36 s | 1 | 120 s |
-| latch | 35 s | 3 | 120 s |
-| noise | under 5 s | 3 | 120 s |
+| offset | 100 s on average, up to 172 s | 64 | 60 s |
+| converter | 679 to 717 s | 3 | 480 s |
+| transfer | 538 s (four parallel parts of 8 levels) | 1 | 720 s |
+| power | 754 s | 1 | 360 s |
+| wake | 214 to 220 s | 3 | 180 s |
+| trim_macro | 183 s | 1 | 120 s |
+| sampling | 141 s on average (three input common modes a corner) | 9 | 120 s |
+| preamp | 114 to 119 s | 3 | 120 s |
+| trim | 45 to 62 s (27 C and 1.2 V on each process, and tt) | 4 | 120 s |
+| pd | 65 s | 1 | 120 s |
+| latch | 57 to 67 s | 3 | 120 s |
+| noise | under 10 s | 3 | 120 s |
 
 The datasheet is doc/datasheet.md, the design review doc/design_review.rst,
 the runs at the range crossings and at +25 mV input common mode

@@ -847,3 +847,14 @@ rows now run it at four conditions. The wide sweep now runs for codes 0 and
 and alter sets the trim inputs without a reset: about 32 s a run, with the
 figures within 0.002 mV of the slower bench's (signoff sim at ss_cold, hand
 runs).
+
+**CI time over its limits.** With the tracking trim the whole CI took 2021 s
+and 204.1 CPU minutes (CI run ccbaa23), and half an hour later, with the
+faster trim bench, 2355 s and 239.5 CPU minutes (CI run 54b92b3), against
+the 30-minute aim and the 200 CPU minutes it must stay under. Every bench
+but trim ran 8 to 30% slower in the second run on the same design, and the
+preamp bench of the drawing before this change took 75 s at tt beside this
+one's 81 s, and 91 s beside 90 s an hour later (hand runs), so this
+machine's speed moves by about a fifth between runs, and the design itself
+adds up to about 7% a comparator run (converter at tt 419 against 449 s).
+Listed in signoff/pending (ci_time).
