@@ -185,9 +185,9 @@ xsteerl1 outl trimb1 unit1 VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1
 xsteerr0 outr TRIM0 unit0 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
 xsteerl0 outl trimb0 unit0 VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1
 
-* Cascodes hold every unit's drain at the bank's drain voltage, because the
-* narrow units lose a few percent of current per 0.1 V of drain voltage and
-* the steering nodes move against the bank's over process. One 0.5u/0.5u
+* Cascodes hold every unit's drain at the bank's drain voltage, because a
+* narrow unit's current moves about 2% per 0.1 V of drain voltage and the
+* steering nodes move against the bank's over process. One 0.5u/0.5u
 * finger a unit, as in the bank's own cascode.
 xcasc4 unit4 ycasc unit4_low VSSA sg13_lv_nmos w=8u l=0.5u ng=16
 xcasc3 unit3 ycasc unit3_low VSSA sg13_lv_nmos w=4u l=0.5u ng=8
@@ -203,7 +203,7 @@ xcaschalf unithalf ycasc unithalf_low VSSA sg13_lv_nmos w=0.5u l=0.5u ng=1
 * PMOS are 4 um long so that the bank's cascode voltage, which moves with
 * process, hardly changes the mirror ratio. Wider PMOS held more charge
 * against the n-well, and the power-down current was still settling 2 us
-* after EN fell.
+* into power-down.
 xmtrimref ptrim NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmtrimdiode ptrim ptrim vddp VDDA sg13_lv_pmos w=7u l=4u ng=5
 xmtrimmirror ycasc ptrim vddp VDDA sg13_lv_pmos w=2.8u l=4u ng=2

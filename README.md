@@ -74,12 +74,6 @@ lower than on the schematic (0.711, 0.730 and 0.677) because the drawn input
 nets add capacitance. The architecture now budgets d/a and noise/a instead of
 a, and the noise over a at ff_hot (0.16 LSB) misses its 0.15 LSB.
 
-The offset samples are other draws than in earlier runs, because the
-gathered netlist follows the extraction's device order and the drawing
-gained the trim bank and its bias. offset_d read 1.93 mV on the drawing whose
-trim units sat on NBIAS, 1.37 mV on a trial drawing of the tracking trim and
-2.31 mV on this one (doc/design-notes.md, Trim DAC over process).
-
 The planted circuit fault (the rail exchange driven from the wrong phase of
 FLIP) is caught by hold_dac_gain, and the planted layout fault (a missing via
 that leaves the n-wells off VDDA) by LVS, both in the same run.
@@ -87,10 +81,7 @@ that leaves the n-wells off VDDA) by LVS, both in the same run.
 The macro's signoff spec check took 1726 s and its fault run 231 s, and the
 whole `.ci/run` 2355 s of wall time and 239.5 CPU minutes on 8 cores. That
 misses the 30 minutes it aims at and the 200 CPU minutes it must stay under,
-and stands in signoff/pending (ci_time). The same design, with the slower
-trim bench of commit ccbaa23 (123 s a run against 55 s), ran in 2021 s and
-204.1 CPU minutes on this machine half an hour earlier (CI run ccbaa23), and
-every other bench ran 8 to 30% slower in the later run. The bench times below are read from
+and stands in signoff/pending (ci_time). The bench times below are read from
 the run folders' file times in CI run 54b92b3, so they include time spent
 waiting for a core. They are benchmarks of that run, not timed tests.
 
