@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 export TMPDIR ?= /tmp
 
-.PHONY: all rtl netlist layout extract test test-measure test-logic test-layout signoff converter-cm crossings preamp-mismatch clean
+.PHONY: all rtl netlist layout extract test test-measure test-logic test-layout test-loads signoff converter-cm crossings preamp-mismatch clean
 
 all: rtl netlist layout extract
 
@@ -14,7 +14,7 @@ rtl:
 netlist:
 	$(MAKE) -f rtl/Makefile netlist
 
-test: all test-measure test-logic test-layout signoff
+test: all test-measure test-logic test-layout test-loads signoff
 
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
@@ -41,6 +41,11 @@ test-measure:
 
 test-logic: rtl
 	bash tests/test_logic.sh
+
+# The preamplifier's partial positive-feedback loads, W2 = 0.8 W1 on each side
+# as the macro's specification asks; exits 1 on a miss or unreadable loads
+test-loads:
+	$(PYTHON) scripts/load_ratio.py analog/comparator.spice
 
 # SIGNOFF FAIL exits 1 and stops make; SIGNOFF OPEN lists what stands in signoff/pending
 signoff: all

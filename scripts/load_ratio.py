@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Width of the preamplifier's cross-coupled loads against its diode loads.
+
+    load_ratio.py NETLIST [CELL]
+
+The specification asks for partial positive-feedback loads with W2 = 0.8 W1:
+on each output the cross-coupled PMOS is 0.8 of the diode-connected PMOS.
+This script reads CELL (default comparator) of a SPICE netlist and finds the
+loads by their wiring, not their names: a pair of nets A and B, each with a
+diode-connected PMOS (drain = gate), and a PMOS with drain on A and gate on B
+and one with drain on B and gate on A. On each side W1 is the sum of the
+diode PMOS widths (w times m) and W2 the sum of the cross-coupled ones. A side
+passes when the diode and cross-coupled loads have one length and W2 is
+0.8 W1 to within half the kit's 5 nm width grid (2.5 nm).
+
+Prints one line a side, then LOADS PASS or LOADS FAIL. Exits 0 when both sides
+pass, 1 when a side misses the ratio or the loads can't be found or read
+(no pair, more than one pair, mixed lengths, an unreadable width), 2 on a
+missing file or wrong arguments.
+"""
+
+import re
+import sys
+
+RATIO = 0.8
+TOLERANCE_UM = 0.0025
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(text):
+    """A SPICE number with an optional scale suffix, in SI units."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.lower())
+    if not match:
+        raise NetlistError(f"unreadable number '{text}'")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def lines_of(text):
+    """Logical lines: comments dropped, continuations joined, lower case."""
+    out = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not out:
+                raise NetlistError("continuation line before any line")
+            out[-1] += " " + line.lstrip()[1:]
+        else:
+            out.append(line.strip())
+    return [line.lower() for line in out]
+
+
+def pmos_of(text, cell):
+    """The PMOS transistors of CELL: (name, drain, gate, width_um, length_um)."""
+    inside, found, devices = False, False, []
+    for line in lines_of(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == cell.lower()
+            found = found or inside
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if not inside or words[0][0] not in "xm":
+            continue
+        positional = [w for w in words if "=" not in w]
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        if len(positional) < 6 or "pmos" not in positional[5]:
+            continue
+        if "w" not in params or "l" not in params:
+            raise NetlistError(f"{words[0]}: no w or l")
+        multiplier = value(params.get("m", "1"))
+        devices.append((words[0], positional[1], positional[2],
+                        value(params["w"]) * 1e6 * multiplier, value(params["l"]) * 1e6))
+    if not found:
+        raise NetlistError(f"no subcircuit {cell}")
+    return devices
+
+
+def sides(devices):
+    """[(net, diode widths, diode lengths, cross widths, cross lengths)] for the one load pair."""
+    diodes = {d for _, d, g, _, _ in devices if d == g}
+    pairs = set()
+    for _, drain, gate, _, _ in devices:
+        if drain != gate and drain in diodes and gate in diodes:
+            if any(d == gate and g == drain for _, d, g, _, _ in devices):
+                pairs.add(tuple(sorted((drain, gate))))
+    if len(pairs) != 1:
+        raise NetlistError(f"{len(pairs)} cross-coupled diode-load pairs, not one: {sorted(pairs)}")
+    (left, right), = pairs
+    out = []
+    for net, other in ((left, right), (right, left)):
+        diode = [(w, l) for _, d, g, w, l in devices if d == net and g == net]
+        cross = [(w, l) for _, d, g, w, l in devices if d == net and g == other]
+        out.append((net, diode, cross))
+    return out
+
+
+def check(text, cell="comparator"):
+    """(report lines, passed) for the netlist text."""
+    report, passed = [], True
+    for net, diode, cross in sides(pmos_of(text, cell)):
+        lengths = {round(l, 6) for _, l in diode + cross}
+        w1 = sum(w for w, _ in diode)
+        w2 = sum(w for w, _ in cross)
+        if len(lengths) != 1:
+            report.append(f"{net}: diode and cross-coupled loads have lengths {sorted(lengths)} um, not one")
+            passed = False
+            continue
+        ok = abs(w2 - RATIO * w1) <= TOLERANCE_UM + 1e-9
+        passed = passed and ok
+        report.append(f"{net}: W1 (diode) {w1:.4g} um, W2 (cross-coupled) {w2:.4g} um, "
+                      f"W2/W1 = {w2 / w1:.4f}, needs {RATIO}: {'pass' if ok else 'miss'}")
+    return report, passed
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1]) as handle:
+            text = handle.read()
+    except OSError as error:
+        print(f"load_ratio: {error}", file=sys.stderr)
+        return 2
+    try:
+        report, passed = check(text, argv[2] if len(argv) == 3 else "comparator")
+    except NetlistError as error:
+        print(f"load_ratio: {argv[1]}: {error}")
+        print("LOADS FAIL")
+        return 1
+    print("\n".join(report))
+    print("LOADS PASS" if passed else "LOADS FAIL")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
