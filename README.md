@@ -4,7 +4,8 @@ An 8-bit, 1 MS/s differential SAR ADC hard macro on IHP SG13G2 at 1.2 V, for a
 multichannel neural-recording chip. Transmission gates sample the input onto
 dedicated cap_cmim capacitors, flipped around, and a separate binary CDAC
 with FlipDAC switching makes the trial levels. A four-input preamplifier with
-partial positive-feedback loads and a 5-bit offset trim compares the held
+partial positive-feedback loads (cross-coupled PMOS at 0.8 of the diode
+width) and a 5-bit offset trim compares the held
 input with the DAC directly, and a StrongARM latch decides. The trim units
 mirror a cascoded bank of units fed from a tail copy, so the trim step
 follows the tail's current on every process. The conversion
@@ -110,7 +111,7 @@ failures met on the way doc/design-notes.md.
 
     make                # logic for d_cosim, the standard-cell netlist, the comparator GDS in build/layout, and its extraction
     make extract        # signoff's extraction of the comparator, with each schematic transistor's fingers gathered into one
-    make test           # measurement, logic and layout-rule tests, then signoff run on each configuration
+    make test           # measurement, logic and layout-rule tests, the load-ratio check, then signoff run on each configuration
     make converter-cm   # twelve codes at tt with the input common mode 25 mV above VCM (outside CI)
     make crossings      # block benches at the range crossings, from benches/crossings.toml (outside CI)
     make preamp-mismatch  # preamplifier time constant and residue over the 16 mismatch samples at ss_cold (outside CI)

@@ -858,3 +858,61 @@ one's 81 s, and 91 s beside 90 s an hour later (hand runs), so this
 machine's speed moves by about a fifth between runs, and the design itself
 adds up to about 7% a comparator run (converter at tt 419 against 449 s).
 Listed in signoff/pending (ci_time).
+
+## Preamplifier loads at W2 = 0.8 W1
+
+**The loads had drifted to a third.** When the preamplifier was resized for
+its drawn wiring, the cross-coupled loads came down to 0.5u against a 1.5u
+diode (both 0.3 um long), so that 3.99u bleeders could carry about 93% of
+each side's current and the loads about 1.3 uA. The specification asks for
+W2 = 0.8 W1, and no document said that the loads departed from it.
+`make test-loads` (scripts/load_ratio.py) now reads the comparator netlist,
+finds the loads by their wiring and fails unless each side's cross-coupled
+width is 0.8 of its diode width.
+
+**Moving current from the bleeders into the loads.** With W2 = 0.8 W1 the
+differential load conductance is the diode's gm less the cross-coupled gm,
+about 0.2 of the diode's, so the loads need about four times the diode gm
+of before to keep the gain, and both devices then carry several microamps.
+The output common mode, which the latch's input pair needs at ss_cold, pins
+the loads' gate voltage and so their current density, and the width then
+follows the current. At 0.3 um long the added gate area slowed the drawn
+time constant towards 5 ns at tt. The kept loads are 4u and 3.2u at 0.2 um
+(four fingers each) with 2.45u bleeders: the loads carry about 7 uA a side
+at tt, the bleeders about 10.6 uA (operating point, schematic). Trials on
+the gathered extraction, each from commit 3dbebcf with only the loads and
+bleeders changed (preamp bench at each corner, and the 16 mismatch samples
+at ss_cold at their own trimmed codes as make preamp-mismatch runs them;
+hand runs):
+
+| loads, diode / cross-coupled | bleeders | time constant tt / ss_cold / ff_hot | gain tt / ss_cold / ff_hot | residue ss_cold | 16 samples: largest time constant, largest residue |
+|---|---|---|---|---|---|
+| 1.5u / 0.5u, l = 0.3u (before) | 3.99u | 4.45 / 3.99 / 3.86 ns | 5.41 / 4.22 / 4.23 | 0.127 mV | 4.77 ns, 1.20 mV |
+| 4u / 3.2u, l = 0.2u (kept) | 2.45u | 4.08 / 4.13 / 4.18 ns | 4.44 / 4.06 / 4.15 | 0.220 mV | 5.44 ns, 1.99 mV |
+| 4u / 3.2u, l = 0.2u | 2.17u | 3.81 / 3.92 / 3.99 ns | 4.10 / 3.78 / 3.93 | 0.220 mV | 5.10 ns, 1.89 mV |
+| 5u / 4u, l = 0.25u | 2.45u | 4.53 / 4.52 / 4.58 ns | 4.62 / 4.24 / 4.23 | 0.265 mV | 6.57 ns, 1.31 mV |
+| 6u / 4.8u, l = 0.3u | 2.45u | 4.93 / 4.87 / 4.92 ns | 4.71 / 4.34 / 4.25 | 0.300 mV | 5.62 ns, 2.75 mV |
+| 6u / 4.8u, l = 0.3u | 2.24u | 4.68 / 4.67 / 4.80 ns | 4.45 / 4.12 / 4.12 | 0.298 mV | 5.34 ns, 2.53 mV |
+| 6u / 4.8u, l = 0.3u | 2.1u | 4.54 / 4.55 / 4.71 ns | 4.29 / 3.99 / 4.03 | 0.297 mV | 5.31 ns, 2.39 mV |
+
+The kept loads also decide 0.25 LSB at ss_cold in 11.55 ns (12.40 before)
+and give 518 uV of noise at ff_hot (497 before), where the 2.17u bleeders
+gave 12.75 ns and 540 uV (latch and noise benches, extracted, hand runs).
+On the schematic, loads at a higher current density (3u and 2.4u at 0.3 um
+with 1.6u bleeders) lowered the output common mode at ss_cold from 0.565 to
+0.531 V and slowed the latch there from 4.9 to 8.2 ns, so they were not
+drawn.
+
+**The mismatch price of 0.8.** The differential conductance is a small
+difference of two large transconductances, so a threshold mismatch between
+a side's diode and its cross-coupled load moves it several times more than
+before (about 4.4 times the relative current error against 0.75 times at a
+third). Over the 16 samples at ss_cold the gain now spans 3.09 to 5.40
+(4.04 to 5.07 before), and the sample with the highest gain, sample 6,
+reaches 5.44 ns. Larger loads narrow the spread but add their capacitance
+to the nominal time constant, and in the trials no size kept every sample
+within 5 ns. The residue over the samples grows as well. Both stay listed
+in signoff/pending (preamp_mismatch). With the smaller bleed share the DAC
+settling at ss_cold no longer undershoots out of its band: 6.11 ns at
+25 mV below VCM, against 11.67 ns before (sampling bench, extracted, hand
+run).
