@@ -348,3 +348,10 @@ recomputing it.
      - serious
      - Units mirrored from a cascoded unit bank fed by a tail copy.
      - trim_range, trim_step on each process.
+   * - S12
+     - Cross-coupled loads at a third of the diode width, not W2 = 0.8 W1,
+       undocumented.
+     - moderate
+     - Restored to 0.8 with current moved from the bleeders; the gain
+       spreads more over mismatch.
+     - make test-loads; preamp rows; make preamp-mismatch.

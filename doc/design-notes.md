@@ -916,3 +916,13 @@ in signoff/pending (preamp_mismatch). With the smaller bleed share the DAC
 settling at ss_cold no longer undershoots out of its band: 6.11 ns at
 25 mV below VCM, against 11.67 ns before (sampling bench, extracted, hand
 run).
+
+**Offset on other draws.** The redrawn loads change the extraction's device
+order (104 of the 220 gathered transistors keep their place), so the 16
+mismatch samples are other draws again, and the figures over the samples
+compare two designs on different draws. On the kept loads offset_d reads
+1.21 mV (sample 1, 85 C, 1.32 V; none of the 64 runs over 1.6 mV), where it
+read 2.31 mV before, and offset_trimmed 2.78 mV (sample 16, 85 C, 1.32 V),
+where it read 2.83 mV (offset bench, 16 samples, signoff sim on the netlist
+of commit 9ba32da). We did not separate how much of the change in offset_d
+comes from the loads and how much from the draws.
