@@ -1,4 +1,5 @@
 * Preamplifier loads for the tests of scripts/load_ratio.py: an unreadable width
+* (written by tests/cases/loads_cases.sh)
 .subckt comparator VDDA VSSA INP INN
 xmdiodel outl outl vddp VDDA sg13_lv_pmos w=5u l=0.3u ng=5
 xmdioder outr outr vddp VDDA sg13_lv_pmos w=5u l=0.3u ng=5
