@@ -883,7 +883,7 @@ at tt, the bleeders about 10.6 uA (operating point, schematic). Trials on
 the gathered extraction, each from commit 3dbebcf with only the loads and
 bleeders changed (preamp bench at each corner, and the 16 mismatch samples
 at ss_cold at their own trimmed codes as make preamp-mismatch runs them;
-hand runs):
+hand runs; the first row's samples are other draws, see below):
 
 | loads, diode / cross-coupled | bleeders | time constant tt / ss_cold / ff_hot | gain tt / ss_cold / ff_hot | residue ss_cold | 16 samples: largest time constant, largest residue |
 |---|---|---|---|---|---|
@@ -908,14 +908,15 @@ difference of two large transconductances, so a threshold mismatch between
 a side's diode and its cross-coupled load moves it several times more than
 before (about 4.4 times the relative current error against 0.75 times at a
 third). Over the 16 samples at ss_cold the gain now spans 3.09 to 5.40
-(4.04 to 5.07 before), and the sample with the highest gain, sample 6,
-reaches 5.44 ns. Larger loads narrow the spread but add their capacitance
-to the nominal time constant, and in the trials no size kept every sample
-within 5 ns. The residue over the samples grows as well. Both stay listed
-in signoff/pending (preamp_mismatch). With the smaller bleed share the DAC
-settling at ss_cold no longer undershoots out of its band: 6.11 ns at
-25 mV below VCM, against 11.67 ns before (sampling bench, extracted, hand
-run).
+(3.50 to 5.07 before), and the sample with the highest gain, sample 6,
+reaches 5.44 ns. The 6u and 4.8u loads at 0.3 um, with about twice the gate
+area, kept the gain within 3.4 to 4.8 but added their capacitance to the
+nominal time constant, and no trial kept every sample within 5 ns. The
+residue over the samples grows as well. Both stay listed in signoff/pending
+(preamp_mismatch). The DAC settling at ss_cold now reads 6.11 ns at 25 mV
+below VCM and 2.39 ns at 25 mV above, where an undershoot just outside the
+band had given 11.67 ns (sampling bench, extracted, hand run). We did not
+look at which part of the change did that.
 
 **Offset on other draws.** The redrawn loads change the extraction's device
 order (104 of the 220 gathered transistors keep their place), so the 16
