@@ -138,9 +138,9 @@ xenb EN enb VDDA VSSA comparator_inv
 xmheader vddp enb VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=2
 
 * loads, cross-coupled at 0.8 of the diode
-* The diode's gm less the cross-coupled gm sets the gain, so both carry about
-* 7 uA a side at tt, 40% of the side current. They are 0.2 um long because at
-* 0.3 um their gate area slowed the drawn time constant to 4.9 ns.
+* The diode's gm less the cross-coupled gm sets the gain, so together they
+* carry about 7 uA a side at tt, 40% of the side current. They are 0.2 um
+* long because 6u and 4.8u at 0.3 um slowed the drawn time constant to 4.9 ns.
 xmdiodel outl outl vddp VDDA sg13_lv_pmos w=4u l=0.2u ng=4
 xmdioder outr outr vddp VDDA sg13_lv_pmos w=4u l=0.2u ng=4
 xmcrossl outl outr vddp VDDA sg13_lv_pmos w=3.2u l=0.2u ng=4

@@ -56,7 +56,7 @@ def lines_of(text):
 
 
 def pmos_of(text, cell):
-    """The PMOS transistors of CELL: (name, drain, gate, width_um, length_um)."""
+    """The PMOS transistors of CELL: (drain, gate, width_um, length_um)."""
     inside, found, devices = False, False, []
     for line in lines_of(text):
         words = line.split()
@@ -76,7 +76,7 @@ def pmos_of(text, cell):
         if "w" not in params or "l" not in params:
             raise NetlistError(f"{words[0]}: no w or l")
         multiplier = value(params.get("m", "1"))
-        devices.append((words[0], positional[1], positional[2],
+        devices.append((positional[1], positional[2],
                         value(params["w"]) * 1e6 * multiplier, value(params["l"]) * 1e6))
     if not found:
         raise NetlistError(f"no subcircuit {cell}")
@@ -84,20 +84,18 @@ def pmos_of(text, cell):
 
 
 def sides(devices):
-    """[(net, diode widths, diode lengths, cross widths, cross lengths)] for the one load pair."""
-    diodes = {d for _, d, g, _, _ in devices if d == g}
-    pairs = set()
-    for _, drain, gate, _, _ in devices:
-        if drain != gate and drain in diodes and gate in diodes:
-            if any(d == gate and g == drain for _, d, g, _, _ in devices):
-                pairs.add(tuple(sorted((drain, gate))))
+    """[(net, diode (width, length)s, cross-coupled (width, length)s)] for the one load pair."""
+    diodes = {drain for drain, gate, _, _ in devices if drain == gate}
+    couplings = {(drain, gate) for drain, gate, _, _ in devices if drain != gate}
+    pairs = {tuple(sorted(pair)) for pair in couplings
+             if pair[0] in diodes and pair[1] in diodes and pair[::-1] in couplings}
     if len(pairs) != 1:
         raise NetlistError(f"{len(pairs)} cross-coupled diode-load pairs, not one: {sorted(pairs)}")
     (left, right), = pairs
     out = []
     for net, other in ((left, right), (right, left)):
-        diode = [(w, l) for _, d, g, w, l in devices if d == net and g == net]
-        cross = [(w, l) for _, d, g, w, l in devices if d == net and g == other]
+        diode = [(w, l) for d, g, w, l in devices if d == net and g == net]
+        cross = [(w, l) for d, g, w, l in devices if d == net and g == other]
         out.append((net, diode, cross))
     return out
 

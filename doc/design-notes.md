@@ -915,8 +915,11 @@ nominal time constant, and no trial kept every sample within 5 ns. The
 residue over the samples grows as well. Both stay listed in signoff/pending
 (preamp_mismatch). The DAC settling at ss_cold now reads 6.11 ns at 25 mV
 below VCM and 2.39 ns at 25 mV above, where an undershoot just outside the
-band had given 11.67 ns (sampling bench, extracted, hand run). We did not
-look at which part of the change did that.
+band had given 11.67 ns (sampling bench, extracted, hand run). In the
+top-plate difference after the MSB-1 step, 25 mV below VCM, an overshoot of
+1.31 mV at 4 ns returns inside the 0.47 mV band at 6.1 ns and stays there;
+25 mV above VCM the trace enters the band at 2.4 ns and its slow tail peaks
+at 0.36 mV (waveform of the same run).
 
 **Offset on other draws.** The redrawn loads change the extraction's device
 order (104 of the 220 gathered transistors keep their place), so the 16
