@@ -305,9 +305,9 @@ recomputing it.
        runs that co-simulate the logic set xtrtol, which XSPICE had held at
        1 (doc/attempts/ci_time_4.md).
      - .ci/run's wall and user time, stated in the README: 1984 s and 198.8
-       CPU minutes in CI run 1846b30, over the 30-minute aim and just under
-       the 200 CPU minutes (signoff/pending, ci_time), against 1504 s and
-       154.3 in CI run 21d0473.
+       CPU minutes in CI run 1846b30 and 2092 s and 217.3 in CI run f9e1621
+       on the same design, missed (signoff/pending, ci_time), against 1504 s
+       and 154.3 in CI run 21d0473.
    * - S6
      - With every term of d at its limit at ff_hot, d/a comes to 0.86 LSB
        against the 0.77 LSB of the 45 dB line, and the exchange shift was in

@@ -81,9 +81,11 @@ FLIP) is caught by hold_dac_gain, and the planted layout fault (a missing via
 that leaves the n-wells off VDDA) by LVS, both in the same run.
 
 The macro's signoff spec check took 1416 s and its fault run 209 s, and the
-whole `.ci/run` 1984 s of wall time and 198.8 CPU minutes on 8 cores. That
-misses the 30 minutes it aims at, stays just under the 200 CPU minutes it
-must stay under, and stands in signoff/pending (ci_time). The bench times
+whole `.ci/run` 1984 s of wall time and 198.8 CPU minutes on 8 cores. A
+second run of the same design (CI run f9e1621, the same figures) took 2092 s
+and 217.3 CPU minutes. Both miss the 30 minutes CI aims at, the second
+misses the 200 CPU minutes it must stay under, and this stands in
+signoff/pending (ci_time). The bench times
 below are read from the run folders' file times in CI run 1846b30, so they
 include time spent
 waiting for a core. They are benchmarks of that run, not timed tests.
