@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Width of the preamplifier's cross-coupled loads against its diode loads.
 
-    load_ratio.py NETLIST [CELL]
+    load_ratio.py NETLIST [CELL] [--pending FILE]
 
 The specification asks for partial positive-feedback loads with W2 = 0.8 W1:
 on each output the cross-coupled PMOS is 0.8 of the diode-connected PMOS.
@@ -10,19 +10,24 @@ loads by their wiring, not their names: a pair of nets A and B, each with a
 diode-connected PMOS (drain = gate), and a PMOS with drain on A and gate on B
 and one with drain on B and gate on A. On each side W1 is the sum of the
 diode PMOS widths (w times m) and W2 the sum of the cross-coupled ones. A side
-passes when the diode and cross-coupled loads have one length and W2 is
-0.8 W1 to within half the kit's 5 nm width grid (2.5 nm).
+passes when W2 is 0.8 W1 to within half the kit's 5 nm width grid (2.5 nm).
 
 Prints one line a side, then LOADS PASS or LOADS FAIL. Exits 0 when both sides
 pass, 1 when a side misses the ratio or the loads can't be found or read
 (no pair, more than one pair, mixed lengths, an unreadable width), 2 on a
 missing file or wrong arguments.
+
+With --pending FILE, a missed ratio whose key load_ratio opens a line of FILE
+is a listed miss: it prints LOADS MISS and exits 0. The ratio met while FILE
+still lists load_ratio exits 1, and so do loads that can't be read.
 """
 
+import argparse
 import re
 import sys
 
 RATIO = 0.8
+KEY = "load_ratio"
 TOLERANCE_UM = 0.0025
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -105,12 +110,10 @@ def check(text, cell="comparator"):
     report, passed = [], True
     for net, diode, cross in sides(pmos_of(text, cell)):
         lengths = {round(l, 6) for _, l in diode + cross}
+        if len(lengths) != 1:
+            raise NetlistError(f"{net}: diode and cross-coupled loads have lengths {sorted(lengths)} um, not one")
         w1 = sum(w for w, _ in diode)
         w2 = sum(w for w, _ in cross)
-        if len(lengths) != 1:
-            report.append(f"{net}: diode and cross-coupled loads have lengths {sorted(lengths)} um, not one")
-            passed = False
-            continue
         ok = abs(w2 - RATIO * w1) <= TOLERANCE_UM + 1e-9
         passed = passed and ok
         report.append(f"{net}: W1 (diode) {w1:.4g} um, W2 (cross-coupled) {w2:.4g} um, "
@@ -118,25 +121,43 @@ def check(text, cell="comparator"):
     return report, passed
 
 
+def listed(path):
+    """True when a line of the pending file at path opens with KEY, unindented."""
+    with open(path) as handle:
+        return any(re.match(rf"{KEY}(\s|$)", line) for line in handle)
+
+
 def main(argv):
-    if len(argv) not in (2, 3):
-        print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(description="preamplifier load ratio W2/W1")
+    parser.add_argument("netlist")
+    parser.add_argument("cell", nargs="?", default="comparator")
+    parser.add_argument("--pending", metavar="FILE")
+    args = parser.parse_args(argv[1:])
     try:
-        with open(argv[1]) as handle:
+        with open(args.netlist) as handle:
             text = handle.read()
+        known_miss = listed(args.pending) if args.pending else False
     except OSError as error:
         print(f"load_ratio: {error}", file=sys.stderr)
         return 2
     try:
-        report, passed = check(text, argv[2] if len(argv) == 3 else "comparator")
+        report, passed = check(text, args.cell)
     except NetlistError as error:
-        print(f"load_ratio: {argv[1]}: {error}")
+        print(f"load_ratio: {args.netlist}: {error}")
         print("LOADS FAIL")
         return 1
     print("\n".join(report))
-    print("LOADS PASS" if passed else "LOADS FAIL")
-    return 0 if passed else 1
+    if passed and known_miss:
+        print(f"LOADS FAIL: the ratio is met but {args.pending} still lists {KEY}")
+        return 1
+    if passed:
+        print("LOADS PASS")
+        return 0
+    if known_miss:
+        print(f"LOADS MISS, listed in {args.pending} as {KEY}")
+        return 0
+    print("LOADS FAIL")
+    return 1
 
 
 if __name__ == "__main__":

@@ -68,3 +68,39 @@ def test_missing_cell_fails():
 def test_missing_file_fails(tmp_path):
     assert run(str(tmp_path / "absent.spice")).returncode == 2
     assert run().returncode == 2
+
+
+def pending(name):
+    return os.path.join(CASES, f"loads_pending_{name}.txt")
+
+
+def test_listed_miss_passes_and_says_so():
+    result = run(case("ratio_third"), "--pending", pending("listed"))
+    assert result.returncode == 0, result.stdout
+    assert result.stdout.count("W2/W1 = 0.3333, needs 0.8: miss") == 2
+    assert result.stdout.strip().splitlines()[-1].startswith("LOADS MISS, listed in")
+
+
+@pytest.mark.parametrize("name", ["ratio_third", "left_half"])
+def test_miss_not_listed_fails(name):
+    result = run(case(name), "--pending", pending("other"))
+    assert result.returncode == 1
+    assert result.stdout.strip().splitlines()[-1] == "LOADS FAIL"
+
+
+def test_met_ratio_still_listed_fails():
+    result = run(case("ratio_08"), "--pending", pending("listed"))
+    assert result.returncode == 1
+    assert "the ratio is met but" in result.stdout
+    assert run(case("ratio_08"), "--pending", pending("other")).returncode == 0
+
+
+@pytest.mark.parametrize("name", ["garbled", "lengths", "no_cross"])
+def test_unreadable_loads_fail_even_when_listed(name):
+    result = run(case(name), "--pending", pending("listed"))
+    assert result.returncode == 1
+    assert result.stdout.strip().splitlines()[-1] == "LOADS FAIL"
+
+
+def test_missing_pending_file_fails(tmp_path):
+    assert run(case("ratio_third"), "--pending", str(tmp_path / "absent")).returncode == 2
