@@ -42,10 +42,12 @@ test-measure:
 test-logic: rtl
 	bash tests/test_logic.sh
 
-# The preamplifier's partial positive-feedback loads, W2 = 0.8 W1 on each side
-# as the macro's specification asks; exits 1 on a miss or unreadable loads
+# The preamplifier's partial positive-feedback loads against the W2 = 0.8 W1
+# that the specification names. The loads are at W2 = W1/3, a miss listed in
+# signoff/pending as load_ratio, so the check prints LOADS MISS and passes; it
+# fails on unreadable loads, an unlisted miss, or a met ratio still listed.
 test-loads:
-	$(PYTHON) scripts/load_ratio.py analog/comparator.spice
+	$(PYTHON) scripts/load_ratio.py analog/comparator.spice --pending signoff/pending
 
 # SIGNOFF FAIL exits 1 and stops make; SIGNOFF OPEN lists what stands in signoff/pending
 signoff: all

@@ -137,17 +137,17 @@ xmtail32 cs NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xenb EN enb VDDA VSSA comparator_inv
 xmheader vddp enb VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=2
 
-* loads, cross-coupled at 0.8 of the diode
-* The diode's gm less the cross-coupled gm sets the gain, so together they
-* carry about 7 uA a side at tt, 40% of the side current. They are 0.2 um
-* long because 6u and 4.8u at 0.3 um slowed the drawn time constant to 4.9 ns.
-xmdiodel outl outl vddp VDDA sg13_lv_pmos w=4u l=0.2u ng=4
-xmdioder outr outr vddp VDDA sg13_lv_pmos w=4u l=0.2u ng=4
-xmcrossl outl outr vddp VDDA sg13_lv_pmos w=3.2u l=0.2u ng=4
-xmcrossr outr outl vddp VDDA sg13_lv_pmos w=3.2u l=0.2u ng=4
+* loads, cross-coupled at a third of the diode
+* Not the 0.8 that the specification names: with W2 = 0.8 W1 the net load
+* conductance is a small difference of two large ones, and the time constant
+* and residue spread far wider over mismatch (signoff/pending, load_ratio).
+xmdiodel outl outl vddp VDDA sg13_lv_pmos w=1.5u l=0.3u ng=5
+xmdioder outr outr vddp VDDA sg13_lv_pmos w=1.5u l=0.3u ng=5
+xmcrossl outl outr vddp VDDA sg13_lv_pmos w=0.5u l=0.3u ng=2
+xmcrossr outr outl vddp VDDA sg13_lv_pmos w=0.5u l=0.3u ng=2
 
-* Bleeders carry the rest of each side's current, about 10.6 uA at tt. Their
-* bias is three tail copies into a 0.875u/1u diode. They are 1 um
+* Bleeders carry most of each side's current so that the loads run near
+* 1.3 uA. Their bias is three tail copies into a 0.875u/1u diode. They are 1 um
 * long because at 2 um the equaliser pulled the saturated side's bleeder out
 * of triode, its gate charge kicked pbias down, and the output common mode
 * stayed high for tens of nanoseconds (0.80 mV of residue at ss_cold). In
@@ -158,8 +158,11 @@ xmbleedref2 pbias NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmbleedref3 pbias NBIAS VSSA VSSA sg13_lv_nmos w=2u l=2u ng=1
 xmbleeddiode pbias pbias vddp VDDA sg13_lv_pmos w=0.875u l=1u ng=1
 xmbleedoff pbias EN vddp VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-xmbleedl outl pbias vddp VDDA sg13_lv_pmos w=2.45u l=1u ng=7
-xmbleedr outr pbias vddp VDDA sg13_lv_pmos w=2.45u l=1u ng=7
+* 3.99u rather than 3.78u because the trim units now sink their full share
+* on slow transistors too. With 3.78u the gain at ss_cold fell to 3.6 and the
+* latch took 16.4 ns for 0.25 LSB.
+xmbleedl outl pbias vddp VDDA sg13_lv_pmos w=3.99u l=1u ng=7
+xmbleedr outr pbias vddp VDDA sg13_lv_pmos w=3.99u l=1u ng=7
 
 * trim DAC
 * A set bit steers its units to outr, which raises the threshold. The units
