@@ -35,14 +35,13 @@ cover yet are listed in ``signoff/pending``.
      - The DAC settles within 8 ns and the preamplifier's output time
        constant is at most 5 ns. The outputs are also equalised for about
        10 ns after each strobe, while the DAC steps. The DAC settling on the
-       top plates follows the preamplifier's recovery from saturation, and
-       now meets 8 ns (6.11 ns at ss_cold 25 mV below VCM in CI run
-       1846b30, with the loads at W2 = 0.8 W1; 11.67 ns with the loads at a
-       third of the diode, 22.4 ns on the third cut).
+       top plates is still missed (11.67 ns at ss_cold 25 mV above VCM in CI
+       run 13c5b6c, 22.4 ns on the third cut): they follow the
+       preamplifier's recovery from saturation (signoff/pending).
      - transfer_typical has levels 0.3 LSB either side of the 63/64 and
        191/192 transitions (1 LSB, met). The preamp bench prints the residue
-       left at the strobe after a full-scale step (0.220 mV at ss_cold in CI
-       run 1846b30, met).
+       left at the strobe after a full-scale step (0.148 mV at tt in CI run
+       13c5b6c, met).
    * - R3
      - The trim follows 4nUT atanh(dI/I0), so its steps grow toward the end
        codes, and no code gives zero correction. A 1.96 mV centre step gives
@@ -149,9 +148,8 @@ done the same way, by reading and calculating against the measured figures.
      - Input devices of 96 um^2 (16u/6u, same W/L), Cs and the CDAC unit
        raised so that a stays at least 0.74.
      - The offset bench prints |d| for every sample and condition, held to
-       1.6 mV (S6) by the project's row offset_d (1.21 mV worst in CI run
-       1846b30, met; 2.31 mV in CI run 54b92b3 on other draws; 1.40 mV
-       against the earlier 2.1 mV in CI run 278233f
+       1.6 mV (S6) by the project's row offset_d (2.31 mV worst in CI run
+       13c5b6c, missed; 1.40 mV against the earlier 2.1 mV in CI run 278233f
        on the third cut's schematic). The model's sndr row follows with the
        model.
    * - Q2
@@ -213,8 +211,8 @@ done the same way, by reading and calculating against the measured figures.
        transfer 720 s, converter 480 s, wake 180 s, others 120 s).
      - .ci/run prints its wall time. The README lists each bench's time.
        Met in CI run 21d0473 (1504 s) at the fourth recorded attempt
-       (doc/attempts/ci_time_1.md to _4.md), missed in CI run 1846b30
-       (1984 s against the 30-minute aim, signoff/pending, ci_time).
+       (doc/attempts/ci_time_1.md to _4.md), missed in CI run 13c5b6c
+       (2792 s, signoff/pending, ci_time).
 
 The FlipDAC table itself was worked through and holds: -0.1 V gives 106,
 +-0.5 LSB gives 127 and 128, and both ends give 0 and 255. So do the
@@ -304,10 +302,9 @@ recomputing it.
        fingers are now gathered into the schematic's transistors, and the
        runs that co-simulate the logic set xtrtol, which XSPICE had held at
        1 (doc/attempts/ci_time_4.md).
-     - .ci/run's wall and user time, stated in the README: 1984 s and 198.8
-       CPU minutes in CI run 1846b30 and 2092 s and 217.3 in CI run f9e1621
-       on the same design, missed (signoff/pending, ci_time), against 1504 s
-       and 154.3 in CI run 21d0473.
+     - .ci/run's wall and user time, stated in the README: 2792 s and 291.3
+       CPU minutes in CI run 13c5b6c, missed (signoff/pending, ci_time),
+       against 1504 s and 154.3 in CI run 21d0473.
    * - S6
      - With every term of d at its limit at ff_hot, d/a comes to 0.86 LSB
        against the 0.77 LSB of the 45 dB line, and the exchange shift was in
@@ -355,6 +352,7 @@ recomputing it.
      - Cross-coupled loads at a third of the diode width, not W2 = 0.8 W1,
        undocumented.
      - moderate
-     - Restored to 0.8 with current moved from the bleeders; the gain
-       spreads more over mismatch.
-     - make test-loads; preamp rows; make preamp-mismatch.
+     - Kept at a third, listed unmet: at 0.8 the time constant and
+       residue spread further over mismatch.
+     - make test-loads against signoff/pending (load_ratio); make
+       preamp-mismatch.

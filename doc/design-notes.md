@@ -866,9 +866,9 @@ its drawn wiring, the cross-coupled loads came down to 0.5u against a 1.5u
 diode (both 0.3 um long), so that 3.99u bleeders could carry about 93% of
 each side's current and the loads about 1.3 uA. The specification asks for
 W2 = 0.8 W1, and no document said that the loads departed from it.
-`make test-loads` (scripts/load_ratio.py) now reads the comparator netlist,
-finds the loads by their wiring and fails unless each side's cross-coupled
-width is 0.8 of its diode width.
+`make test-loads` (scripts/load_ratio.py) was added to read the comparator
+netlist, find the loads by their wiring and fail unless each side's
+cross-coupled width is 0.8 of its diode width.
 
 **Moving current from the bleeders into the loads.** With W2 = 0.8 W1 the
 differential load conductance is the diode's gm less the cross-coupled gm,
@@ -877,9 +877,9 @@ of before to keep the gain, and both devices then carry several microamps.
 The output common mode, which the latch's input pair needs at ss_cold, pins
 the loads' gate voltage and so their current density, and the width then
 follows the current. At 0.3 um long the added gate area slowed the drawn
-time constant towards 5 ns at tt. The kept loads are 4u and 3.2u at 0.2 um
-(four fingers each) with 2.45u bleeders: the loads carry about 7 uA a side
-at tt, the bleeders about 10.6 uA (operating point, schematic). Trials on
+time constant towards 5 ns at tt. The loads drawn were 4u and 3.2u at
+0.2 um (four fingers each) with 2.45u bleeders: the loads carried about 7 uA
+a side at tt, the bleeders about 10.6 uA (operating point, schematic). Trials on
 the gathered extraction, each from commit 3dbebcf with only the loads and
 bleeders changed (preamp bench at each corner, and the 16 mismatch samples
 at ss_cold at their own trimmed codes as make preamp-mismatch runs them;
@@ -888,15 +888,15 @@ hand runs; the first row's samples are other draws, see below):
 | loads, diode / cross-coupled | bleeders | time constant tt / ss_cold / ff_hot | gain tt / ss_cold / ff_hot | residue ss_cold | 16 samples: largest time constant, largest residue |
 |---|---|---|---|---|---|
 | 1.5u / 0.5u, l = 0.3u (before) | 3.99u | 4.45 / 3.99 / 3.86 ns | 5.41 / 4.22 / 4.23 | 0.127 mV | 4.77 ns, 1.20 mV |
-| 4u / 3.2u, l = 0.2u (kept) | 2.45u | 4.08 / 4.13 / 4.18 ns | 4.44 / 4.06 / 4.15 | 0.220 mV | 5.44 ns, 1.99 mV |
+| 4u / 3.2u, l = 0.2u (drawn, commit 9ba32da) | 2.45u | 4.08 / 4.13 / 4.18 ns | 4.44 / 4.06 / 4.15 | 0.220 mV | 5.44 ns, 1.99 mV |
 | 4u / 3.2u, l = 0.2u | 2.17u | 3.81 / 3.92 / 3.99 ns | 4.10 / 3.78 / 3.93 | 0.220 mV | 5.10 ns, 1.89 mV |
 | 5u / 4u, l = 0.25u | 2.45u | 4.53 / 4.52 / 4.58 ns | 4.62 / 4.24 / 4.23 | 0.265 mV | 6.57 ns, 1.31 mV |
 | 6u / 4.8u, l = 0.3u | 2.45u | 4.93 / 4.87 / 4.92 ns | 4.71 / 4.34 / 4.25 | 0.300 mV | 5.62 ns, 2.75 mV |
 | 6u / 4.8u, l = 0.3u | 2.24u | 4.68 / 4.67 / 4.80 ns | 4.45 / 4.12 / 4.12 | 0.298 mV | 5.34 ns, 2.53 mV |
 | 6u / 4.8u, l = 0.3u | 2.1u | 4.54 / 4.55 / 4.71 ns | 4.29 / 3.99 / 4.03 | 0.297 mV | 5.31 ns, 2.39 mV |
 
-The kept loads also decide 0.25 LSB at ss_cold in 11.55 ns (12.40 before)
-and give 518 uV of noise at ff_hot (497 before), where the 2.17u bleeders
+The drawn loads also decided 0.25 LSB at ss_cold in 11.55 ns (12.40 before)
+and gave 518 uV of noise at ff_hot (497 before), where the 2.17u bleeders
 gave 12.75 ns and 540 uV (latch and noise benches, extracted, hand runs).
 On the schematic, loads at a higher current density (3u and 2.4u at 0.3 um
 with 1.6u bleeders) lowered the output common mode at ss_cold from 0.565 to
@@ -907,13 +907,13 @@ drawn.
 difference of two large transconductances, so a threshold mismatch between
 a side's diode and its cross-coupled load moves it several times more than
 before (about 4.4 times the relative current error against 0.75 times at a
-third). Over the 16 samples at ss_cold the gain now spans 3.09 to 5.40
+third). Over the 16 samples at ss_cold the gain spanned 3.09 to 5.40
 (3.50 to 5.07 before), and the sample with the highest gain, sample 6,
 reaches 5.44 ns. The 6u and 4.8u loads at 0.3 um, with about twice the gate
 area, kept the gain within 3.4 to 4.8 but added their capacitance to the
 nominal time constant, and no trial kept every sample within 5 ns. The
-residue over the samples grows as well. Both stay listed in signoff/pending
-(preamp_mismatch). The DAC settling at ss_cold now reads 6.11 ns at 25 mV
+residue over the samples grew as well. The DAC settling at ss_cold read
+6.11 ns at 25 mV
 below VCM and 2.39 ns at 25 mV above, where an undershoot just outside the
 band had given 11.67 ns (sampling bench, extracted, hand run). In the
 top-plate difference after the MSB-1 step, 25 mV below VCM, an overshoot of
@@ -924,9 +924,63 @@ at 0.36 mV (waveform of the same run).
 **Offset on other draws.** The redrawn loads change the extraction's device
 order (104 of the 220 gathered transistors keep their place), so the 16
 mismatch samples are other draws again, and the figures over the samples
-compare two designs on different draws. On the kept loads offset_d reads
+compare two designs on different draws. On the drawn loads offset_d read
 1.21 mV (sample 1, 85 C, 1.32 V; none of the 64 runs over 1.6 mV), where it
 read 2.31 mV before, and offset_trimmed 2.78 mV (sample 16, 85 C, 1.32 V),
 where it read 2.83 mV (offset bench, 16 samples, signoff sim on the netlist
 of commit 9ba32da). We did not separate how much of the change in offset_d
 comes from the loads and how much from the draws.
+
+## Preamplifier loads back at a third
+
+**Why the loads at 0.8 were not kept.** Over the 16 mismatch samples at
+ss_cold, each at its own trimmed code, the loads at W2 = 0.8 W1 took the
+largest time constant from 4.77 to 5.44 ns, past the 5 ns that every sample
+had met, and the largest residue from 1.20 to 1.99 mV (13 of 16 samples over
+0.34 mV, against 9). Both are figures of a listed miss (preamp_mismatch), and
+a change that worsens such a figure by more than a tenth is not kept. Each
+of the other five sizes at 0.8 in the table above also took one of the two
+more than a tenth past 4.77 ns or 1.20 mV. The nearest were the 2.17u
+bleeders (5.10 ns, but 1.89 mV) and the 5u and 4u loads at 0.25 um (1.31 mV,
+but 6.57 ns).
+
+**Loads, not draws.** Redrawing the loads changed the extraction's device
+order, so those two records were made on different draws. A second set of
+16 draws on each extraction (`signoff sim benches/preamp_mismatch.toml
+preamp_mismatch --samples 16 --seed 7 -j 8`, hand runs) separates the two:
+
+| 16 samples, seed 7, ss_cold | loads at a third (commit 13c5b6c) | loads at 0.8 (commit 10eb5b5) |
+|---|---|---|
+| time constant | 3.53 to 4.60 ns, none over 5 ns | 3.89 to 5.36 ns, 2 over 5 ns |
+| residue | 0.059 to 0.931 mV, 9 over 0.34 mV | 0.107 to 1.942 mV, 11 over 0.34 mV |
+
+On both sets of draws the loads at 0.8 spread the time constant and the
+residue further, as the analysis above predicts. `benches/preamp_mismatch.py
+table` expects the samples numbered 1 to 16 and refuses these (70001 to
+70016), so the ranges are the ones that signoff sim prints.
+
+**What was put back.** Commit 13c5b6c returns the loads and bleeders of
+commit 559ab70 (1.5u diode and 0.5u cross-coupled PMOS at 0.3 um, 3.99u
+bleeders) and leaves the trim DAC as it was. The GDS, the extraction and the
+gathered netlist that `make all` builds are byte for byte those of commit
+559ab70 (cmp on both builds), so the offset and mismatch samples are the
+draws of CI run 54b92b3 and of the record of commit ccbaa23 again, and `make
+preamp-mismatch` on 13c5b6c gave that record's table sample for sample
+(3.56 to 4.77 ns, 0.059 to 1.20 mV).
+
+**The ratio as a listed miss.** The check stays, and the specification's
+W2 = 0.8 W1 stands in signoff/pending as load_ratio, unmet and out of reach
+after the attempts above. `make test-loads` hands that file to
+scripts/load_ratio.py with --pending. A missed ratio that is listed there
+prints LOADS MISS and passes. An unlisted miss, a met ratio that is still
+listed and loads that can't be read fail.
+
+**Rows on the drawing again.** CI run 13c5b6c gave every figure that the
+README and the datasheet state from CI run 54b92b3 again, 20 of the 29 macro
+rows met. dac_settling (11.67 ns at ss_cold, 25 mV above VCM) and offset_d
+(2.31 mV, sample 16) are missed again. On nominal devices the preamplifier's
+time constant is 4.45, 3.99 and 3.86 ns and its residue 0.148, 0.127 and
+0.052 mV at tt, ss_cold and ff_hot, and the noise 435, 435 and 497 uV. The
+run took 2792 s and 291.3 CPU minutes, against 2355 s and 239.5 in CI run
+54b92b3, and every bench ran slower on the same netlists (the converter 856
+to 918 s against 679 to 717 s), so the difference is this machine's speed.

@@ -1,14 +1,12 @@
 # Preamplifier over mismatch
 
-The preamplifier's differential load conductance is the diode loads' gm less
-that of the cross-coupled loads at 0.8 of their width, a small difference of
-two large terms, so a few millivolts of threshold mismatch between a side's
-diode and its cross-coupled load move the gain, the output time constant and
-the residue a long way. The preamp row holds the time constant and the
-residue on nominal devices only. This record measures both on each of the
-offset row's 16 mismatch samples at ss_cold, each sample at its own trimmed
-code, and judges them against the same limits: at most 5 ns and at most
-0.34 mV.
+The bleeders carry about 90% of each side's preamplifier current, so a few
+percent of mismatch in them moves the load current, the gain, the output time
+constant and the residue a long way. The preamp row holds the time constant
+and the residue on nominal devices only. This record measures both on each of
+the offset row's 16 mismatch samples at ss_cold, each sample at its own
+trimmed code, and judges them against the same limits: at most 5 ns and at
+most 0.34 mV.
 
 ## Bench
 
@@ -42,60 +40,57 @@ preamp_mismatch --samples 16 -j 2` and then writes the table below to
 build/sim/preamp_mismatch/table.md with `python3 benches/preamp_mismatch.py
 table`. The configuration holds ss_cold alone and gives the comparator its
 layout, so the runs use the same gathered extraction as the macro's rows
-(make extract). CI does not run it. Its last run took 3.2 minutes with eight
+(make extract). CI does not run it. Its last run took 4.1 minutes with eight
 runs at once (`make preamp-mismatch SIM_JOBS=8`).
 
 ## Result
 
-Extracted comparator of commit 9ba32da, with the loads at W2 = 0.8 W1 (Magic's
-extraction with each schematic transistor's fingers gathered into one, bias
-on its schematic): the table that `make preamp-mismatch` writes, from its 16
-runs with the DC sweep at +-32 mV (hand run on this machine).
+Extracted comparator of commit 13c5b6c (Magic's extraction with each
+schematic transistor's fingers gathered into one, bias on its schematic):
+the table that `make preamp-mismatch` writes, from its 16 runs with the DC
+sweep at +-32 mV (hand run on this machine). The drawing of commit ccbaa23
+is the same, and its run gave the same table.
 
 | sample | trim code | tau_ns | residue_mv | gain |
 |---|---|---|---|---|
-| 1 | 9 | 3.97 | 1.987 | 3.56 |
-| 2 | 16 | 4.56 | 0.359 | 4.45 |
-| 3 | 13 | 4.28 | 0.530 | 3.98 |
-| 4 | 18 | 4.35 | 0.398 | 3.87 |
-| 5 | 20 | 4.49 | 1.127 | 4.00 |
-| 6 | 14 | 5.44 | 0.898 | 5.40 |
-| 7 | 13 | 4.35 | 1.247 | 4.15 |
-| 8 | 11 | 4.49 | 1.126 | 4.31 |
-| 9 | 21 | 3.59 | 0.406 | 3.09 |
-| 10 | 14 | 4.19 | 0.733 | 4.03 |
-| 11 | 16 | 4.29 | 0.328 | 4.18 |
-| 12 | 11 | 3.65 | 0.100 | 3.51 |
-| 13 | 22 | 4.53 | 0.185 | 4.09 |
-| 14 | 10 | 4.76 | 0.481 | 4.45 |
-| 15 | 18 | 4.58 | 0.429 | 4.25 |
-| 16 | 11 | 4.41 | 0.190 | 4.35 |
+| 1 | 14 | 4.09 | 0.941 | 4.11 |
+| 2 | 18 | 4.77 | 1.201 | 5.07 |
+| 3 | 16 | 4.03 | 0.371 | 4.18 |
+| 4 | 16 | 3.92 | 0.464 | 4.04 |
+| 5 | 17 | 4.05 | 0.075 | 4.13 |
+| 6 | 13 | 4.20 | 0.883 | 4.34 |
+| 7 | 11 | 3.93 | 0.226 | 3.78 |
+| 8 | 15 | 3.82 | 0.550 | 4.12 |
+| 9 | 16 | 3.76 | 0.438 | 3.74 |
+| 10 | 16 | 3.89 | 0.572 | 4.03 |
+| 11 | 16 | 4.36 | 0.588 | 4.80 |
+| 12 | 17 | 4.19 | 0.324 | 4.30 |
+| 13 | 17 | 4.32 | 0.188 | 4.49 |
+| 14 | 18 | 4.74 | 0.256 | 4.76 |
+| 15 | 16 | 3.95 | 0.059 | 3.93 |
+| 16 | 17 | 3.56 | 0.241 | 3.50 |
 
-Worst time constant 5.44 ns (sample 6), worst residue 1.987 mV (sample 1).
+Worst time constant 4.77 ns (sample 2), worst residue 1.201 mV (sample 2).
 
-The time constant spans 3.59 to 5.44 ns, over 5 ns on sample 6, and the
-residue 0.100 to 1.99 mV (13 of 16 over 0.34 mV, worst sample 1). The gain
-spans 3.1 to 5.4, and sample 6, whose loads leave the least net
-conductance, has the highest. The trim also cancels the StrongARM's
-offset, which the preamplifier's gain refers to the input several times
-larger, so at codes far from 16 the preamplifier's own threshold lies
-several millivolts off; the DC sweep spans +-32 mV, the offset search's
-range, so that every sample gives a figure. The residue at the trimmed codes
-misses on most samples.
-
-The drawing with the loads cross-coupled at a third of the diode width
-(1.5u and 0.5u at 0.3 um, 3.99u bleeders, commit ccbaa23) gave 3.56 to
-4.77 ns, within 5 ns on every sample, and 0.059 to 1.20 mV (9 of 16 over
-0.34 mV, worst sample 2), with a gain of 3.5 to 5.1. The loads then carried
-about a tenth of each side's current. The new drawing moves 116 of the 220
-gathered transistors to other places in the extraction's order, so its
-samples are other draws. doc/design-notes.md (Preamplifier loads at W2 = 0.8 W1) lists the
-load sizes tried over the samples; none kept every sample within 5 ns.
+The time constant spans 3.56 to 4.77 ns, within 5 ns on every sample, and
+the residue 0.059 to 1.20 mV (9 of 16 over 0.34 mV, worst sample 2). The gain
+spans 3.5 to 5.1. The trim also cancels the StrongARM's offset, which the
+preamplifier's gain refers to the input several times larger, so at codes
+far from 16 the preamplifier's own threshold lies several millivolts off;
+the DC sweep spans +-32 mV, the offset search's range, so that every sample
+gives a figure. The residue at the trimmed codes misses on most samples.
 
 The draws follow the order of the devices in the gathered netlist, which
 keeps the extraction's order, so they change whenever the drawing gains or
 loses devices. The records below and the two attempts were made on other
 draws.
+
+Drawing of commit 9ba32da, with the cross-coupled loads at W2 = 0.8 W1 (4u
+and 3.2u at 0.2 um, 2.45u bleeders), not kept: the time constant spanned 3.59
+to 5.44 ns (sample 6 over 5 ns) and the residue 0.100 to 1.99 mV (13 of 16
+over 0.34 mV), with a gain of 3.1 to 5.4. A second set of 16 draws (seed 7)
+on both drawings shows that the loads, not the draws, widen the spread
+(doc/design-notes.md, Preamplifier loads back at a third).
 
 Drawing of commit 9b9e347, whose trim units sat on NBIAS, with 3.78u
 bleeders: the time constant spanned 4.22 to 5.57 ns (sample 12 over 5 ns)
