@@ -42,10 +42,8 @@ test-measure:
 test-logic: rtl
 	bash tests/test_logic.sh
 
-# The preamplifier's partial positive-feedback loads against the W2 = 0.8 W1
-# that the specification names. The loads are at W2 = W1/3, a miss listed in
-# signoff/pending as load_ratio, so the check prints LOADS MISS and passes; it
-# fails on unreadable loads, an unlisted miss, or a met ratio still listed.
+# Preamplifier loads against the specification's W2 = 0.8 W1. A miss listed
+# in signoff/pending as load_ratio prints LOADS MISS and passes.
 test-loads:
 	$(PYTHON) scripts/load_ratio.py analog/comparator.spice --pending signoff/pending
 

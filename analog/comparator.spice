@@ -138,9 +138,7 @@ xenb EN enb VDDA VSSA comparator_inv
 xmheader vddp enb VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=2
 
 * loads, cross-coupled at a third of the diode
-* Not the 0.8 that the specification names: with W2 = 0.8 W1 the net load
-* conductance is a small difference of two large ones, and the time constant
-* and residue spread far wider over mismatch (signoff/pending, load_ratio).
+* Not the 0.8 that the specification names (signoff/pending, load_ratio).
 xmdiodel outl outl vddp VDDA sg13_lv_pmos w=1.5u l=0.3u ng=5
 xmdioder outr outr vddp VDDA sg13_lv_pmos w=1.5u l=0.3u ng=5
 xmcrossl outl outr vddp VDDA sg13_lv_pmos w=0.5u l=0.3u ng=2

@@ -1,8 +1,9 @@
 # Preamplifier over mismatch
 
-The bleeders carry about 90% of each side's preamplifier current, so a few
-percent of mismatch in them moves the load current, the gain, the output time
-constant and the residue a long way. The preamp row holds the time constant
+The bleeders carry about 93% of each side's preamplifier current (16.4 uA
+against 1.3 uA in the loads, operating point at tt on the schematic of commit
+13c5b6c, hand run), so a few percent of mismatch in them moves the load
+current, the gain, the output time constant and the residue a long way. The preamp row holds the time constant
 and the residue on nominal devices only. This record measures both on each of
 the offset row's 16 mismatch samples at ss_cold, each sample at its own
 trimmed code, and judges them against the same limits: at most 5 ns and at
